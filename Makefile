@@ -1,0 +1,41 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
+WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
+
+.PHONY: deps wake test unit signoff pending blocks clean
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# fast-mode wake-up at the typical corner, with its plot
+wake: deps
+	$(SIGNOFF) sim signoff/tsuba.toml wake --corner tt --at fast_mode=1
+	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN)/wake.txt doc/wake_tt_fast.png
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config -j 8 || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# every block testbench at the typical corner
+blocks:
+	@for config in benches/blocks/*.toml; do \
+		benches=$$(awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name/ {gsub(/name = |"/, ""); print; bench = 0}' $$config); \
+		$(SIGNOFF) sim $$config $$benches --corner tt || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of tsuba was reviewed by reading and hand calculation before any circuit existed, and a second
+reading of the plan followed. Each case below was worked through the plan, fixed there or in the first
+circuit, and is covered by the testbench or run named beside it. A case whose run does not exist yet says
+so.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At the enable edge mref empties pd_gate while drive is still at vdd and mgain is off, so mpd sinks
+       milliamperes and the output first falls by about 1 V.
+     - serious
+     - pd_gate and mirror are held on out, pu_gate on vdd and mref off until release. Before release a
+       replica of mgain and mbypass at the full reference presets drive to its working level.
+     - wake prints dip_mv, held at 50 mV by the row wake_dip in both modes at every corner.
+   * - 2
+     - At 1.75 V the load sinks several times the quiescent current, mpu is cut off and the inner loop has no
+       crossover, so an inner-loop row there has nothing to read.
+     - serious
+     - The inner loop is judged where mpu conducts: mid-supply, half the quiescent current sunk, and
+       VDD - 1 V. At 1.75 V the outer loop holds the output.
+     - loop_inner at the three levels; follow crosses from sinking to sourcing in both modes.
+   * - 3
+     - A break at the amp's feedback input reads the inner loop divided by 20 to 40, and with drive held
+       stiff the reading has a right-half-plane pole.
+     - serious
+     - The inner loop is broken between amp_out and pu_gate, which tsuba_loops brings out.
+     - loop_inner. The cross-check against the overshoot of a 10 mV step is not built yet (pending).
+   * - 4
+     - With mpd near moderate inversion the output pole sits near 2.4 MHz, and through C_outer it becomes a
+       lightly damped pair, so the gain margin is about 3 dB while the phase margin looks fine.
+     - serious
+     - mpu and mpd near W/L 4000, gain-margin rows beside the phase-margin rows, and a 5 pF capacitor on
+       pd_gate so that mpd loads out with its own gm.
+     - loop_outer and loop_inner print gm_db at every level, mode and corner. supply prints gm and
+       gm*n*UT/ID of mpu and mpd at mid-supply.
+   * - 5
+     - Wake-up at slow_cold adds up to about 3 us against the 3 us limit once the pu_gate phase is counted.
+     - serious
+     - The wake-up budget is taken at slow_cold with 20 % margin and counts the pu_gate phase. The OTA runs
+       at I_tail/gm1 of 0.34 V at tt.
+     - wake at every corner in both modes. The model's comparison of its phase times is not built yet.
+   * - 6
+     - The low-power offset was sized with per-device constants, so its sigma reached about 3.4 mV.
+     - serious
+     - Pair constants of 11.6 and 17 mV um, sizes set in low-power mode. The OTA input pair has 243 um2,
+       the folding sources 700 um2 and the mirror 195 um2 per device.
+     - offset with 20 samples in both modes. The 300-sample make target is not built yet.
+   * - 7
+     - A Miller capacitor parked at vdd and swapped onto its node lifts it by about 1 V at a mode change.
+     - serious
+     - Every swapped capacitor is switched at its high-impedance plate and parked on a replica of its
+       node's working voltage. C_inner stays connected in both modes.
+     - follow changes mode both ways at the ends of the range, and the row follow_well holds mirror and
+       pd_gate within 0.3 V of out.
+   * - 8
+     - With the input above the range, drive falls to its floor, mgain and mbypass conduct milliamperes and
+       mmir forward-biases into the out well.
+     - minor
+     - A PMOS limiter at twice the reference in the common source of mgain and mbypass, and a well clamp
+       on mirror and pd_gate.
+     - The overload run for the datasheet is not built yet.
+   * - 9
+     - Near weak inversion the quiescent-current error leaves only about 8 mV at -40 C.
+     - minor
+     - Amp input devices of 200 um2. The lengths of mpd and mmir are still 0.5 um, which leaves a large
+       V_SD error (see iq_ratio).
+     - iq_ratio at every corner with 10 samples (stretch row).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With the input at or below mid-supply the OTA holds drive at vdd, so an interlock that waits for
+       mgain never releases, and the load holds out at mid-supply while the offset bench reads 0 mV.
+     - serious
+     - The release follows the bias alone. arm is charged by a copy of the reference once en rises and
+       holds until en falls, while the preset brings drive to its working level.
+     - wake_low (input at 1.75 V) with rows wake_low_fast and wake_low_lp, and offset measured at 2.0 V as
+       well as at mid-supply.
+   * - 2
+     - During the interlock both amp inputs are one node, so its offset can send pu_gate low and turn mpu
+       fully on.
+     - serious
+     - pu_gate is held at vdd until release, by a PMOS that is stronger than the amp's limited pull-down.
+     - wake and wake_low at every corner. Wake-up with mismatch samples is not run yet.
+   * - 3
+     - The current limiter bounds current but not voltage, so pd_gate and mirror can rise more than 0.3 V
+       above out and forward-bias the out well.
+     - serious
+     - A voltage clamp. A PMOS replica biased one V_SG below out drives two PMOS clamps on mirror and
+       pd_gate, which conduct once either climbs above out.
+     - well_mv from wake, wake_low, start and follow, with rows wake_well, wake_low_well and follow_well.
+       The overload run is not built yet.
+   * - 4
+     - The outer loop is weakest where the load sinks exactly the quiescent current and mpu is off, a level
+       that was neither budgeted nor measured.
+     - serious
+     - That level is found per corner and mode from the quiescent current of the operating point.
+     - loop_outer adds it to pm_all_deg and gm_db.
+   * - 5
+     - Wake-up, bandwidth and outer phase margin are bound with the drawn core extracted, but only the
+       inner-loop row was planned for the extracted core.
+     - serious
+     - The configuration of the drawn core will carry wake_fast, wake_lp, ugb_fast and pm_fast as well.
+     - Not built yet: tsuba_core is not drawn (pending).

@@ -1,0 +1,166 @@
+"""Waveform and loop measurements for the tsuba testbenches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure that cannot be decided from the data."""
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path} has rows that do not match its {len(header)} names")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds nan or inf")
+
+    # a complex vector is written as two columns under one name
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no vector {name} in the data")
+    return data[name]
+
+
+def settle_time(time, value, start, tolerance, final=None):
+    """Time from start to the last exit from final +- tolerance.
+
+    The final value defaults to the last sample. A waveform whose last exit
+    falls in the last fifth of the window is not taken as settled.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise MeasureError("settle_time needs matching time and value vectors")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start lies outside the waveform")
+    if final is None:
+        final = value[-1]
+    after = time >= start
+    outside = np.abs(value - final) > tolerance
+    outside_after = np.nonzero(outside & after)[0]
+    if len(outside_after) == 0:
+        return 0.0
+    last = outside_after[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the waveform ends outside the band")
+
+    # interpolate the exit between the last outside sample and the next one
+    bound = final + math.copysign(tolerance, value[last] - final)
+    fraction = (bound - value[last]) / (value[last + 1] - value[last])
+    exit_time = time[last] + fraction * (time[last + 1] - time[last])
+    if exit_time > start + 0.8 * (time[-1] - start):
+        raise MeasureError("the waveform settles too late in the window to be judged")
+    return exit_time - start
+
+
+def loop_margins(frequency, gain):
+    """Crossover, phase margin and gain margin of a return ratio.
+
+    The gain margin is read where the phase crosses -180 degrees; where it never
+    does within the sweep, the margin at the top of the sweep is returned as a
+    lower bound, and bounded is False.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if len(frequency) < 3 or len(frequency) != len(gain):
+        raise MeasureError("loop_margins needs matching frequency and gain vectors")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("the return ratio holds nan or inf")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("the return ratio is zero at some frequency")
+    if magnitude[0] <= 1:
+        raise MeasureError("the return ratio is below one at the lowest frequency")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) > 90:
+        raise MeasureError("the loop is not negative feedback at the lowest frequency")
+
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the return ratio never falls below one")
+    k = below[0]
+    span = math.log(magnitude[k - 1]) - math.log(magnitude[k])
+    fraction = math.log(magnitude[k - 1]) / span
+    log_f = math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1]))
+    crossover = math.exp(log_f)
+    phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    phase_margin = 180.0 + phase_at
+
+    crossing = np.nonzero(phase <= -180.0)[0]
+    if len(crossing) == 0:
+        return crossover, phase_margin, -20 * math.log10(magnitude[-1]), False
+    j = crossing[0]
+    if j == 0:
+        raise MeasureError("the phase is at -180 degrees at the lowest frequency")
+    fraction = (-180.0 - phase[j - 1]) / (phase[j] - phase[j - 1])
+    log_mag = math.log10(magnitude[j - 1]) + fraction * (math.log10(magnitude[j]) - math.log10(magnitude[j - 1]))
+    return crossover, phase_margin, -20 * log_mag, True
+
+
+def tian_return_ratio(voltage_side, voltage_load, current_probe):
+    """Return ratio from the two runs of a Tian probe.
+
+    voltage_side and voltage_load are the driver-side and load-side node voltages
+    with 1 V injected in series; current_probe is the current from the driver side
+    into the load side with 1 A injected at the driver side.
+    """
+    tv = -np.asarray(voltage_side) / np.asarray(voltage_load)
+    ib = np.asarray(current_probe)
+
+    # Middlebrook's (tv*ti - 1)/(tv + ti + 2) with ti = (1 - ib)/ib, kept finite where the load side draws no current
+    return (tv - ib * (tv + 1)) / (1 + ib * (tv + 1))
+
+
+def harmonic_distortion(time, value, fundamental, periods, harmonics=9):
+    """THD in dBc over the last whole periods of a waveform."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    period = 1.0 / fundamental
+    stop = time[-1]
+    start = stop - periods * period
+    if start < time[0]:
+        raise MeasureError("the waveform is shorter than the periods asked for")
+    points = 64 * harmonics * periods
+    grid = start + np.arange(points) * (periods * period / points)
+    sampled = np.interp(grid, time, value)
+    spectrum = np.abs(np.fft.rfft(sampled - sampled.mean())) / points
+    fundamental_power = spectrum[periods] ** 2
+    if fundamental_power == 0:
+        raise MeasureError("no fundamental in the waveform")
+    harmonic_power = sum(spectrum[periods * n] ** 2 for n in range(2, harmonics + 1))
+    if harmonic_power == 0:
+        return -300.0
+    return 10 * math.log10(harmonic_power / fundamental_power)

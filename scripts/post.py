@@ -1,0 +1,95 @@
+"""Figures from the waveforms that a testbench wrote in its run folder."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+import measure
+
+
+def run_folder(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def transient(args):
+    data = measure.read_wrdata(run_folder(args.file))
+    time = measure.column(data, "time")
+    out = measure.column(data, "v(out)")
+    settle = measure.settle_time(time, out, args.start, args.tolerance)
+    print(f"settle_us = {settle * 1e6:.4g}")
+
+    after = time >= args.start
+    if args.dip:
+        start_level = np.interp(args.start, time, out)
+        print(f"dip_mv = {(start_level - out[after].min()) * 1e3:.4g}")
+
+    # well rule: mirror and pd_gate stay below out + 0.3 V
+    rise = [measure.column(data, node)[after] - out[after] for node in args.well]
+    if rise:
+        print(f"well_mv = {max(r.max() for r in rise) * 1e3:.4g}")
+
+
+def loop(args):
+    for path in args.files:
+        data = measure.read_wrdata(run_folder(path))
+        frequency = measure.column(data, "frequency")
+        ratio = measure.tian_return_ratio(
+            measure.column(data, "va"), measure.column(data, "vb"), measure.column(data, "ib")
+        )
+        crossover, phase_margin, gain_margin, bounded = measure.loop_margins(frequency, ratio)
+        if args.ugb:
+            print(f"{args.ugb} = {crossover / 1e6:.4g}")
+        if args.pm:
+            print(f"{args.pm} = {phase_margin:.4g}")
+        if args.gm:
+            print(f"{args.gm} = {gain_margin:.4g}")
+            if not bounded:
+                print(f"note: {path} never reaches -180 degrees, so {args.gm} is a lower bound")
+
+
+def distortion(args):
+    data = measure.read_wrdata(run_folder(args.file))
+    thd = measure.harmonic_distortion(
+        measure.column(data, "time"), measure.column(data, "v(out)"), args.frequency, args.periods
+    )
+    print(f"thd_dbc = {thd:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    settle = commands.add_parser("transient", help="settling time, dip and well rise of v(out)")
+    settle.add_argument("file")
+    settle.add_argument("--start", type=float, required=True, help="start of the settling window, s")
+    settle.add_argument("--tolerance", type=float, default=1.5e-3, help="settling band, V")
+    settle.add_argument("--dip", action="store_true", help="print how far out fell below its start level")
+    settle.add_argument("--well", nargs="*", default=[], help="nodes held below out + 0.3 V")
+    settle.set_defaults(handler=transient)
+
+    margins = commands.add_parser("loop", help="margins from Tian probe data, one file per level")
+    margins.add_argument("files", nargs="+")
+    margins.add_argument("--ugb", help="name printed for the crossover in MHz")
+    margins.add_argument("--pm", help="name printed for the phase margin")
+    margins.add_argument("--gm", help="name printed for the gain margin")
+    margins.set_defaults(handler=loop)
+
+    thd = commands.add_parser("thd", help="harmonic distortion of v(out)")
+    thd.add_argument("file")
+    thd.add_argument("--frequency", type=float, required=True)
+    thd.add_argument("--periods", type=int, required=True)
+    thd.set_defaults(handler=distortion)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+* both loops brought out: fb_outer returns to the OTA, amp_out drives pu_gate
+.subckt tsuba_loops in fb_outer amp_out pu_gate out en fast vdd vss
+xbias en fast en_b fast_b ibias_ota ibias_amp ibias_ref vdd vss tsuba_bias
+xota fb_outer in drive ibias_ota en en_b vdd vss tsuba_ota
+xcore drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss tsuba_core
+.ends tsuba_loops

@@ -1,0 +1,53 @@
+.subckt tsuba_ota inp inn drive ibias en en_b vdd vss
+
+* bias diode and its copies
+xmbias ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA a unit at gm/Id near 10
+xmtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3x, V_DS,sat near 0.1 V for the 1.75 V input
+xmsinkp pbias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1x, sets the pbias settling time
+xmsinkc pcas ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter, small branch
+
+* pmos bias
+xmpbias pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=18.7 l=12.5 ad=5.423 as=5.423 pd=37.98 ps=37.98 $ a third of a folding source
+xmpcasa pcasx pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.9 l=10 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ triode, V_SD 0.8 V fast and 0.27 V low power
+xmpcasb pcas pcas pcasx pcasx sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ same density as the cascodes
+
+* input pair
+xmin1 fold1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=27 l=9 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 243 um2 for offset, W/L 3 for I_tail/gm1 of 0.33 V
+xmin2 fold2 inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=27 l=9 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 243 um2 for offset, W/L 3 for I_tail/gm1 of 0.33 V
+
+* folding sources
+xmfold1 fold1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=56 l=12.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 700 um2 and gm/Id near 3 for offset
+xmfold2 fold2 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=56 l=12.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 700 um2 and gm/Id near 3 for offset
+
+* pmos cascodes
+* Each cascode has its own well tied to its source, so its threshold tracks xmpcasb without body effect.
+xmcp1 mtop pcas fold1 fold1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ V_SD,sat near 0.18 V for drive swing
+xmcp2 drive pcas fold2 fold2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ V_SD,sat near 0.18 V for drive swing
+
+* nmos cascode mirror
+xmcn1 mtop mtop mmid1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low V_GS keeps mtop below the left cascode
+xmcn2 drive mtop mmid2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low V_GS keeps mtop below the left cascode
+xmmir1 mmid1 mmid1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=13 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 195 um2 and gm/Id near 4 for offset
+xmmir2 mmid2 mmid1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=13 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 195 um2 and gm/Id near 4 for offset
+
+* power-down clamps
+xmoffd drive en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, static clamp
+xmoffp pbias en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, static clamp
+xmoffb ibias en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, static clamp
+xmoffm1 mtop en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, static clamp
+xmoffm2 mmid1 en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, static clamp
+
+* wake boost
+* The diode alone needs about 0.6 us to pull the folding gates off vdd. xmwrep compares a 1/37 copy of the
+* folding current with 88 % of its target in xmwsink, and while it falls short kick stays low and
+* xmwboost and xmwboostc pull pbias and pcas down. Once running kick sits near vdd and both are off.
+xmwrep kick pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ folding length, 0.8 uA at target
+xmwsink kick ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.7 uA, boost stops near 88 %
+xmwboost pbias kick wake vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits the pbias undershoot
+xmwboostc pcas kick wake vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits the pcas undershoot
+xmwen wake en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, opens the boost in power-down
+xmoffk kick en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static clamp
+
+cwire drive vss 20f $ estimated wire load
+
+.ends tsuba_ota

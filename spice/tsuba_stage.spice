@@ -1,0 +1,69 @@
+.subckt tsuba_stage drive pu_gate mirror out ibias en en_b fast fast_b vdd vss
+
+* output devices
+xmpu out pu_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 m=40 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W/L 4000 near IC 1, p_b above 3 f_u
+xmpd vss pd_gate out out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 m=30 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 30 units of mmir
+xmmir pd_gate pd_gate mirror out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ unit, same density as mpd
+
+* second gain stage
+xmgain mirror drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um2 for the 1:4 split
+xmbypass pd_gate drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four fifths of the reference
+
+* current limiter, twice the reference
+xmlim lim limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlimd limg limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference mirror
+xmnd ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for ibias, Vdsat 0.2 V
+xmref pd_gate refg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, saturated down to 0.25 V
+xmlims limg ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmreps rep ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference
+xmclps clampref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
+
+* replica of the drive level
+xmrep rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mgain density at half its current
+
+* well clamp
+* clampref sits one V_SG below out, so the clamps conduct only once mirror or pd_gate climbs above out
+xmclpd clampref clampref out out sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ deep weak inversion, steep clamps
+xmclm vss clampref mirror out sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ leaks 5 % of mgain at mirror = out
+xmclg vss clampref pd_gate out sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes the mbypass excess
+
+* compensation
+xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, f_u near 2.5 MHz
+xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=8 $ 2 k, zero damps the pd_gate and out pair
+xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF more in low power
+xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF around mpu
+xcpd pd_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF holds pd_gate, so mpd loads out with its gm
+
+* start interlock
+* arm charges from a copy of the reference once en rises, so the release follows the bias start and holds until en falls
+xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
+xmarmc arm en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, release about 0.2 us after the bias
+xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrelp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreln rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* drive preset
+* a replica of mgain and mbypass at the full reference pulls drive to its working level before release
+xmpre prerep prerep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpres prerep ibias presw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpresw presw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpreset drive rel prerep vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* held until release
+xmrefon refg rel ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrefoff refg rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmholdpd pd_gate rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmholdm mirror rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmholdpu pu_gate rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ beats the amp's limited pull-down
+
+* estimated wire loads
+cwout out vss 100f
+cwpd pd_gate vss 50f
+cwdrive drive vss 30f
+.ends tsuba_stage

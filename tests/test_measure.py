@@ -1,0 +1,299 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import post
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# settling
+
+def exponential(tau, start=1e-6, stop=20e-6, rising=True):
+    time = np.linspace(0, stop, 20001)
+    step = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    return time, (2.5 + step) if rising else (2.5 - step)
+
+
+def test_settle_exponential_rising():
+    time, value = exponential(1e-6)
+    settle = measure.settle_time(time, value, 1e-6, 1e-3, final=3.5)
+    assert settle == pytest.approx(1e-6 * math.log(1e3), rel=0.005)
+
+
+def test_settle_exponential_falling():
+    time, value = exponential(1e-6, rising=False)
+    settle = measure.settle_time(time, value, 1e-6, 1e-3, final=1.5)
+    assert settle == pytest.approx(1e-6 * math.log(1e3), rel=0.005)
+
+
+def test_settle_scales_with_time_constant():
+    fast = measure.settle_time(*exponential(1e-6), 1e-6, 1e-3, final=3.5)
+    slow = measure.settle_time(*exponential(2e-6, stop=40e-6), 1e-6, 1e-3, final=3.5)
+    ratio = slow / fast
+    assert ratio == pytest.approx(2.0, rel=0.01)
+
+
+def test_settle_counts_from_start():
+    time, value = exponential(1e-6)
+    early = measure.settle_time(time, value, 0.5e-6, 1e-3, final=3.5)
+    late = measure.settle_time(time, value, 1e-6, 1e-3, final=3.5)
+    assert early - late == pytest.approx(0.5e-6, rel=0.01)
+
+
+def test_settle_last_exit_of_ringing():
+    time = np.linspace(0, 20e-6, 40001)
+    envelope = np.exp(-time / 1e-6)
+    value = 3.0 + envelope * np.cos(2 * math.pi * 2e6 * time)
+    settle = measure.settle_time(time, value, 0.0, 1e-3, final=3.0)
+    assert 6.0e-6 < settle <= 1e-6 * math.log(1e3) + 1e-9
+
+
+def test_settle_inside_band_is_zero():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.settle_time(time, np.full_like(time, 2.0), 1e-6, 1e-3) == 0.0
+
+
+def test_settle_too_late_fails():
+    time, value = exponential(10e-6, stop=20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 1e-6, 1e-3, final=3.5)
+
+
+def test_settle_start_outside_fails():
+    time, value = exponential(1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 30e-6, 1e-3)
+
+
+# loop margins
+
+def two_pole(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_margins_two_pole():
+    frequency = np.logspace(0, 9, 901)
+    ratio = two_pole(frequency, 1e4, 100.0, 2e6)
+    crossover, phase_margin, gain_margin, bounded = measure.loop_margins(frequency, ratio)
+
+    # exact crossover of the two-pole return ratio
+    expected = frequency[np.argmin(np.abs(np.abs(ratio) - 1))]
+    assert crossover == pytest.approx(expected, rel=0.01)
+    exact_pm = 180 - math.degrees(math.atan(crossover / 100.0) + math.atan(crossover / 2e6))
+    assert phase_margin == pytest.approx(exact_pm, abs=0.2)
+    assert not bounded
+    assert gain_margin == pytest.approx(-20 * math.log10(abs(ratio[-1])), rel=1e-6)
+
+
+def test_margins_second_pole_moves_phase():
+    frequency = np.logspace(0, 9, 901)
+    near = measure.loop_margins(frequency, two_pole(frequency, 1e4, 100.0, 1e6))[1]
+    far = measure.loop_margins(frequency, two_pole(frequency, 1e4, 100.0, 2e6))[1]
+    assert far - near > 10
+
+
+def test_margins_three_pole_gain_margin():
+    frequency = np.logspace(0, 9, 1801)
+    pole = 1e5
+    ratio = 4.0 / (1 + 1j * frequency / pole) ** 3
+
+    # phase reaches -180 degrees at sqrt(3) times the pole, where |T| = 4/8
+    crossover, phase_margin, gain_margin, bounded = measure.loop_margins(frequency, ratio)
+    assert bounded
+    assert gain_margin == pytest.approx(20 * math.log10(2.0), abs=0.05)
+    assert crossover < math.sqrt(3) * pole
+
+
+def test_margins_factor_of_two_in_gain():
+    frequency = np.logspace(0, 9, 1801)
+    low = measure.loop_margins(frequency, 4.0 / (1 + 1j * frequency / 1e5) ** 3)[2]
+    high = measure.loop_margins(frequency, 8.0 / (1 + 1j * frequency / 1e5) ** 3)[2]
+    assert low - high == pytest.approx(20 * math.log10(2.0), abs=0.05)
+
+
+def test_margins_positive_feedback_fails():
+    frequency = np.logspace(0, 9, 901)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(frequency, -two_pole(frequency, 1e4, 100.0, 2e6))
+
+
+def test_margins_never_crossing_fails():
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(frequency, two_pole(frequency, 1e4, 1e6, 1e7))
+
+
+def test_margins_below_one_fails():
+    frequency = np.logspace(0, 9, 91)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(frequency, two_pole(frequency, 0.5, 100.0, 1e6))
+
+
+def test_tian_resistive_loop():
+    # driver -k*vb behind ro, load rb: the return ratio is k*rb/(rb+ro)
+    k, rb, ro = 10.0, 10e3, 1e3
+    vb_v = rb / (rb + ro + k * rb)
+    va_v = vb_v - 1
+    v_i = 1 / (1 / rb + (1 + k) / ro)
+    ib = v_i / rb
+    ratio = measure.tian_return_ratio(va_v * (1 + 0j), vb_v * (1 + 0j), ib * (1 + 0j))
+    assert ratio.real == pytest.approx(k * rb / (rb + ro), rel=1e-9)
+
+
+def test_tian_open_load():
+    # a gate on the load side draws no current, so the return ratio is the voltage ratio
+    ratio = measure.tian_return_ratio(np.array([-9.0]), np.array([1.0]), np.array([0.0]))
+    assert ratio[0] == pytest.approx(9.0)
+
+
+def test_margins_nan_fails():
+    frequency = np.logspace(0, 9, 91)
+    ratio = two_pole(frequency, 1e4, 100.0, 1e6)
+    ratio[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(frequency, ratio)
+
+
+def test_tian_sign():
+    k, rb, ro = -10.0, 10e3, 1e3
+    vb_v = rb / (rb + ro + k * rb)
+    v_i = 1 / (1 / rb + (1 + k) / ro)
+    ratio = measure.tian_return_ratio(vb_v - 1, vb_v, v_i / rb)
+    assert ratio.real == pytest.approx(k * rb / (rb + ro), rel=1e-9)
+
+
+# distortion
+
+def tone(second, third=0.0, periods=5, frequency=1e4):
+    time = np.linspace(0, periods / frequency, periods * 2000 + 1)
+    phase = 2 * math.pi * frequency * time
+    return time, 2.6 + 0.75 * (np.sin(phase) + second * np.sin(2 * phase) + third * np.sin(3 * phase))
+
+
+def test_thd_second_harmonic():
+    time, value = tone(1e-3)
+    assert measure.harmonic_distortion(time, value, 1e4, 4) == pytest.approx(-60.0, abs=0.1)
+
+
+def test_thd_doubles():
+    time, value = tone(2e-3)
+    assert measure.harmonic_distortion(time, value, 1e4, 4) == pytest.approx(-60.0 + 6.02, abs=0.1)
+
+
+def test_thd_sums_harmonics():
+    time, value = tone(1e-3, 1e-3)
+    assert measure.harmonic_distortion(time, value, 1e4, 4) == pytest.approx(-56.99, abs=0.1)
+
+
+def test_thd_too_short_fails():
+    time, value = tone(1e-3, periods=2)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_distortion(time, value, 1e4, 4)
+
+
+# files
+
+def test_read_complex_columns(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("frequency va va\n1 0.5 -0.25\n10 0.25 0.125\n")
+    data = measure.read_wrdata(str(path))
+    assert data["va"][0] == pytest.approx(0.5 - 0.25j)
+    assert data["frequency"][1] == 10
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "absent.txt"))
+
+
+def test_read_garbled_file_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(out)\n0 2.5\n1e-6 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path))
+    path.write_text("time v(out)\n0 2.5\n1e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path))
+    path.write_text("time v(out)\n0 2.5\n1e-6 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path))
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "wake.txt"
+    write_wrdata(path, {"time": [0.0, 1.0], "v(in)": [1.0, 1.0]})
+    with pytest.raises(measure.MeasureError):
+        measure.column(measure.read_wrdata(str(path)), "v(out)")
+
+
+# command line
+
+def wake_file(path, mirror_rise, pd_gate_rise):
+    time, out = exponential(0.5e-6)
+    bump = np.exp(-((time - 1.5e-6) / 0.1e-6) ** 2)
+    write_wrdata(
+        path,
+        {
+            "time": time,
+            "v(out)": out,
+            "v(mirror)": out + mirror_rise * bump,
+            "v(pd_gate)": out - 1.0 + (1.0 + pd_gate_rise) * bump,
+        },
+    )
+
+
+@pytest.mark.parametrize("mirror, pd_gate", [(0.2, 0.1), (0.1, 0.2)])
+def test_post_well_takes_worst(tmp_path, monkeypatch, capsys, mirror, pd_gate):
+    wake_file(tmp_path / "wake.txt", mirror, pd_gate)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["transient", "wake.txt", "--start", "1e-6", "--dip", "--well", "v(mirror)", "v(pd_gate)"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["well_mv"]) == pytest.approx(200, abs=2)
+    assert float(lines["settle_us"]) == pytest.approx(0.5 * math.log(1 / 1.5e-3), rel=0.01)
+    assert float(lines["dip_mv"]) == pytest.approx(0, abs=0.01)
+
+
+def test_post_dip_sign(tmp_path, monkeypatch, capsys):
+    time, out = exponential(0.5e-6, start=1.5e-6)
+    out = out - 0.04 * np.exp(-((time - 1.2e-6) / 0.05e-6) ** 2)
+    write_wrdata(tmp_path / "wake.txt", {"time": time, "v(out)": out})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["transient", "wake.txt", "--start", "1e-6", "--dip"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["dip_mv"]) == pytest.approx(40, rel=0.05)
+
+
+def test_post_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["transient", "wake.txt", "--start", "1e-6"]) == 1
+
+
+def test_post_loop(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(0, 9, 901)
+    ratio = two_pole(frequency, 1e4, 100.0, 2e6)
+
+    # driver -k*vb behind 1 ohm into a 1 ohm load: the return ratio is k/2
+    k = 2 * ratio
+    vb = 1 / (k + 2)
+    va = vb - 1
+    ib = 1 / (k + 2)
+    path = tmp_path / "level.txt"
+    with open(path, "w") as handle:
+        handle.write("frequency va va vb vb ib ib\n")
+        for f, a, b, i in zip(frequency, va, vb, ib):
+            handle.write(f"{f:.12e} {a.real:.12e} {a.imag:.12e} {b.real:.12e} {b.imag:.12e} {i.real:.12e} {i.imag:.12e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loop", "level.txt", "--ugb", "ugb_mhz", "--pm", "pm_deg"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["ugb_mhz"]) == pytest.approx(measure.loop_margins(frequency, ratio)[0] / 1e6, rel=1e-3)
+    assert float(lines["pm_deg"]) == pytest.approx(measure.loop_margins(frequency, ratio)[1], abs=0.01)
