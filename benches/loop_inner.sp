@@ -18,10 +18,10 @@ iprobe 0 amp_out dc 0 ac 0
 rload out mid 1k
 cload out 0 200p
 
-* start-up latch released in the operating point
-.nodeset v(xdut.xcore.xstage.arm)={vdd}
-
 .control
+* operating point from a ramped supply: Newton and gmin stepping can settle on states
+* that no power-up reaches (the bias start-up and the release latch)
+optran 0 0 0 20n 100u 50u
 set wr_singlescale
 set wr_vecnames
 
@@ -38,7 +38,8 @@ set names = ( mid halfq high )
 set k = 1
 
 foreach level $levels
-  alter vsrc dc = $level
+  alterparam level = $level
+  reset
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 20 100 1g

@@ -30,7 +30,7 @@ xrfast null_fast out vss sky130_fd_pr__res_high_po w=0.69 l=9 $ 4.5 k plus switc
 * low-power compensation
 xswlow first fast plate_low vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for little charge on first
 xpklow plate_low fast_b park vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, carries no current
-xclow plate_low null_low sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 13 pF for 0.2 MHz with gm1 20 uS
+xclow plate_low null_low sky130_fd_pr__cap_mim_m3_1 w=130 l=130 $ 34 pF, inner low-power crossover below the output pole
 xrlow null_low out vss sky130_fd_pr__res_high_po w=0.69 l=100 $ 47 k, near 1/gm2 at the low-power current
 
 * power-down clamps

@@ -15,7 +15,7 @@ xmlimd limg limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd
 
 * reference mirror
 xmnd ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for ibias, Vdsat 0.2 V
-xmref pd_gate refg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, saturated down to 0.25 V
+xmref pd_gate ibias refs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, saturated down to 0.25 V
 xmlims limg ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmreps rep ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference
 xmclps clampref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
@@ -31,18 +31,18 @@ xmclg vss clampref pd_gate out sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=
 
 * compensation
 xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, f_u near 2.5 MHz
-xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=8 $ 2 k, zero damps the pd_gate and out pair
+xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=16 $ 4 k, zero damps the pd_gate and out pair
 xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF more in low power
 xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF around mpu
+xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF around mpu, more slows the inner loop at VDD - 1 V
 xcpd pd_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF holds pd_gate, so mpd loads out with its gm
 
 * start interlock
 * arm charges from a copy of the reference once en rises, so the release follows the bias start and holds until en falls
-xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
+xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, so the preset of drive ends first in both modes
 xmarmc arm en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, release about 0.2 us after the bias
+xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, release about 0.4 us after the bias
 xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrelp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,8 +56,8 @@ xmpresw presw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.
 xmpreset drive rel prerep vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * held until release
-xmrefon refg rel ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrefoff refg rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mref is switched in its source, so no state of rel can shunt the reference
+xmrefsw refs rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 mV at 50 uA
 xmholdpd pd_gate rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmholdm mirror rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmholdpu pu_gate rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ beats the amp's limited pull-down
