@@ -1,0 +1,102 @@
+"""Table of results for the README, from the values of the last signoff run."""
+
+import argparse
+import csv
+import sys
+import tomllib
+
+START = "<!-- results: written by scripts/results_table.py from build/signoff/tsuba/spec/values.csv -->"
+END = "<!-- end of results -->"
+
+
+def load_rows(paths):
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows.extend(tomllib.load(handle).get("spec", []))
+    return rows
+
+
+def load_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+    return values
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def margin(row, value):
+    """Distance inside the limits; negative where a limit is missed."""
+    inside = []
+    if "min" in row:
+        inside.append(value - row["min"])
+    if "max" in row:
+        inside.append(row["max"] - value)
+    return min(inside)
+
+
+def worst(row, entries):
+    return min(entries, key=lambda entry: margin(row, entry[1]))
+
+
+def table(rows, values, pending):
+    lines = [
+        "| Row | Limit | Unit | Typical (tt) | Worst | Where | Status | Source |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        name = row["name"]
+        entries = values.get(name, [])
+        status = "stretch, " if row.get("stretch") else ""
+        if not entries:
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | | | | {status}not measured | |")
+            continue
+        typical = [entry for entry in entries if entry[0].split()[0] == "tt"]
+        typical_text = f"{worst(row, typical)[1]:.4g}" if typical else ""
+        where, value, netlist = worst(row, entries)
+        met = all(margin(row, entry[1]) >= 0 for entry in entries)
+        status += "met" if met else ("missed, open" if f"tsuba:spec:{name}" in pending else "missed")
+        lines.append(
+            f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} | {value:.4g} | {where} | {status} | {netlist} |"
+        )
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--values", default="build/signoff/tsuba/spec/values.csv")
+    parser.add_argument("--config", nargs="+", default=["signoff/tsuba.limits.toml", "signoff/tsuba.toml"])
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", help="rewrite the results section of this file in place")
+    args = parser.parse_args(argv)
+
+    with open(args.pending) as handle:
+        pending = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
+    text = table(load_rows(args.config), load_values(args.values), pending)
+    if not args.readme:
+        print(text)
+        return 0
+
+    with open(args.readme) as handle:
+        readme = handle.read()
+    if START not in readme or END not in readme:
+        print(f"error: {args.readme} has no results section", file=sys.stderr)
+        return 1
+    head, rest = readme.split(START, 1)
+    _, tail = rest.split(END, 1)
+    with open(args.readme, "w") as handle:
+        handle.write(head + START + "\n" + text + "\n" + END + tail)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

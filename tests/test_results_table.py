@@ -1,0 +1,55 @@
+import pytest
+
+import results_table
+
+
+MAX_ROW = {"name": "wake_fast", "max": 3.0, "unit": "us"}
+MIN_ROW = {"name": "ugb_fast", "min": 2.0, "unit": "MHz"}
+BAND_ROW = {"name": "offset", "min": -8.0, "max": 8.0, "unit": "mV"}
+
+
+def test_margin_signs():
+    assert results_table.margin(MAX_ROW, 1.0) == pytest.approx(2.0)
+    assert results_table.margin(MAX_ROW, 4.0) == pytest.approx(-1.0)
+    assert results_table.margin(MIN_ROW, 2.5) == pytest.approx(0.5)
+    assert results_table.margin(MIN_ROW, 1.5) == pytest.approx(-0.5)
+    assert results_table.margin(BAND_ROW, -7.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    entries = [("tt", 1.0, "schematic"), ("slow_cold", 2.5, "schematic")][::order]
+    assert results_table.worst(MAX_ROW, entries)[0] == "slow_cold"
+    assert results_table.worst(MIN_ROW, entries)[0] == "tt"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_band(order):
+    entries = [("tt sample 1", -6.0, "schematic"), ("tt sample 2", 3.0, "schematic")][::order]
+    assert results_table.worst(BAND_ROW, entries)[1] == -6.0
+
+
+def test_table_marks_missed_and_open():
+    values = {"wake_fast": [("tt fast_mode=1", 1.0, "schematic"), ("slow_cold fast_mode=1", 3.5, "schematic")]}
+    text = results_table.table([MAX_ROW, MIN_ROW], values, {"tsuba:spec:wake_fast"})
+    lines = text.splitlines()
+    assert "| wake_fast | <= 3 | us | 1 | 3.5 | slow_cold fast_mode=1 | missed, open | schematic |" in lines
+    assert "| ugb_fast | >= 2 | MHz | | | | not measured | |" in lines
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(OSError):
+        results_table.load_values(str(tmp_path / "values.csv"))
+
+
+def test_readme_without_section_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nwake_fast,tt fast_mode=1,1.0,us,schematic\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "wake_fast"\nmax = 3.0\n')
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n")
+    argv = ["--values", str(values), "--config", str(limits), "--pending", str(pending), "--readme", str(readme)]
+    assert results_table.main(argv) == 1

@@ -16,9 +16,38 @@ The output stage is an all-PMOS floating current mirror (Aliahmad, High Voltage 
 
 ## Results
 
-Figures of `signoff run signoff/tsuba.toml` on the schematic (no block is drawn yet), at the typical corner (tt, 5.0 V, 27 C) and the worst of the three corners. Rows marked open stand in signoff/pending.
+Figures of `signoff run signoff/tsuba.toml` on the schematic, since no block is drawn yet. Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Rows marked open stand in signoff/pending. The table is written by `python3 scripts/results_table.py --readme README.md` after a run.
 
-RESULTS_TABLE
+<!-- results: written by scripts/results_table.py from build/signoff/tsuba/spec/values.csv -->
+| Row | Limit | Unit | Typical (tt) | Worst | Where | Status | Source |
+|---|---|---|---|---|---|---|---|
+| wake_fast | <= 3 | us | 1.014 | 1.566 | slow_cold fast_mode=1 | met | schematic |
+| wake_lp | <= 25 | us | 8.528 | 14.87 | slow_cold fast_mode=0 | met | schematic |
+| ugb_fast | >= 2 | MHz | 2.425 | 2.096 | slow_cold fast_mode=1 | met | schematic |
+| pm_fast | >= 45 | deg | 61.32 | 60.59 | fast_hot fast_mode=1 | met | schematic |
+| idd_fast | <= 800 | uA | 739.9 | 739.9 | tt fast_mode=1 | met | schematic |
+| idd_lp | <= 100 | uA | 84.79 | 84.79 | tt fast_mode=0 | met | schematic |
+| idd_off | <= 200 | nA |  | 3.126 | fast_hot | met | schematic |
+| offset | >= -8 and <= 8 | mV | 3.152 | 3.152 | tt sample 6 | met | schematic |
+| follow_tt | <= 2 | mV | 0.2872 | 0.2872 | tt | met | schematic |
+| follow | <= 2 | mV | 0.2872 | 0.7634 | fast_hot | met | schematic |
+| stable_outer | >= 45 | deg | 53.11 | 51.78 | slow_cold fast_mode=0 | met | schematic |
+| stable_outer_gain | >= 10 | dB | 8.396 | 7.291 | slow_cold fast_mode=1 | missed, open | schematic |
+| stable_inner | >= 45 | deg | 45.8 | 42.04 | fast_hot fast_mode=0 | missed, open | schematic |
+| stable_inner_gain | >= 10 | dB | 10.28 | 8.804 | fast_hot fast_mode=0 | missed, open | schematic |
+| startup_fast | <= 3 | us | 0 | 0 | tt fast_mode=1 | met | schematic |
+| startup_lp | <= 25 | us | 1.016 | 1.317 | slow_cold fast_mode=0 | met | schematic |
+| model_wake | >= -15 and <= 15 | % | | | | not measured | |
+| iq_accuracy | >= -25 and <= 25 | % | 115.4 | 130.6 | fast_hot sample 2 | stretch, missed | schematic |
+| thd_tt | <= -60 | dBc | -77.99 | -77.99 | tt | stretch, met | schematic |
+| thd_model | <= -60 | dBc | | | | stretch, not measured | |
+| wake_dip | <= 50 | mV | 28.06 | 34.51 | slow_cold fast_mode=0 | met | schematic |
+| wake_well | <= 300 | mV | 168.3 | 206.6 | fast_hot fast_mode=1 | met | schematic |
+| wake_low_fast | <= 3 | us | 0.8643 | 1.362 | slow_cold fast_mode=1 | met | schematic |
+| wake_low_lp | <= 25 | us | 6.641 | 11.37 | slow_cold fast_mode=0 | met | schematic |
+| wake_low_well | <= 300 | mV | 27.01 | 54.31 | fast_hot fast_mode=1 | met | schematic |
+| follow_well | <= 300 | mV | 179.2 | 219.9 | fast_hot | met | schematic |
+<!-- end of results -->
 
 The fast-mode wake-up at the typical corner (`make wake`, schematic):
 
@@ -26,11 +55,11 @@ The fast-mode wake-up at the typical corner (`make wake`, schematic):
 
 ## Modes
 
-| en | fast | Mode | Bias per output | Supply current (tt, schematic) |
+| en | fast | Mode | Bias per output | Compensation |
 |---|---|---|---|---|
-| 0 | x | power-down | 0 | IDD_OFF |
-| 1 | 1 | fast | 10 uA | IDD_FAST |
-| 1 | 0 | low power | 1 uA | IDD_LP |
+| 0 | x | power-down | 0 | clamps set, output high impedance |
+| 1 | 1 | fast | 10 uA | fast capacitors |
+| 1 | 0 | low power | 1 uA | low-power capacitors |
 
 ## Ports
 
