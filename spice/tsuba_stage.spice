@@ -6,8 +6,8 @@ xmpd vss pd_gate out out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 m=30 ad=19.14 a
 xmmir pd_gate pd_gate mirror out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ unit, same density as mpd
 
 * second gain stage
-xmgain mirror drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um2 for the 1:4 split
-xmbypass pd_gate drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four fifths of the reference
+xmgain mirror drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short for gm2 against the 7.2 pF on pd_gate
+xmbypass pd_gate drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four fifths of the reference
 
 * current limiter, twice the reference
 xmlim lim limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,7 +21,7 @@ xmreps rep ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd
 xmclps clampref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
 
 * replica of the drive level
-xmrep rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mgain density at half its current
+xmrep rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mgain density at half its current
 
 * well clamp
 * clampref sits one V_SG below out, so the clamps conduct only once mirror or pd_gate climbs above out
@@ -36,7 +36,7 @@ xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF more in low po
 xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF around mpu, more slows the inner loop at VDD - 1 V
-xcpd pd_gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF holds pd_gate, so mpd loads out with its gm
+xcpd pd_gate vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF holds pd_gate, so mpd loads out with its gm
 
 * start interlock
 * arm charges from a copy of the reference once en rises, so the release follows the bias start and holds until en falls
@@ -50,7 +50,7 @@ xmreln rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 
 * drive preset
 * a replica of mgain and mbypass at the full reference pulls drive to its working level before release
-xmpre prerep prerep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 m=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpre prerep prerep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpres prerep ibias presw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpresw presw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpreset drive rel prerep vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

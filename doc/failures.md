@@ -12,7 +12,24 @@ Each failure met while building the buffer, with its cause and its fix.
 
 **The interlock stayed locked with the input below the output.** Released by a replica of mgain outrunning a replica of mref, the latch never set when the OTA held drive at vdd (input 1.75 V, output at mid-supply), which the operating point of loop_outer showed at 1.75 V. The release now follows the bias alone: a copy of the reference charges arm once en rises.
 
-**Both loops rang near 8 MHz.** pd_gate has no low impedance to ground, so it follows out through C_gs of mpd and mpd gives out no conductance at high frequency. Together with C_outer this left a lightly damped pair near 8 MHz and gain margins of -5 dB (outer) and -5 dB (inner). A 5 pF capacitor on pd_gate, 2 kohm in series with C_outer and a Miller capacitor of 18 pF in the amp's fast mode bring the typical-corner margins to 48 degrees and 7 dB (outer) and 53 degrees and 18 dB (inner). The outer gain margin is still below its 10 dB row.
+**Both loops rang near 8 MHz.** pd_gate has no low impedance to ground, so it follows out through C_gs of mpd and mpd gives out no conductance at high frequency. Together with C_outer this left a lightly damped pair near 8 MHz and gain margins of -5 dB in both loops. A capacitor on pd_gate, a resistor in series with C_outer and larger Miller capacitors in the amp now damp it. The attempts on the outer gain margin in fast mode at tt, each with the figure it gave:
+
+| Attempt | Outer gain margin | Crossover (tt) | Other effect |
+|---|---|---|---|
+| 5 pF on pd_gate, 2 kohm with C_outer, amp fast Miller 18 pF | 7.1 dB | 2.27 MHz | inner loop 53 degrees |
+| 4 kohm with C_outer | 8.4 dB | 2.43 MHz | slow_cold crossover 2.10 MHz |
+| mpd, mmir and mpu a third wider | 8.0 dB | 2.42 MHz | none useful |
+| 4 kohm, 6 kohm or 8 kohm with 4 pF or 5 pF on pd_gate | 5.6 to 9.7 dB | up to 3.2 MHz | inner loop down to 32 degrees |
+| 7.2 pF on pd_gate, mgain and mbypass at L = 1 um | 10.5 dB | 2.26 MHz | slow_cold crossover 1.88 MHz |
+| the same with C_outer 10 % smaller | 9.2 dB | 2.46 MHz | slow_cold crossover 2.03 MHz |
+
+The last but one is kept, because it meets every row at tt. At slow_cold the crossover and the gain margin cannot both be met with this output stage, since the crossover spreads by 1.5 over the corners while the output pole does not follow it.
+
+**Operating points of the loop benches were wrong.** Newton and gmin stepping settled on states that no power-up reaches. One held the release latch half set, which shunted the reference through the two mref gate switches, and another left the amp balanced with 0.1 V between its inputs. mref is now switched in its source, and the loop benches take their operating point from a transient with a ramped supply (ngspice optran), the same sequence as a power-up.
+
+**A mode change moves the output by about 0.9 V.** When fast falls with the output at VDD - 1 V, the amp's first-stage level follows its current density, so pu_gate steps up and mpu loses the load current for about 10 us. Splitting mgain and mbypass into units that leave in low power did not help, because the step comes from the amp, and it lowered the quiescent current enough to slow the recovery from sinking (THD fell to -33 dBc), so it was taken back. The amp's second stage is the next place to fix.
+
+**The low-power release came before the preset.** In low power the extra 6 pF of C_outer on drive made the preset three times slower than the release, so out dipped by 360 mV at slow_cold. The release current is now an eighth of the reference, which delays it to 0.4 us in fast mode and 4 us in low power.
 
 **The quiescent current is 70 % above the mirror ratio.** mpd and mmir at L = 0.5 um see V_SD of about 2.5 V and 1 V, so channel-length modulation sets the ratio at 55 instead of 30. At L = 1 um the error falls to 12 %, but the larger gate capacitance cost both loops their margin, so the first cut keeps L = 0.5 um and the stretch row stays open.
 
