@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
 WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
 
-.PHONY: deps wake test unit signoff pending blocks clean
+.PHONY: deps wake test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,6 +36,23 @@ blocks:
 		benches=$$(awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name/ {gsub(/name = |"/, ""); print; bench = 0}' $$config); \
 		$(SIGNOFF) sim $$config $$benches --corner tt || exit 1; \
 	done
+
+# longer runs, recorded in doc/sweeps.md
+sweeps: crosscheck offset300 wake-mismatch overload
+
+crosscheck:
+	$(SIGNOFF) sim signoff/tsuba.toml step --corner tt --at fast_mode=0,1
+
+offset300: deps
+	$(SIGNOFF) sim signoff/tsuba.toml offset --corner tt --samples 300
+	$(PYTHON) scripts/offset_sigma.py build/signoff/tsuba.sim.offset/spec/offset
+
+# fast mode only: signoff sim judges every row of a bench at the mode that --at forces
+wake-mismatch:
+	$(SIGNOFF) sim signoff/tsuba.toml wake wake_low --corner tt --samples 20
+
+overload:
+	$(SIGNOFF) sim signoff/tsuba.toml overload --corner tt,slow_cold,fast_hot --at fast_mode=0,1
 
 clean:
 	rm -rf build

@@ -37,13 +37,14 @@ Review of the plan
        stiff the reading has a right-half-plane pole.
      - serious
      - The inner loop is broken between amp_out and pu_gate, which tsuba_loops brings out.
-     - loop_inner. The cross-check against the overshoot of a 10 mV step is not built yet (pending).
+     - loop_inner, and ``make crosscheck`` (testbench step), whose 10 mV steps at the same three levels are
+       recorded in doc/sweeps.md.
    * - 4
      - With mpd near moderate inversion the output pole sits near 2.4 MHz, and through C_outer it becomes a
        lightly damped pair, so the gain margin is about 3 dB while the phase margin looks fine.
      - serious
-     - mpu and mpd near W/L 4000, gain-margin rows beside the phase-margin rows, and a 5 pF capacitor on
-       pd_gate so that mpd loads out with its own gm.
+     - mpu and mpd near W/L 4000, gain-margin rows beside the phase-margin rows, and a 7.2 pF capacitor on
+       pd_gate so that mpd holds its gm at out above the crossover.
      - loop_outer and loop_inner print gm_db at every level, mode and corner. supply prints gm and
        gm*n*UT/ID of mpu and mpd at mid-supply.
    * - 5
@@ -57,7 +58,8 @@ Review of the plan
      - serious
      - Pair constants of 11.6 and 17 mV um, sizes set in low-power mode. The OTA input pair has 243 um2,
        the folding sources 700 um2 and the mirror 195 um2 per device.
-     - offset with 20 samples in both modes. The 300-sample make target is not built yet.
+     - offset with 20 samples in both modes at mid-supply and 2.0 V, and ``make offset300``, recorded in
+       doc/sweeps.md.
    * - 7
      - A Miller capacitor parked at vdd and swapped onto its node lifts it by about 1 V at a mode change.
      - serious
@@ -71,7 +73,7 @@ Review of the plan
      - minor
      - A PMOS limiter at twice the reference in the common source of mgain and mbypass, and a well clamp
        on mirror and pd_gate.
-     - The overload run for the datasheet is not built yet.
+     - ``make overload`` (testbench overload) at every corner in both modes, recorded in doc/sweeps.md.
    * - 9
      - Near weak inversion the quiescent-current error leaves only about 8 mV at -40 C.
      - minor
@@ -104,15 +106,16 @@ Second reading of the plan
        fully on.
      - serious
      - pu_gate is held at vdd until release, by a PMOS that is stronger than the amp's limited pull-down.
-     - wake and wake_low at every corner. Wake-up with mismatch samples is not run yet.
+     - wake and wake_low at every corner, and ``make wake-mismatch`` with 20 samples, recorded in
+       doc/sweeps.md.
    * - 3
      - The current limiter bounds current but not voltage, so pd_gate and mirror can rise more than 0.3 V
        above out and forward-bias the out well.
      - serious
      - A voltage clamp. A PMOS replica biased one V_SG below out drives two PMOS clamps on mirror and
        pd_gate, which conduct once either climbs above out.
-     - well_mv from wake, wake_low, start and follow, with rows wake_well, wake_low_well and follow_well.
-       The overload run is not built yet.
+     - well_mv from wake, wake_low, start, follow and overload, with rows wake_well, wake_low_well and
+       follow_well.
    * - 4
      - The outer loop is weakest where the load sinks exactly the quiescent current and mpu is off, a level
        that was neither budgeted nor measured.

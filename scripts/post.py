@@ -26,7 +26,8 @@ def transient(args):
         print(f"dip_mv = {(start_level - out[after].min()) * 1e3:.4g}")
 
     # well rule: mirror and pd_gate stay below out + 0.3 V
-    rise = [measure.column(data, node)[after] - out[after] for node in args.well]
+    window = time >= (args.start if args.well_start is None else args.well_start)
+    rise = [measure.column(data, node)[window] - out[window] for node in args.well]
     if rise:
         print(f"well_mv = {max(r.max() for r in rise) * 1e3:.4g}")
 
@@ -67,6 +68,7 @@ def main(argv=None):
     settle.add_argument("--tolerance", type=float, default=1.5e-3, help="settling band, V")
     settle.add_argument("--dip", action="store_true", help="print how far out fell below its start level")
     settle.add_argument("--well", nargs="*", default=[], help="nodes held below out + 0.3 V")
+    settle.add_argument("--well-start", type=float, help="start of the well window, s (default: --start)")
     settle.set_defaults(handler=transient)
 
     margins = commands.add_parser("loop", help="margins from Tian probe data, one file per level")

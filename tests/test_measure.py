@@ -263,6 +263,19 @@ def test_post_well_takes_worst(tmp_path, monkeypatch, capsys, mirror, pd_gate):
     assert float(lines["dip_mv"]) == pytest.approx(0, abs=0.01)
 
 
+def test_post_well_window(tmp_path, monkeypatch, capsys):
+    # the bump at 1.5 us is seen from 1 us but not from 2 us
+    wake_file(tmp_path / "wake.txt", 0.2, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ["transient", "wake.txt", "--start", "2e-6", "--well", "v(mirror)"]
+    assert post.main(argv) == 0
+    late = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert post.main(argv + ["--well-start", "1e-6"]) == 0
+    early = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(late["well_mv"]) < 1
+    assert float(early["well_mv"]) == pytest.approx(200, abs=2)
+
+
 def test_post_dip_sign(tmp_path, monkeypatch, capsys):
     time, out = exponential(0.5e-6, start=1.5e-6)
     out = out - 0.04 * np.exp(-((time - 1.2e-6) / 0.05e-6) ** 2)

@@ -27,7 +27,7 @@ The last but one is kept, because it meets every row at tt. At slow_cold the cro
 
 **Operating points of the loop benches were wrong.** Newton and gmin stepping settled on states that no power-up reaches. One held the release latch half set, which shunted the reference through the two mref gate switches, and another left the amp balanced with 0.1 V between its inputs. mref is now switched in its source, and the loop benches take their operating point from a transient with a ramped supply (ngspice optran), the same sequence as a power-up.
 
-**A mode change moves the output by about 0.9 V.** When fast falls with the output at VDD - 1 V, the amp's first-stage level follows its current density, so pu_gate steps up and mpu loses the load current for about 10 us. Splitting mgain and mbypass into units that leave in low power did not help, because the step comes from the amp, and it lowered the quiescent current enough to slow the recovery from sinking (THD fell to -33 dBc), so it was taken back. The amp's second stage is the next place to fix.
+**A mode change moved the output by about 0.9 V.** When fast falls with the output at VDD - 1 V, the amp's first-stage level followed its current density, so pu_gate stepped up and mpu lost the load current for about 10 us. Splitting mgain and mbypass into units that leave in low power did not help, because the step came from the amp, and it lowered the quiescent current enough to slow the recovery from sinking (THD fell to -33 dBc), so it was taken back. The amp's second stage now keeps the same current per unit in both modes (see tsuba_amp below), which brings the step to 147 mV at tt.
 
 **The low-power release came before the preset.** In low power the extra 6 pF of C_outer on drive made the preset three times slower than the release, so out dipped by 360 mV at slow_cold. The release current is now an eighth of the reference, which delays it to 0.4 us in fast mode and 4 us in low power.
 
@@ -64,5 +64,13 @@ The last but one is kept, because it meets every row at tt. At slow_cold the cro
 **The gain fell to 73 dB at VDD - 1 V.** The first-stage output sat 2.1 V below vdd, so the pair left saturation. Wider, shorter loads and second stage bring that drop to about 1.2 V.
 
 **The fast-mode crossover rose to 4.3 MHz at slow_cold.** The nulling resistor put its zero below the crossover. The resistor and capacitor were resized.
+
+**The second stage changed its level with the mode.** The voltage on first depended on the current per second-stage unit, which changed tenfold with the mode. Eight of the ten drive units now leave in low power and ten more sink units join, so each unit carries 2.5 uA in both modes. The swapped Miller capacitor became 18 pF always connected plus 52 pF added in low power, parked on the one-unit replica of the drive.
+
+**Switching the widths at the fast edge gave steps of 100 to 300 mV.** ibias takes 0.05 to 0.3 us to settle after the edge, so the current per unit ran ahead of or behind the width change. A small comparator now switches the widths when ibias passes about half its fast value.
+
+**The low-power inner loop rang with one unit and 18 pF.** The second stage's gm was too low for the crossover. Two units stay in low power, with 70 pF in all and a 52 kohm and 150 kohm nulling pair of equal time constants.
+
+**The fast outer gain margin fell to 8.5 dB at slow_cold with the new switch.** The series switch had added about 3 kohm to the fast nulling resistor. The resistor is now 7.5 kohm plus about 1.4 kohm of switch.
 
 **The parking replica missed the working voltage by 17 mV.** A device at a tenth of the width does not hold the same V_SG at the same current density. The replica is now one unit of the second-stage device and one unit of its sink.
