@@ -21,32 +21,32 @@ Figures of `signoff run signoff/tsuba.toml` on the schematic, since no block is 
 <!-- results: written by scripts/results_table.py from build/signoff/tsuba/spec/values.csv -->
 | Row | Limit | Unit | Typical (tt) | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 1.014 | 1.566 | slow_cold fast_mode=1 | met | schematic |
-| wake_lp | <= 25 | us | 8.528 | 14.87 | slow_cold fast_mode=0 | met | schematic |
-| ugb_fast | >= 2 | MHz | 2.425 | 2.096 | slow_cold fast_mode=1 | met | schematic |
-| pm_fast | >= 45 | deg | 61.32 | 60.59 | fast_hot fast_mode=1 | met | schematic |
-| idd_fast | <= 800 | uA | 739.9 | 739.9 | tt fast_mode=1 | met | schematic |
-| idd_lp | <= 100 | uA | 84.79 | 84.79 | tt fast_mode=0 | met | schematic |
-| idd_off | <= 200 | nA |  | 3.126 | fast_hot | met | schematic |
-| offset | >= -8 and <= 8 | mV | 3.152 | 3.152 | tt sample 6 | met | schematic |
-| follow_tt | <= 2 | mV | 0.2872 | 0.2872 | tt | met | schematic |
-| follow | <= 2 | mV | 0.2872 | 0.7634 | fast_hot | met | schematic |
-| stable_outer | >= 45 | deg | 53.11 | 51.78 | slow_cold fast_mode=0 | met | schematic |
-| stable_outer_gain | >= 10 | dB | 8.396 | 7.291 | slow_cold fast_mode=1 | missed, open | schematic |
-| stable_inner | >= 45 | deg | 45.8 | 42.04 | fast_hot fast_mode=0 | missed, open | schematic |
-| stable_inner_gain | >= 10 | dB | 10.28 | 8.804 | fast_hot fast_mode=0 | missed, open | schematic |
-| startup_fast | <= 3 | us | 0 | 0 | tt fast_mode=1 | met | schematic |
-| startup_lp | <= 25 | us | 1.016 | 1.317 | slow_cold fast_mode=0 | met | schematic |
+| wake_fast | <= 3 | us | 0.9717 | 1.53 | slow_cold fast_mode=1 | met | schematic |
+| wake_lp | <= 25 | us | 9.476 | 16.64 | slow_cold fast_mode=0 | met | schematic |
+| ugb_fast | >= 2 | MHz | 2.256 | 1.873 | slow_cold fast_mode=1 | missed, open | schematic |
+| pm_fast | >= 45 | deg | 56.55 | 54.63 | slow_cold fast_mode=1 | met | schematic |
+| idd_fast | <= 800 | uA | 742.3 | 742.3 | tt fast_mode=1 | met | schematic |
+| idd_lp | <= 100 | uA | 89.47 | 89.47 | tt fast_mode=0 | met | schematic |
+| idd_off | <= 200 | nA |  | 3.792 | fast_hot | met | schematic |
+| offset | >= -8 and <= 8 | mV | 3.156 | 3.156 | tt sample 6 | met | schematic |
+| follow_tt | <= 2 | mV | 0.2897 | 0.2897 | tt | met | schematic |
+| follow | <= 2 | mV | 0.2897 | 0.7929 | fast_hot | met | schematic |
+| stable_outer | >= 45 | deg | 48.08 | 44.56 | slow_cold fast_mode=0 | missed, open | schematic |
+| stable_outer_gain | >= 10 | dB | 10.55 | 10.05 | slow_cold fast_mode=1 | met | schematic |
+| stable_inner | >= 45 | deg | 59.24 | 52.23 | slow_cold fast_mode=1 | met | schematic |
+| stable_inner_gain | >= 10 | dB | 14.52 | 14.07 | fast_hot fast_mode=0 | met | schematic |
+| startup_fast | <= 3 | us | 0 | 0.1026 | slow_cold fast_mode=1 | met | schematic |
+| startup_lp | <= 25 | us | 1.214 | 1.609 | slow_cold fast_mode=0 | met | schematic |
 | model_wake | >= -15 and <= 15 | % | | | | not measured | |
-| iq_accuracy | >= -25 and <= 25 | % | 115.4 | 130.6 | fast_hot sample 2 | stretch, missed | schematic |
-| thd_tt | <= -60 | dBc | -77.99 | -77.99 | tt | stretch, met | schematic |
+| iq_accuracy | >= -25 and <= 25 | % | 107.2 | 123.6 | fast_hot sample 2 | stretch, missed | schematic |
+| thd_tt | <= -60 | dBc | -78.57 | -78.57 | tt | stretch, met | schematic |
 | thd_model | <= -60 | dBc | | | | stretch, not measured | |
-| wake_dip | <= 50 | mV | 28.06 | 34.51 | slow_cold fast_mode=0 | met | schematic |
-| wake_well | <= 300 | mV | 168.3 | 206.6 | fast_hot fast_mode=1 | met | schematic |
-| wake_low_fast | <= 3 | us | 0.8643 | 1.362 | slow_cold fast_mode=1 | met | schematic |
-| wake_low_lp | <= 25 | us | 6.641 | 11.37 | slow_cold fast_mode=0 | met | schematic |
-| wake_low_well | <= 300 | mV | 27.01 | 54.31 | fast_hot fast_mode=1 | met | schematic |
-| follow_well | <= 300 | mV | 179.2 | 219.9 | fast_hot | met | schematic |
+| wake_dip | <= 50 | mV | 27.59 | 30.53 | slow_cold fast_mode=1 | met | schematic |
+| wake_well | <= 300 | mV | 168.8 | 208.3 | fast_hot fast_mode=1 | met | schematic |
+| wake_low_fast | <= 3 | us | 1.092 | 1.884 | slow_cold fast_mode=1 | met | schematic |
+| wake_low_lp | <= 25 | us | 7.373 | 11.74 | slow_cold fast_mode=0 | met | schematic |
+| wake_low_well | <= 300 | mV | 30.65 | 58.01 | fast_hot fast_mode=1 | met | schematic |
+| follow_well | <= 300 | mV | 179.1 | 221 | fast_hot | met | schematic |
 <!-- end of results -->
 
 The fast-mode wake-up at the typical corner (`make wake`, schematic):
@@ -80,7 +80,7 @@ The fast-mode wake-up at the typical corner (`make wake`, schematic):
 | benches/blocks/ | testbenches of tsuba_bias, tsuba_ota and tsuba_amp alone, with their own configurations |
 | scripts/ | settling, loop-margin and distortion measurements read from the testbench data, and the wake-up plot |
 | signoff/ | the sign-off configuration, the locked limits and the list of open rows |
-| doc/ | the design review, the failure log and the plots |
+| doc/ | the datasheet, the design review, the failure log, the recorded sweeps and the plots |
 
 ## Sign-off
 
@@ -95,4 +95,4 @@ make wake
 make test
 ```
 
-`make blocks` runs every block testbench at the typical corner. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.
+`make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner and the 10 mV step cross-check of the loop margins. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.
