@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
 WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
 
-.PHONY: deps wake test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean
+.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -12,6 +12,11 @@ deps:
 wake: deps
 	$(SIGNOFF) sim signoff/tsuba.toml wake --corner tt --at fast_mode=1
 	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN)/wake.txt doc/wake_tt_fast.png
+
+# outer-loop return ratio at the typical corner, fast mode, with its plot
+loop: deps
+	$(SIGNOFF) sim signoff/tsuba.toml loop_outer --corner tt --at fast_mode=1
+	$(PYTHON) scripts/plot_loop.py build/signoff/tsuba.sim.loop_outer/spec/loop_outer/tt_fast_mode_1.0 doc/loop_outer_tt_fast.png
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

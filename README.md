@@ -95,4 +95,4 @@ make wake
 make test
 ```
 
-`make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner and the 10 mV step cross-check of the loop margins. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.
+`make loop` plots the outer-loop return ratio at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner and the 10 mV step cross-check of the loop margins. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.

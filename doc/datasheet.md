@@ -46,3 +46,9 @@ A change from fast to low power with the output at VDD - 1 V moves the output by
 ![fast-mode wake-up](wake_tt_fast.png)
 
 The fast-mode wake-up at tt (`make wake`, schematic). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and a replica presets drive, so the output does not move the wrong way (at most 31 mV down at any corner, row wake_dip).
+
+## Outer loop
+
+![outer-loop return ratio](loop_outer_tt_fast.png)
+
+The return ratio of the outer loop in fast mode at tt, at the four output levels of the stability rows (`make loop`, Tian probe at fb_outer, schematic). The crossover stays between 2.3 and 2.6 MHz at every level, because the output stage acts as a unity-gain buffer in both sourcing and sinking.
