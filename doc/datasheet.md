@@ -51,4 +51,4 @@ The fast-mode wake-up at tt (`make wake`, schematic). At the enable edge, pd_gat
 
 ![outer-loop return ratio](loop_outer_tt_fast.png)
 
-The return ratio of the outer loop in fast mode at tt, at the four output levels of the stability rows (`make loop`, Tian probe at fb_outer, schematic). The crossover stays between 2.3 and 2.6 MHz at every level, because the output stage acts as a unity-gain buffer in both sourcing and sinking.
+The return ratio of the outer loop in fast mode at tt, at the four output levels of the stability rows (`make loop`, Tian probe at fb_outer, schematic). The crossover stays between 2.2 and 2.5 MHz at every level, because the output stage acts as a unity-gain buffer in both sourcing and sinking.
