@@ -1,4 +1,4 @@
-* both loops brought out: fb_outer returns to the OTA, amp_out drives pu_gate
+* both loops broken out for the loop testbenches
 .subckt tsuba_loops in fb_outer amp_out pu_gate out en fast vdd vss
 xbias en fast en_b fast_b ibias_ota ibias_amp ibias_ref vdd vss tsuba_bias
 xota fb_outer in drive ibias_ota en en_b vdd vss tsuba_ota
