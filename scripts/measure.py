@@ -82,6 +82,19 @@ def settle_time(time, value, start, tolerance, final=None):
     return exit_time - start
 
 
+def return_ratio_file(path):
+    """Frequency and return ratio from the file of one level of a loop testbench."""
+    data = read_wrdata(path)
+    ratio = tian_return_ratio(column(data, "va"), column(data, "vb"), column(data, "ib"))
+    return column(data, "frequency"), ratio
+
+
+def unwrapped_phase(gain):
+    """Phase in degrees, unwrapped and starting within +-180 degrees."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return phase - 360.0 * np.round(phase[0] / 360.0)
+
+
 def loop_margins(frequency, gain):
     """Crossover, phase margin and gain margin of a return ratio.
 
@@ -103,8 +116,7 @@ def loop_margins(frequency, gain):
     if magnitude[0] <= 1:
         raise MeasureError("the return ratio is below one at the lowest frequency")
 
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360.0 * np.round(phase[0] / 360.0)
+    phase = unwrapped_phase(gain)
     if abs(phase[0]) > 90:
         raise MeasureError("the loop is not negative feedback at the lowest frequency")
 

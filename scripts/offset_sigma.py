@@ -58,7 +58,7 @@ def main(argv=None):
     except (OSError, SweepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"| Case | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |")
+    print("| Case | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |")
     print("|---|---|---|---|---|---|")
     for case, (mean, sigma, least, greatest) in table.items():
         print(f"| {case} | {len(paths)} | {mean:.3f} | {sigma:.3f} | {least:.3f} | {greatest:.3f} |")

@@ -23,13 +23,9 @@ def main(argv=None):
 
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     for name, label in LEVELS:
-        data = measure.read_wrdata(os.path.join(args.folder, f"loop_outer_{name}.txt"))
-        frequency = measure.column(data, "frequency")
-        ratio = measure.tian_return_ratio(measure.column(data, "va"), measure.column(data, "vb"), measure.column(data, "ib"))
-        phase = np.degrees(np.unwrap(np.angle(ratio)))
-        phase -= 360.0 * np.round(phase[0] / 360.0)
+        frequency, ratio = measure.return_ratio_file(os.path.join(args.folder, f"loop_outer_{name}.txt"))
         gain_axis.semilogx(frequency, 20 * np.log10(np.abs(ratio)), label=label)
-        phase_axis.semilogx(frequency, phase, label=label)
+        phase_axis.semilogx(frequency, measure.unwrapped_phase(ratio), label=label)
     gain_axis.axhline(0, color="grey", linewidth=0.8)
     phase_axis.axhline(-180, color="grey", linewidth=0.8)
     gain_axis.set_ylabel("|T| (dB)")

@@ -34,11 +34,7 @@ def transient(args):
 
 def loop(args):
     for path in args.files:
-        data = measure.read_wrdata(run_folder(path))
-        frequency = measure.column(data, "frequency")
-        ratio = measure.tian_return_ratio(
-            measure.column(data, "va"), measure.column(data, "vb"), measure.column(data, "ib")
-        )
+        frequency, ratio = measure.return_ratio_file(run_folder(path))
         crossover, phase_margin, gain_margin, bounded = measure.loop_margins(frequency, ratio)
         if args.ugb:
             print(f"{args.ugb} = {crossover / 1e6:.4g}")
