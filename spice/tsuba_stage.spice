@@ -30,13 +30,13 @@ xmclm vss clampref mirror out sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.
 xmclg vss clampref pd_gate out sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes the mbypass excess
 
 * compensation
-xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, f_u near 2.3 MHz with gm1 near 0.1 mS
+xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4 $ 6 pF, f_u near 2.3 MHz with gm1 near 0.1 mS
 xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=16 $ 4 k, zero damps the pd_gate and out pair
-xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF more in low power
+xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4 $ 6 pF more in low power
 xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on the high-impedance plate, a few kohm
 xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks the plate, carries no current
 xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF around mpu, more slows the inner loop at VDD - 1 V
-xcpd pd_gate vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF holds pd_gate, so mpd loads out with its gm
+xcpd pd_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.2 pF holds pd_gate, so mpd loads out with its gm
 
 * start interlock
 * arm charges from a copy of the reference once en rises, so the release follows the bias start and holds until en falls
