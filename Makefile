@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
 WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
 
-.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean
+.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,7 +43,7 @@ blocks:
 	done
 
 # longer runs, recorded in doc/sweeps.md
-sweeps: crosscheck offset300 wake-mismatch overload
+sweeps: crosscheck offset300 wake-mismatch overload supply-table
 
 crosscheck:
 	$(SIGNOFF) sim signoff/tsuba.toml step --corner tt --at fast_mode=0,1
@@ -58,6 +58,16 @@ wake-mismatch:
 
 overload:
 	$(SIGNOFF) sim signoff/tsuba.toml overload --corner tt,slow_cold,fast_hot --at fast_mode=0,1
+
+# supply current of each block at tt (schematic), and of the whole buffer at every corner;
+# the status of the corner run is ignored because signoff sim judges the tt-only supply rows
+# at the corners it is asked for, and the figures are read from each run's log instead
+supply-table:
+	$(SIGNOFF) sim signoff/tsuba.toml supply_blocks --corner tt --schematic --at fast_mode=0,1
+	-$(SIGNOFF) sim signoff/tsuba.toml supply --corner tt,slow_cold,fast_hot
+	@for run in build/signoff/tsuba.sim.supply/spec/supply/*; do \
+		grep -H "^idd_ua" $$run/run.log || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,7 +1,9 @@
-tsuba output-stage quiescent current against the mirror ratio, output at mid-supply
-.include ../spice/tsuba.spice
+tsuba output-stage quiescent current against the mirror ratio times the reference, output at mid-supply
+* the blocks are joined as in tsuba_loops, with ammeters in the stage reference and in the return of mpd
 .param fast_mode=1
 .param ratio=30
+* mmir carries one stage reference: mref sinks five and mbypass takes four of them
+.param share=1
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -12,20 +14,26 @@ ren enp en 1k
 vfast fastp 0 {fast_mode*vdd}
 rfast fastp fast 1k
 
-xdut in out en fast vdd 0 tsuba
+xbias en fast en_b fast_b ibias_ota ibias_amp ibias_bias vdd 0 tsuba_bias
+vref ibias_bias ibias_ref 0
+xota out in drive ibias_ota en en_b vdd 0 tsuba_ota
+xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd 0 vss_out tsuba_core
+vsink vss_out 0 0
 rload out mid 1k
 cload out 0 200p
 
+* ratio and share, read back by the control script
+vratio ratio_value 0 {ratio*share}
+
 .tran 5n 10u
 .control
-save @m.xdut.xloops.xcore.xstage.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloops.xcore.xstage.xmmir.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloops.xcore.xstage.xmpu.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vsink) i(vref) v(ratio_value)
 run
-meas tran mpd_id find @m.xdut.xloops.xcore.xstage.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id] at=10u
-meas tran mmir_id find @m.xdut.xloops.xcore.xstage.xmmir.msky130_fd_pr__pfet_g5v0d10v5[id] at=10u
-meas tran mpu_id find @m.xdut.xloops.xcore.xstage.xmpu.msky130_fd_pr__pfet_g5v0d10v5[id] at=10u
-let iq_ua = abs(mpd_id)*1e6
-let ratio = 30
-let error_pct = (abs(mpd_id)/(ratio*abs(mmir_id)) - 1)*100
-print iq_ua error_pct
+meas tran iq find i(vsink) at=10u
+meas tran iref find i(vref) at=10u
+let iq_ua = abs(iq)*1e6
+let iref_ua = abs(iref)*1e6
+let error_pct = (abs(iq)/(v(ratio_value)[0]*abs(iref)) - 1)*100
+print iq_ua iref_ua error_pct
 .endc
 .end

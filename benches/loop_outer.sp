@@ -12,7 +12,9 @@ ren enp en 1k
 vfast fastp 0 {fast_mode*vdd}
 rfast fastp fast 1k
 
-xdut in fb_outer pu_gate pu_gate out en fast vdd 0 tsuba_loops
+xdut in fb_outer pu_gate pu_gate out en fast vdd 0 vss_out tsuba_loops
+* ammeter in the return of mpd, which carries the quiescent current
+vsink vss_out 0 0
 vprobe fb_outer out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 rload out mid 1k
@@ -27,7 +29,7 @@ set wr_vecnames
 
 * quiescent current at mid-supply sets the level where the load sinks it
 op
-let iq = abs(@m.xdut.xcore.xstage.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iq = abs(i(vsink))
 let iq_ua = iq*1e6
 print iq_ua
 let level_sinkq = v(vdd)/2 - iq*1e3

@@ -1,5 +1,5 @@
 tsuba 10 mV input steps at the inner-loop levels, for the overshoot
-.include ../spice/tsuba.spice
+.include ../spice/tsuba_loops.spice
 .param fast_mode=1
 .param level={vdd/2}
 .param tstep={fast_mode > 0.5 ? 12u : 80u}
@@ -14,7 +14,9 @@ ren enp en 1k
 vfast fastp 0 {fast_mode*vdd}
 rfast fastp fast 1k
 
-xdut in out en fast vdd 0 tsuba
+xdut in out pu_gate pu_gate out en fast vdd 0 vss_out tsuba_loops
+* ammeter in the return of mpd, which carries the quiescent current
+vsink vss_out 0 0
 rload out mid 1k
 cload out 0 200p
 
@@ -24,7 +26,7 @@ vstop stop_time 0 {tstop}
 
 .tran 5n {tstop}
 .control
-save v(out) v(step_time) v(stop_time) v(vdd) @m.xdut.xloops.xcore.xstage.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(out) v(step_time) v(stop_time) v(vdd) i(vsink)
 
 * first run at mid-supply, which also gives the quiescent current for the next level
 run
@@ -34,7 +36,7 @@ let t_end = v(stop_time)[0] - 10n
 set t_step = "$&t_step"
 set t_probe = "$&t_probe"
 set t_end = "$&t_end"
-meas tran iq find @m.xdut.xloops.xcore.xstage.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id] at=$t_probe
+meas tran iq find i(vsink) at=$t_probe
 let level_halfq = v(vdd)[0]/2 - abs(iq)*0.5e3
 let level_high = v(vdd)[0] - 1
 set next_levels = ( "$&level_halfq" "$&level_high" )

@@ -1,7 +1,7 @@
 .include tsuba_amp.spice
 .include tsuba_stage.spice
 
-.subckt tsuba_core drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss
+.subckt tsuba_core drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss vss_out
 xamp out mirror amp_out ibias_amp en en_b fast fast_b vdd vss tsuba_amp
-xstage drive pu_gate mirror out ibias_ref en en_b fast fast_b vdd vss tsuba_stage
+xstage drive pu_gate mirror out ibias_ref en en_b fast fast_b vdd vss vss_out tsuba_stage
 .ends tsuba_core

@@ -1,8 +1,8 @@
-.subckt tsuba_stage drive pu_gate mirror out ibias en en_b fast fast_b vdd vss
+.subckt tsuba_stage drive pu_gate mirror out ibias en en_b fast fast_b vdd vss vss_out
 
 * output devices
 xmpu out pu_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 m=40 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W/L 4000, gm near 8 mS at the quiescent current
-xmpd vss pd_gate out out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 m=30 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 30 units of mmir
+xmpd vss_out pd_gate out out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 m=30 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 30 units of mmir
 xmmir pd_gate pd_gate mirror out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ unit, same density as mpd
 
 * second gain stage
