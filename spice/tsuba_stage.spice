@@ -2,20 +2,20 @@
 
 * output devices
 xmpu out pu_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 m=40 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W/L 4000, gm near 8 mS at the quiescent current
-xmpd vss pd_gate out out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=1 m=30 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 30 units of mmir
-xmmir pd_gate pd_gate mirror out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=1 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ unit, same density as mpd
+xmpd vss pd_gate out out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=1 m=30 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 30 units of mmir, L = 1 um holds the ratio within 20 % against the V_SD difference
+xmmir pd_gate pd_gate mirror out sky130_fd_pr__pfet_g5v0d10v5 w=66 l=1 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ unit, same W and L as an mpd unit
 
 * second gain stage
-xmgain mirror drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=7 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ short for gm2 against the 7.2 pF on pd_gate
-xmbypass pd_gate drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=21 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ four fifths of the reference
+xmgain mirror drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=7 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a quarter of the reference, 17.5 uA in mmir for the output gm at slow_cold
+xmbypass pd_gate drive lim vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=21 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three quarters of the reference, same density as the drive replicas
 
 * current limiter, twice the reference
-xmlim lim limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten diodes, 100 uA, in triode at 50 uA
+xmlim lim limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fourteen diodes, 140 uA, in triode at 70 uA
 xmlimd limg limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the reference
 
 * reference mirror
 xmnd ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for ibias, Vdsat 0.2 V
-xmref pd_gate ibias refs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA, saturated down to 0.25 V
+xmref pd_gate ibias refs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 70 uA, saturated down to 0.25 V
 xmlims limg ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one reference
 xmreps rep ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference
 xmclps clampref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
@@ -26,18 +26,18 @@ xmrep rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10
 * well clamp
 * clampref sits one V_SG below out, so the clamps conduct only once mirror or pd_gate climbs above out
 xmclpd clampref clampref out out sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ deep weak inversion, steep clamps
-xmclm vss clampref mirror out sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ leaks 5 % of mgain at mirror = out
+xmclm vss clampref mirror out sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leaks 6 % of mgain at mirror = out, holds mirror at the limiter share of mgain
 xmclg vss clampref pd_gate out sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes the mbypass excess
 
 * compensation
-xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=23 l=23 m=4 $ 6 pF, f_u near 2.3 MHz with gm1 near 0.1 mS
-xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 4 k, zero damps the pd_gate and out pair
-xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=10 $ 6 pF more in low power
+xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=23 l=23 m=4 $ 4.2 pF, with the zero keeps f_u above 2 MHz at slow_cold
+xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.5 k, zero near 4 MHz gives the phase lost to the pd_gate pole
+xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=10 $ 15 pF more in low power, where only mpd drives out at the crossover
 xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on the high-impedance plate, a few kohm
 xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks the plate, carries no current
-xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.45 pF around mpu, more slows the inner loop at VDD - 1 V
-xcpd pd_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 $ 7.2 pF holds pd_gate, so mpd loads out with its gm
-xrpd pd_gate pd_damp vss sky130_fd_pr__res_high_po w=1.41 l=5 $ test
+xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF around mpu, more slows the inner loop at VDD - 1 V
+xcpd pd_damp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 $ 14.4 pF holds pd_gate against the C_gs of mpd
+xrpd pd_gate pd_damp vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.4 k, damps the pd_gate and out pair in fast mode
 
 * start interlock
 * arm charges from a copy of the reference once en rises, so the release follows the bias start and holds until en falls
