@@ -23,7 +23,7 @@ Each failure met while building the buffer, with its cause and its fix.
 | 7.2 pF on pd_gate, mgain and mbypass at L = 1 um | 10.5 dB | 2.26 MHz | slow_cold crossover 1.88 MHz |
 | the same with C_outer 10 % smaller | 9.2 dB | 2.46 MHz | slow_cold crossover 2.03 MHz |
 
-The last but one is kept, because it meets every row at tt. At slow_cold the crossover and the gain margin cannot both be met with this output stage, since the crossover spreads by 1.5 over the corners while the output pole does not follow it.
+The last but one is kept, because it meets every row at tt. At slow_cold the crossover and the gain margin cannot both be met with this output stage, since the crossover spreads by 1.5 over the corners while the output pole does not follow it. Both were met later with a resistor in series with the pd_gate capacitor (see the longer mirror pair below).
 
 **Operating points of the loop benches were wrong.** Newton and gmin stepping settled on states that no power-up reaches. One held the release latch half set, which shunted the reference through the two mref gate switches, and another left the amp balanced with 0.1 V between its inputs. mref is now switched in its source, and the loop benches take their operating point from a transient with a ramped supply (ngspice optran), the same sequence as a power-up.
 
@@ -31,7 +31,25 @@ The last but one is kept, because it meets every row at tt. At slow_cold the cro
 
 **The low-power release came before the preset.** In low power the extra 6 pF of C_outer on drive made the preset three times slower than the release, so out dipped by 360 mV at slow_cold. The release current is now an eighth of the reference, which delays it to 0.4 us in fast mode and 4 us in low power.
 
-**The quiescent current is 70 % above the mirror ratio.** mpd and mmir at L = 0.5 um see V_SD of about 2.5 V and 1 V, so channel-length modulation sets the ratio at 55 instead of 30. At L = 1 um the error falls to 12 %, but the larger gate capacitance cost both loops their margin, so the first cut keeps L = 0.5 um and the stretch row stays open.
+**The quiescent current was 43 to 124 % above the mirror ratio.** mpd and mmir at L = 0.5 um see V_SD of about 2.5 V and 1 V, so channel-length modulation set the ratio at 43 to 67 instead of 30, and the quiescent current at slow_cold was the 280 uA that this left. The pair now has L = 1 um, and iq_ratio over 10 mismatch samples reads 0.1 to 18.1 % at tt, -4.1 to 19.1 % at slow_cold and 3.5 to 18.0 % at fast_hot. L = 2 um gives -0.7 to 14.6 %, but the mirror pair then carries four times the gate area, and with the compensation of the time the outer gain margin at slow_cold fell to 2.8 dB, so it was not kept.
+
+**The longer mirror pair cost both loops their margin.** At L = 1 um with the old split of mgain and mbypass (1:4) the quiescent current at slow_cold fell to 180 uA, and with it the outer loop to 29.8 degrees and 5.7 dB and the inner loop at VDD - 1 V to 28.3 degrees. mmir now takes a quarter of a 70 uA reference (17.5 uA, 306 uA of quiescent current at slow_cold and 507 uA at tt), which restores gm_mpd but not the inner loop. That loop, broken at pu_gate, sees out driven by mpd alone, so the outer loop with its pd_gate pole shows up as a resonance near 2 MHz in its return ratio. A 1.4 kohm resistor in series with the pd_gate capacitor damps the pair, and the amp's fast nulling resistor came down from 7.5 k to 5.2 k once the resonance was gone. The attempts on the inner phase margin at VDD - 1 V, fast mode, slow_cold, each with its figure:
+
+| Attempt | Inner loop at VDD - 1 V | Other effect |
+|---|---|---|
+| L = 1 um, mmir 10 uA, 7.2 pF on pd_gate, 4 k with C_outer | 28.3 degrees | outer 29.8 degrees, 5.7 dB |
+| mmir 15 uA, 10.8 pF on pd_gate | 44.9 degrees | crossover 1.64 MHz |
+| the same with 8 k with C_outer | 29.1 degrees | outer met, crossover 2.13 MHz |
+| mmir 17.5 uA, 14.4 pF on pd_gate, 8 k | 43.1 degrees | crossover 1.83 MHz |
+| 1.4 k in series with 14.4 pF on pd_gate, amp nulling 5.2 k, C_outer 4.2 pF with 9.5 k | 48.0 degrees | every loop row met, crossover 2.10 MHz |
+
+The last is kept. Its tt supply is 767 uA in fast mode and 86 uA in low power, against the specification's limits of 800 uA and 100 uA and its typical sums of about 360 uA and 36 uA. The quiescent current cannot come down, because with 15 uA in mmir (268 uA at slow_cold) the inner loop at VDD - 1 V fell to 40.5 degrees.
+
+**The low-power outer loop had 38.6 degrees at mid-supply.** At the low-power crossover the amp is too slow to move mpu, so only mpd drives out, as a follower loaded by the 1 kohm load with a gain of about one half, and the pd_gate pole falls by the same factor. The low-power part of C_outer went from 6 pF to 15 pF, which lowers that crossover to 0.13 MHz at slow_cold and gives 53 degrees at mid-supply. The low-power wake-up at slow_cold grew from 16.6 us to 21.7 us.
+
+**mirror rose 288 mV above out at the fast_hot wake-up.** The limiter now passes 140 uA, and a quarter of that reaches mirror through mgain until the amp turns mpu on. The mirror clamp went from 20 um to 40 um, which brings the rise to 206 mV.
+
+**The loop measurement refuses the low-power level where the load sinks the quiescent current.** There mpu carries about 0.2 uA, and the slow path through the amp adds a lag of about 0.5 degrees at 100 Hz, so the return ratio starts at -90.4 degrees (tt) and -90.9 degrees (slow_cold) at 100 Hz. With pu_gate held at vdd the same level starts at -88.9 degrees, so the lag comes from mpu. The loop measurement takes any start beyond -90 degrees for positive feedback and gives no figure. The same data, read without that test, give 53.1 degrees and 19.6 dB at tt and 52.5 degrees and 20.8 dB at slow_cold.
 
 ## tsuba_bias
 
