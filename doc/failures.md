@@ -45,7 +45,7 @@ The last but one is kept, because it meets every row at tt. At slow_cold the cro
 
 The last is kept. Its tt supply is 767 uA in fast mode and 86 uA in low power, against the specification's limits of 800 uA and 100 uA and its typical sums of about 360 uA and 36 uA. The quiescent current cannot come down, because with 15 uA in mmir (268 uA at slow_cold) the inner loop at VDD - 1 V fell to 40.5 degrees.
 
-**The low-power outer loop had 38.6 degrees at mid-supply.** At the low-power crossover the amp is too slow to move mpu, so only mpd drives out, as a follower loaded by the 1 kohm load with a gain of about one half, and the pd_gate pole falls by the same factor. The low-power part of C_outer went from 6 pF to 15 pF, which lowers that crossover to 0.13 MHz at slow_cold and gives 53 degrees at mid-supply. The low-power wake-up at slow_cold grew from 16.6 us to 21.7 us.
+**The low-power outer loop had 38.6 degrees at mid-supply.** At the low-power crossover the amp is too slow to move mpu, so only mpd drives out, as a follower loaded by the 1 kohm load with a gain of about one half, and the pd_gate pole falls by the same factor. The low-power part of C_outer went from 6 pF to 15 pF, which lowers that crossover to 0.13 MHz at slow_cold and gives 53 degrees at mid-supply. The low-power wake-up at slow_cold grew from 16.6 us to 21.8 us.
 
 **mirror rose 288 mV above out at the fast_hot wake-up.** The limiter now passes 140 uA, and a quarter of that reaches mirror through mgain until the amp turns mpu on. The mirror clamp went from 20 um to 40 um, which brings the rise to 206 mV.
 
