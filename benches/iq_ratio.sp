@@ -2,8 +2,8 @@ tsuba output-stage quiescent current against the mirror ratio times the referenc
 * the blocks are joined as in tsuba_loops, with ammeters in the stage reference and in the return of mpd
 .param fast_mode=1
 .param ratio=30
-* mmir carries one stage reference: mref sinks five and mbypass takes four of them
-.param share=1
+* mmir carries a quarter of the seven stage references that mref sinks
+.param share=1.75
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}

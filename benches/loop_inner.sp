@@ -44,13 +44,13 @@ foreach level $levels
   reset
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 20 100 1g
+  ac dec 20 1 1g
   let va = v(amp_out)
   let vb = v(pu_gate)
   set voltage_plot = $curplot
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 20 100 1g
+  ac dec 20 1 1g
   let ib = -i(vprobe)
   let va = {$voltage_plot}.va
   let vb = {$voltage_plot}.vb
