@@ -49,7 +49,7 @@ The last is kept. Its tt supply is 767 uA in fast mode and 86 uA in low power, a
 
 **mirror rose 288 mV above out at the fast_hot wake-up.** The limiter now passes 140 uA, and a quarter of that reaches mirror through mgain until the amp turns mpu on. The mirror clamp went from 20 um to 40 um, which brings the rise to 206 mV.
 
-**The loop measurement refuses the low-power level where the load sinks the quiescent current.** There mpu carries about 0.2 uA, and the slow path through the amp adds a lag of about 0.5 degrees at 100 Hz, so the return ratio starts at -90.4 degrees (tt) and -90.9 degrees (slow_cold) at 100 Hz. With pu_gate held at vdd the same level starts at -88.9 degrees, so the lag comes from mpu. The loop measurement takes any start beyond -90 degrees for positive feedback and gives no figure. The same data, read without that test, give 53.1 degrees and 19.6 dB at tt and 52.5 degrees and 20.8 dB at slow_cold.
+**The loop measurement refuses the low-power level where the load sinks the quiescent current.** There mpu carries about 0.2 uA, and the slow path through the amp adds a lag of about 0.5 degrees at 100 Hz, so the return ratio starts at -90.4 degrees (tt) and -90.9 degrees (slow_cold) at 100 Hz. With pu_gate held at vdd the same level starts at -88.9 degrees, so the lag comes from mpu. The loop measurement takes any start beyond -90 degrees for positive feedback and gives no figure. The loop testbenches now sweep from 1 Hz, where that level starts near -79 degrees, and the least low-power outer phase margin over the four levels reads 55.7 degrees at tt and 52.8 degrees at slow_cold (`signoff sim signoff/tsuba.toml loop_outer --corner tt,slow_cold,fast_hot`, schematic).
 
 ## tsuba_bias
 
