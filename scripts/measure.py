@@ -82,6 +82,41 @@ def settle_time(time, value, start, tolerance, final=None):
     return exit_time - start
 
 
+def excursion(time, value, start, direction):
+    """How far a waveform moves the wrong way after start, in its own unit.
+
+    direction is "falling" when the waveform must end below its level at start
+    (every rise above that level counts), "rising" when it must end above it
+    (every fall below it counts), and "steady" when it must stay put (every move
+    beyond the span between the start level and the last sample counts).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise MeasureError("excursion needs matching time and value vectors")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start lies outside the waveform")
+
+    start_level = np.interp(start, time, value)
+    final = value[-1]
+    after = value[time >= start]
+    if direction == "falling":
+        if final >= start_level:
+            raise MeasureError("the waveform does not end below its start level")
+        return max(after.max() - start_level, 0.0)
+    if direction == "rising":
+        if final <= start_level:
+            raise MeasureError("the waveform does not end above its start level")
+        return max(start_level - after.min(), 0.0)
+    if direction == "steady":
+        above = after.max() - max(start_level, final)
+        below = min(start_level, final) - after.min()
+        return max(above, below, 0.0)
+    raise MeasureError(f"unknown direction {direction}")
+
+
 def return_ratio_file(path):
     """Frequency and return ratio from the file of one level of a loop testbench."""
     data = read_wrdata(path)

@@ -32,6 +32,20 @@ def transient(args):
         print(f"well_mv = {max(r.max() for r in rise) * 1e3:.4g}")
 
 
+def wrong_way(args):
+    data = measure.read_wrdata(run_folder(args.file))
+    time = measure.column(data, "time")
+    moves = []
+    for direction in ("falling", "steady", "rising"):
+        for node in getattr(args, direction):
+            move = measure.excursion(time, measure.column(data, node), args.start, direction)
+            print(f"note: {node} ({direction}) moves {move * 1e3:.4g} mV the wrong way")
+            moves.append(move)
+    if not moves:
+        raise measure.MeasureError("no waveform named")
+    print(f"excursion_mv = {max(moves) * 1e3:.4g}")
+
+
 def loop(args):
     for path in args.files:
         frequency, ratio = measure.return_ratio_file(run_folder(path))
@@ -66,6 +80,14 @@ def main(argv=None):
     settle.add_argument("--well", nargs="*", default=[], help="nodes held below out + 0.3 V")
     settle.add_argument("--well-start", type=float, help="start of the well window, s (default: --start)")
     settle.set_defaults(handler=transient)
+
+    away = commands.add_parser("excursion", help="largest wrong-way move of the outputs after the enable edge")
+    away.add_argument("file")
+    away.add_argument("--start", type=float, required=True, help="enable edge, s")
+    away.add_argument("--falling", nargs="*", default=[], help="outputs that must end below their start level")
+    away.add_argument("--steady", nargs="*", default=[], help="outputs that must end at their start level")
+    away.add_argument("--rising", nargs="*", default=[], help="outputs that must end above their start level")
+    away.set_defaults(handler=wrong_way)
 
     margins = commands.add_parser("loop", help="margins from Tian probe data, one file per level")
     margins.add_argument("files", nargs="+")

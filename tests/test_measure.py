@@ -310,3 +310,102 @@ def test_post_loop(tmp_path, monkeypatch, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["ugb_mhz"]) == pytest.approx(measure.loop_margins(frequency, ratio)[0] / 1e6, rel=1e-3)
     assert float(lines["pm_deg"]) == pytest.approx(measure.loop_margins(frequency, ratio)[1], abs=0.01)
+
+
+# wrong-way excursion
+
+def wake(final, bumps, release=1.5e-6, stop=6e-6, level=2.5):
+    # settles from level toward final after release, with gaussian bumps (time, height) on top
+    time = np.linspace(0, stop, 6001)
+    step = np.where(time > release, 1 - np.exp(-(time - release) / 0.3e-6), 0.0)
+    value = level + (final - level) * step
+    for at, height in bumps:
+        value = value + height * np.exp(-((time - at) / 0.05e-6) ** 2)
+    return time, value
+
+
+def test_excursion_falling_counts_rise():
+    time, value = wake(1.75, [(1.3e-6, 0.06)])
+    rise = measure.excursion(time, value, 1e-6, "falling")
+    assert rise == pytest.approx(0.06, abs=0.001)
+    double = measure.excursion(*wake(1.75, [(1.3e-6, 0.12)]), 1e-6, "falling")
+    assert double == pytest.approx(0.12, abs=0.001)
+    clean = measure.excursion(*wake(1.75, []), 1e-6, "falling")
+    assert clean == pytest.approx(0.0, abs=1e-9)
+
+
+def test_excursion_rising_counts_fall():
+    time, value = wake(4.0, [(1.3e-6, -0.04)])
+    fall = measure.excursion(time, value, 1e-6, "rising")
+    assert fall == pytest.approx(0.04, abs=0.001)
+    double = measure.excursion(*wake(4.0, [(1.3e-6, -0.08)]), 1e-6, "rising")
+    assert double == pytest.approx(0.08, abs=0.001)
+
+
+def test_excursion_before_start_ignored():
+    time, value = wake(1.75, [(0.5e-6, 0.3)])
+    assert measure.excursion(time, value, 1e-6, "falling") == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.03, -0.05, 0.048), (-0.05, 0.07, 0.07)])
+def test_excursion_steady_both_ways(first, second, worst):
+    # final 2 mV above the start: a rise counts from the final value, a fall from the start
+    time, value = wake(2.502, [(1.3e-6, first), (2.5e-6, second)])
+    assert measure.excursion(time, value, 1e-6, "steady") == pytest.approx(worst, abs=0.001)
+
+
+def test_excursion_wrong_direction_fails():
+    time, value = wake(1.75, [])
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, value, 1e-6, "rising")
+    time, value = wake(4.0, [])
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, value, 1e-6, "falling")
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, value, 1e-6, "sideways")
+
+
+def test_excursion_start_outside_fails():
+    time, value = wake(1.75, [])
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, value, 7e-6, "falling")
+
+
+def wake_way_file(path, low_bump, mid_bump, high_dip):
+    time, low = wake(1.75, [(1.3e-6, low_bump)])
+    mid = wake(2.5, [(1.3e-6, mid_bump)])[1]
+    high = wake(4.0, [(1.3e-6, -high_dip)])[1]
+    write_wrdata(path, {"time": time, "v(outlow)": low, "v(outmid)": mid, "v(outhigh)": high})
+
+
+WAKE_WAY = ["excursion", "wake_way.txt", "--start", "1e-6", "--falling", "v(outlow)", "--steady", "v(outmid)",
+            "--rising", "v(outhigh)"]
+
+
+@pytest.mark.parametrize("mid, high, worst", [(0.12, 0.03, 120), (0.03, 0.09, 90)])
+def test_post_excursion_takes_worst(tmp_path, monkeypatch, capsys, mid, high, worst):
+    wake_way_file(tmp_path / "wake_way.txt", 0.0, mid, high)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(WAKE_WAY) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["excursion_mv"]) == pytest.approx(worst, rel=0.08)
+
+
+def test_post_excursion_missing_vector_fails(tmp_path, monkeypatch):
+    time, low = wake(1.75, [])
+    write_wrdata(tmp_path / "wake_way.txt", {"time": time, "v(outlow)": low})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(WAKE_WAY) == 1
+
+
+def test_post_excursion_garbled_fails(tmp_path, monkeypatch):
+    (tmp_path / "wake_way.txt").write_text("time v(outlow) v(outmid) v(outhigh)\n0 2.5 2.5 2.5\n1e-6 2.5 x 2.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(WAKE_WAY) == 1
+    assert post.main(["excursion", "absent.txt", "--start", "1e-6", "--falling", "v(outlow)"]) == 1
+
+
+def test_post_excursion_needs_a_node(tmp_path, monkeypatch):
+    wake_way_file(tmp_path / "wake_way.txt", 0.0, 0.0, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["excursion", "wake_way.txt", "--start", "1e-6"]) == 1
