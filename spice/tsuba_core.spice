@@ -2,6 +2,6 @@
 .include tsuba_stage.spice
 
 .subckt tsuba_core drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss
-xamp out mirror amp_out ibias_amp en en_b fast fast_b vdd vss tsuba_amp
-xstage drive pu_gate mirror out ibias_ref en en_b fast fast_b vdd vss tsuba_stage
+xamp out mirror amp_out ibias_amp en en_b fast fast_b rel_b vdd vss tsuba_amp
+xstage drive pu_gate mirror out ibias_ref en en_b fast fast_b rel_b vdd vss tsuba_stage
 .ends tsuba_core

@@ -1,4 +1,4 @@
-.subckt tsuba_stage drive pu_gate mirror out ibias en en_b fast fast_b vdd vss
+.subckt tsuba_stage drive pu_gate mirror out ibias en en_b fast fast_b rel_b vdd vss
 
 * output devices
 xmpu out pu_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 m=40 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W/L 4000, gm near 8 mS at the quiescent current
@@ -36,13 +36,15 @@ xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4 $ 6 pF more i
 xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on the high-impedance plate, a few kohm
 xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks the plate, carries no current
 xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF around mpu, more slows the inner loop at VDD - 1 V
-xcpd pd_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.2 pF holds pd_gate, so mpd loads out with its gm
+xcpd pd_gate cpd_plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 $ 7.2 pF holds pd_gate, so mpd loads out with its gm
 
 * start interlock
 * arm charges from a copy of the reference once en rises, so the release follows the bias start and holds until en falls
-xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, so the preset of drive ends first in both modes
+xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth of the reference
+xmarmgfast armfast limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixteenth more in fast mode only, since drive takes twice as long to preset in low power through 12 pF
+xmarmfastsw arm fast_b armfast vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmarmc arm en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, resets arm while powered down
-xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, release about 0.4 us after the bias
+xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
 xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
 xmrelp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates
@@ -50,10 +52,19 @@ xmreln rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 
 * drive preset
 * a replica of mgain and mbypass at the full reference pulls drive to its working level before release
-xmpre prerep prerep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mgain and mbypass at their 50 uA
+xmprelim prelim limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xmlim units (w=4 l=1), 15 against its 10, so drive is preset slightly high and pd_gate ends its step on mref
+xmpre prerep prerep prelim vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mgain and mbypass at their 50 uA
 xmpres prerep ibias presw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as mref, outruns the OTA's 30 uA
 xmpresw presw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ off after release, a few mV on
 xmpreset drive rel prerep vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ joins drive to the replica, 50 uA
+
+* pd_gate step at release
+* the lower plate of xcpd waits one V_SG of mmir above vss and is pulled to vss at release, so pd_gate steps to its working level at the pace of pu_gate
+xmplatesrc plate_src limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten references, charges 7.2 pF in 0.1 us
+xmplateon cpd_plate rel plate_src vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
+xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ one mmir unit (w=66 l=0.5) in its own well at ten references
+xmplate cpd_plate rel plate_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
+xmplatesink plate_sink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten xmnd units (w=8 l=2), 80 ns for the step in fast mode like pu_gate, then about 1 kohm to vss
 
 * held until release
 * mref is switched in its source, so no state of rel can shunt the reference
