@@ -49,7 +49,7 @@ xrlow null_low out vss sky130_fd_pr__res_high_po w=0.69 l=105 $ 52 k, zero in th
 * until release first is held below vdd by about the working V_SG of xmdrive less that of mpu, so when pu_gate is let go it falls with first and stops near its working level
 xmprelevel prelevel prelevel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one xmdrive unit (w=8 l=2)
 xmpresink prelevel ibias presinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three xmsink units (w=2 l=2), 7.5 uA
-xmpresinklow prelevel_low ibias presinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=39 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 39 more in low power, where pu_gate falls slower and must start from a lower first
+xmpresinklow prelevel_low ibias presinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 more in low power, where pu_gate falls slower and must start from a lower first
 xmpresinklowsw prelevel wide_b prelevel_low vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
 xmpresinksw presinks rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off after release
 xmprefollow first prelevel prefollows first sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ one mpu unit (w=50 l=0.5) in its own well, carries the first-stage current

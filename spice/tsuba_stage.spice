@@ -60,16 +60,16 @@ xmpreset drive rel prerep vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=
 
 * pd_gate step at release
 * the lower plate of xcpd waits one V_SG of mmir above vss and is pulled to vss at release, so pd_gate steps to its working level at the pace of pu_gate
-xmplatesrc plate_src limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten references, charges 7.2 pF in 0.1 us
+xmplatesrc plate_src limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five references, charges 7.2 pF in 0.15 us
 xmplateon cpd_plate rel plate_src vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
-xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ one mmir unit (w=66 l=0.5) in its own well at ten references
+xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ one mmir unit (w=66 l=0.5) in its own well at five references
 xmplate cpd_plate rel plate_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
 xmplatesink plate_sink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten xmnd units (w=8 l=2), 80 ns for the step in fast mode like pu_gate, then about 1 kohm to vss
 
 * held until release
 * mref is switched in its source, so no state of rel can shunt the reference
 xmrefsw refs rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 mV at 50 uA
-xmholdpd pd_gate rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the out well, carries no current
+xmholdpd pd_gate rel out out sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ in the out well, carries the charging current of the xcpd plate
 xmholdm mirror rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the out well, carries no current
 xmholdpu pu_gate rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ beats the amp's limited pull-down
 
