@@ -53,7 +53,8 @@ xmpresinklow prelevel_low ibias presinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=
 xmpresinklowsw prelevel wide_b prelevel_low vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum
 xmpresinksw presinks rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off after release
 xmprefollow first prelevel prefollows first sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ one mpu unit (w=50 l=0.5) in its own well, carries the first-stage current
-xmprefollowsw prefollows rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
+xmprefollowsw prefollows rel_b prefollowen vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
+xmprefollowen prefollowen en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while powered down, where first sits on vdd and the follower leaks 0.4 uA at fast_hot
 
 * power-down clamps
 xoffout out en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate of mpu at vdd

@@ -31,6 +31,27 @@ The last but one is kept, because it meets every row at tt. At slow_cold the cro
 
 **The low-power release came before the preset.** In low power the extra 6 pF of C_outer on drive made the preset three times slower than the release, so out dipped by 360 mV at slow_cold. The release current is now an eighth of the reference, which delays it to 0.4 us in fast mode and 4 us in low power.
 
+**The output moved the wrong way at release.** With the input at mid-supply, where the output already rests, the output rose 597 mV at tt in fast mode and 820 mV in low power (testbench wake_way), and with the input at 1.75 V it rose 385 mV and 820 mV. Two states were far from their working values at release. The amp's Miller capacitor held almost 0 V, because first and pu_gate both waited near vdd, so pu_gate fell together with first until xmdrive conducted and landed 0.2 V below its working level. pd_gate still sat on out and needed several hundred nanoseconds to come down through 7.2 pF, so mpu sourced several times the quiescent current with nothing against it. In low power the amp then raises pu_gate at only 0.02 V/us, so mpu and mpd carried about 6 mA for microseconds. Four changes now bring both gates to their working levels together:
+
+- Until release, first is held by a replica follower (one mpu unit on one xmdrive unit) at vdd less the working V_SG of xmdrive plus that of mpu, so pu_gate stops near its working level when it is let go.
+- The lower plate of xcpd waits one V_SG of mmir above vss and is pulled to vss at release by ten reference units, so pd_gate steps down at the pace of pu_gate.
+- The replica that presets drive sits behind its own copy of the limiter, at 15 xmlim units against 10, so pd_gate ends its step on a small excess of mref.
+- The low-power release comes twice as late as before, because drive needs about 2 us to preset through 12 pF in low power.
+
+The attempts, with the largest wrong-way move at tt in fast mode with the input at mid-supply unless stated. The first four used ideal sources and switches in a scratch copy of the circuit, to find which states matter.
+
+| Attempt | Wrong-way move |
+|---|---|
+| as landed | +597 mV, -376 mV |
+| pd_gate and pu_gate held at working levels before release (ideal) | +194 mV, -138 mV, and out drifts while both conduct |
+| first parked at its working level (ideal) | +209 mV, -167 mV, 1 us later, since the amp crosses the pu_gate dead band slowly |
+| pd_gate released first, pu_gate 0.4 us later (ideal) | +292 mV, -90 mV |
+| first precharged and pd_gate stepped by the xcpd plate, plate grounded by a switch | +6 mV, -75 mV; low power +103 mV, -214 mV |
+| plate grounded through ten reference units, drive preset with the limiter replica, later low-power release, low-power precharge of first at 42 units | 12 to 39 mV in low power and 32 to 57 mV in fast mode over the three corners, but wake_lp 29.6 us at slow_cold |
+| the same with the low-power precharge at 17 units (kept) | see the wake_excursion row in signoff/pending |
+
+The low-power precharge of first trades the two rows. A lower first makes pu_gate land higher, which removes the wrong-way move at mid-supply but leaves the amp to slew pu_gate down at 0.02 V/us when the input is at VDD - 1 V.
+
 **The quiescent current is 70 % above the mirror ratio.** mpd and mmir at L = 0.5 um see V_SD of about 2.5 V and 1 V, so channel-length modulation sets the ratio at 55 instead of 30. At L = 1 um the error falls to 12 %, but the larger gate capacitance cost both loops their margin, so the first cut keeps L = 0.5 um and the stretch row stays open.
 
 ## tsuba_bias
