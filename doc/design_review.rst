@@ -128,3 +128,67 @@ Second reading of the plan
      - serious
      - The configuration of the drawn core will carry wake_fast, wake_lp, ugb_fast and pm_fast as well.
      - Not built yet: tsuba_core is not drawn (pending).
+
+Failing cases of the release change
+-----------------------------------
+
+The release was changed after the testbench wake_way showed the output moving the wrong way when the buffer
+wakes with the input at or below the output's starting level. The change adds replica branches to
+tsuba_stage and tsuba_amp, so each case below was worked through the new release and simulated on the
+schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 pF load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Input at mid-supply or 1.75 V, output resting at mid-supply. At release the Miller capacitor of the
+       amp holds almost 0 V and pd_gate sits on out, so pu_gate lands 0.2 V below its working level while
+       pd_gate is still high, and mpu raised the output by 597 mV at tt in fast mode and 820 mV in low power.
+     - serious
+     - first is precharged by a replica follower, pd_gate is stepped through the lower plate of xcpd at
+       the pace of pu_gate, drive is preset through a copy of the limiter, and the low-power release
+       waits for drive.
+     - wake_way, row wake_excursion at every corner in both modes. Still missed at fast_hot (pending).
+   * - 2
+     - The plate of xcpd is charged through pd_gate and its hold switch, which lifted pd_gate 351 mV above
+       out at fast_hot in fast mode with a 4 um hold and ten reference units.
+     - serious
+     - The hold is 20 um wide and the plate is charged at five reference units.
+     - wake, wake_low and follow, rows wake_well, wake_low_well and follow_well.
+   * - 3
+     - While powered down, first sits on vdd and the precharge follower sees 0.48 V of V_SG, so it leaked
+       about 370 nA at fast_hot.
+     - serious
+     - A switch on en in series with the follower.
+     - supply_off at fast_hot, row idd_off.
+   * - 4
+     - Input at VDD - 1 V in low power. Without the old overshoot of pu_gate, the amp has to pull pu_gate
+       down to the sourcing level at its low-power slew rate of 0.02 V/us, and a deep precharge made the
+       wake-up take 29.6 us at slow_cold.
+     - serious
+     - The low-power precharge of first is set between the two rows (17 sink units).
+     - wake, row wake_lp.
+   * - 5
+     - The amp's offset during the interlock could hold first low instead of high, which would lose the
+       precharge and leave pu_gate at vdd.
+     - minor
+     - The mirror hold carries the current of mgain and sits about 10 mV above out, several times the
+       offset sigma of the amp, so first is driven up against the follower.
+     - ``make wake-mismatch``, not rerun for this change.
+   * - 6
+     - The plate of xcpd reaches vss through ten reference units in triode, about 1.2 kohm in fast mode,
+       which puts a zero near 18 MHz into the damping of pd_gate.
+     - minor
+     - None. The zero lies well above both crossovers.
+     - loop_outer and loop_inner at tt and slow_cold.
+   * - 7
+     - A mode change while enabled switches the fast-mode arm source and the low-power precharge units.
+     - minor
+     - arm is at vdd after release and the precharge is cut by rel_b, so neither can move rel or first.
+     - follow, which changes mode both ways.

@@ -64,7 +64,13 @@ xmplatesrc plate_src limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=5 ad=1.
 xmplateon cpd_plate rel plate_src vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
 xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ one mmir unit (w=66 l=0.5) in its own well at five references
 xmplate cpd_plate rel plate_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
-xmplatesink plate_sink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten xmnd units (w=8 l=2), 80 ns for the step in fast mode like pu_gate, then about 1 kohm to vss
+xmplatesink plate_sink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ten xmnd units (w=8 l=2), 80 ns for the step in fast mode like pu_gate
+* the plate is grounded hard once arm has climbed further, so xcpd damps pd_gate as before
+xmlatep late_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xmlaten, trips near 4 V
+xmlaten late_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak and long
+xmlatebp late late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate
+xmlatebn late late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gate
+xmplategnd cpd_plate late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
 
 * held until release
 * mref is switched in its source, so no state of rel can shunt the reference
