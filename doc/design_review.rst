@@ -182,11 +182,12 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
        offset sigma of the amp, so first is driven up against the follower.
      - ``make wake-mismatch``, not rerun for this change.
    * - 6
-     - The plate of xcpd reaches vss through ten reference units in triode, about 1.2 kohm in fast mode,
-       which puts a zero near 18 MHz into the damping of pd_gate.
-     - minor
-     - None. The zero lies well above both crossovers.
-     - loop_outer and loop_inner at tt and slow_cold.
+     - While the plate of xcpd reaches vss only through the ten reference units, about 1.2 kohm in fast
+       mode, the damping of pd_gate changes: at slow_cold the fast-mode crossover fell to 1.78 MHz.
+     - serious
+     - A second switch grounds the plate once arm passes about 4 V, well after the step.
+     - loop_outer and loop_inner at tt and slow_cold. At slow_cold ugb_fast reads 1.85 MHz, stable_outer
+       44.7 degrees and stable_outer_gain 10.4 dB, against 1.87 MHz, 44.6 degrees and 10.1 dB before.
    * - 7
      - A mode change while enabled switches the fast-mode arm source and the low-power precharge units.
      - minor

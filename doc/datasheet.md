@@ -45,7 +45,17 @@ A change from fast to low power with the output at VDD - 1 V moves the output by
 
 ![fast-mode wake-up](wake_tt_fast.png)
 
-The fast-mode wake-up at tt (`make wake`, schematic). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and a replica presets drive, so the output does not move the wrong way (at most 31 mV down at any corner, row wake_dip).
+The fast-mode wake-up at tt (`make wake`, schematic). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and a replica presets drive. At release the lower plate of the 7.2 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp, so mpu and mpd reach their working currents together.
+
+The wrong-way move of the output after the enable edge (testbench wake_way, schematic, row wake_excursion) counts any rise above the starting level with the input at 1.75 V, any fall below it with the input at VDD - 1 V, and any move beyond the starting and final levels with the input at mid-supply.
+
+| Input | Fast mode, worst corner | Low power, worst corner |
+|---|---|---|
+| 1.75 V | 6.4 mV (fast_hot) | 4.5 mV (fast_hot) |
+| mid-supply | 47.4 mV (fast_hot) | 115.4 mV (fast_hot) |
+| VDD - 1 V | 16.2 mV (slow_cold) | 8.7 mV (fast_hot) |
+
+In low power with the input at mid-supply the limit of 50 mV is missed at every corner (61.5 mV at tt, 53.9 mV at slow_cold).
 
 ## Outer loop
 

@@ -38,6 +38,8 @@ The last but one is kept, because it meets every row at tt. At slow_cold the cro
 - The replica that presets drive sits behind its own copy of the limiter, at 15 xmlim units against 10, so pd_gate ends its step on a small excess of mref.
 - The low-power release comes twice as late as before, because drive needs about 2 us to preset through 12 pF in low power.
 
+The plate of xcpd is grounded hard by a second switch once arm passes about 4 V. Left on the reference units alone, about 1.2 kohm in fast mode, it moved the loop margins (fast-mode crossover 1.78 MHz at slow_cold).
+
 The attempts, with the largest wrong-way move at tt in fast mode with the input at mid-supply unless stated. The first four used ideal sources and switches in a scratch copy of the circuit, to find which states matter.
 
 | Attempt | Wrong-way move |
@@ -48,7 +50,7 @@ The attempts, with the largest wrong-way move at tt in fast mode with the input 
 | pd_gate released first, pu_gate 0.4 us later (ideal) | +292 mV, -90 mV |
 | first precharged and pd_gate stepped by the xcpd plate, plate grounded by a switch | +6 mV, -75 mV; low power +103 mV, -214 mV |
 | plate grounded through ten reference units, drive preset with the limiter replica, later low-power release, low-power precharge of first at 42 units | 12 to 39 mV in low power and 32 to 57 mV in fast mode over the three corners, but wake_lp 29.6 us at slow_cold |
-| the same with the low-power precharge at 17 units (kept) | see the wake_excursion row in signoff/pending |
+| the same with the low-power precharge at 17 units (kept) | 27 to 47 mV in fast mode, 54 to 115 mV in low power, wake_lp 21.8 us at slow_cold |
 
 The low-power precharge of first trades the two rows. A lower first makes pu_gate land higher, which removes the wrong-way move at mid-supply but leaves the amp to slew pu_gate down at 0.02 V/us when the input is at VDD - 1 V.
 
