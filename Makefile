@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
 WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
 
-.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean
+.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -61,3 +61,13 @@ overload:
 
 clean:
 	rm -rf build
+
+# tsuba_core drawn from its script, into build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/tsuba_core.gds
+
+build/layout/tsuba_core.gds: layout/tsuba_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/tsuba_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }

@@ -61,9 +61,4 @@ xmrefsw refs rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 p
 xmholdpd pd_gate rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the out well, carries no current
 xmholdm mirror rel out out sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the out well, carries no current
 xmholdpu pu_gate rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ beats the amp's limited pull-down
-
-* estimated wire loads
-cwout out vss 100f
-cwpd pd_gate vss 50f
-cwdrive drive vss 30f
 .ends tsuba_stage

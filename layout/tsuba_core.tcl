@@ -1,0 +1,387 @@
+# sizes follow spice/tsuba_amp.spice and spice/tsuba_stage.spice
+# mos: name kind w l m fingers-per-unit row {drain gate source body} [centroid group]
+# res: name kind w l segments row {a b body}
+# cap: name kind w l units {top bottom}
+set devices {
+    mpd        pfet 66   0.5 30 3 1 {vss pd_gate out out}        output
+    mmir       pfet 66   0.5 1  3 1 {pd_gate pd_gate mirror out} output
+    mclpd      pfet 100  1   1  5 1 {clampref clampref out out}
+    mclm       pfet 20   1   1  1 1 {vss clampref mirror out}
+    mclg       pfet 40   1   1  2 1 {vss clampref pd_gate out}
+    mholdpd    pfet 4    0.5 1  1 1 {pd_gate rel out out}
+    mholdm     pfet 4    0.5 1  1 1 {mirror rel out out}
+
+    mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
+    mgain      pfet 10   1   1  1 2 {mirror drive lim vdd}
+    mbypass    pfet 10   1   4  1 2 {pd_gate drive lim vdd}
+    mlim       pfet 4    1   10 1 2 {lim limg vdd vdd}
+    mlimd      pfet 4    1   1  1 2 {limg limg vdd vdd}
+    mrep       pfet 5    1   1  1 2 {rep rep vdd vdd}
+    mpre       pfet 10   1   5  1 2 {prerep prerep vdd vdd}
+    mpreset    pfet 10   0.5 1  1 2 {drive rel prerep vdd}
+    mholdpu    pfet 10   0.5 1  1 2 {pu_gate rel vdd vdd}
+    swlp       pfet 4    0.5 1  1 2 {cparked fast drive vdd}
+    swpark     pfet 2    0.5 1  1 2 {cparked fast_b rep vdd}
+    marmg      pfet 1    2   1  1 2 {arm limg vdd vdd}
+    mrelbp     pfet 1    1   1  1 2 {rel_b arm vdd vdd}
+    mrelp      pfet 2    0.5 1  1 2 {rel rel_b vdd vdd}
+
+    mnd        nfet 8    2   1  1 3 {ibias_ref ibias_ref vss vss}
+    mref       nfet 8    2   5  1 3 {pd_gate ibias_ref refs vss}
+    mlims      nfet 8    2   1  1 3 {limg ibias_ref vss vss}
+    mreps      nfet 4    2   1  1 3 {rep ibias_ref vss vss}
+    mclps      nfet 2    2   1  1 3 {clampref ibias_ref vss vss}
+    mpres      nfet 8    2   5  1 3 {prerep ibias_ref presw vss}
+    mpresw     nfet 10   0.5 1  1 3 {presw rel_b vss vss}
+    mrefsw     nfet 20   0.5 1  2 3 {refs rel vss vss}
+    marmc      nfet 1    0.5 1  1 3 {arm en_b vss vss}
+    mrelbn     nfet 1    1   1  1 3 {rel_b arm vss vss}
+    mreln      nfet 1    0.5 1  1 3 {rel rel_b vss vss}
+    mbias      nfet 2    2   4  1 3 {ibias_amp ibias_amp vss vss}
+    mtail      nfet 2    2   6  1 3 {tail ibias_amp vss vss}
+    msink      nfet 2    2   10 1 3 {amp_out ibias_amp vss vss}
+    msinklow   nfet 2    2   10 1 3 {sinklow ibias_amp vss vss}
+    swsink     nfet 4    0.5 1  1 3 {amp_out wide_b sinklow vss}
+    mtrip      nfet 2    2   3  1 3 {trip ibias_amp vss vss}
+    mparksink  nfet 2    2   1  1 3 {park ibias_amp vss vss}
+    widen      nfet 4    0.5 1  1 3 {wide trip vss vss}
+    widebn     nfet 1    0.5 1  1 3 {wide_b wide vss vss}
+    offbias    nfet 1    0.5 1  1 3 {ibias_amp en_b vss vss}
+
+    min1       nfet 50   4   1  2 4 {mir mirror tail vss}        input
+    min2       nfet 50   4   1  2 4 {first out tail vss}         input
+    mload1     pfet 14   8   1  1 4 {mir mir vdd vdd}
+    mload2     pfet 14   8   1  1 4 {first mir vdd vdd}
+    mdrive     pfet 8    2   2  1 4 {amp_out first vdd vdd}
+    mdrivefast pfet 8    2   8  1 4 {amp_out first boost vdd}
+    swdrive    pfet 20   0.5 1  2 4 {boost wide_b vdd vdd}
+    tripup     pfet 0.42 20  1  1 4 {trip en_b vdd vdd}
+    widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
+    widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
+    mpark      pfet 8    2   1  1 4 {park park vdd vdd}
+    swnull     pfet 4    0.5 1  1 4 {split fast_b amp_out vdd}
+    swlow      pfet 2    0.5 1  1 4 {first fast plate_low vdd}
+    pklow      pfet 1    0.5 1  1 4 {plate_low fast_b park vdd}
+    offout     pfet 2    0.5 1  1 4 {amp_out en vdd vdd}
+    offfirst   pfet 1    0.5 1  1 4 {first en vdd vdd}
+    offmir     pfet 1    0.5 1  1 4 {mir en vdd vdd}
+    offpark    pfet 1    0.5 1  1 4 {park en vdd vdd}
+    offtrip    pfet 1    0.5 1  1 4 {trip en vdd vdd}
+
+    rzero      res  1.41 16  1  5 {outer_zero drive vss}
+    rfast      res  0.69 15  1  5 {null_fast split vss}
+    rfastlow   res  0.69 300 11 5 {split amp_out vss}
+    rlow       res  0.69 105 5  5 {null_low amp_out vss}
+
+    couter     cap  27.5 27.5 4  {out outer_zero}
+    couterlp   cap  27.5 27.5 4  {out cparked}
+    cinner     cap  15   15   1  {pu_gate out}
+    cpd        cap  30   30   4  {pd_gate vss}
+    carm       cap  10   10   1  {arm vss}
+    cfast      cap  30   30   10 {first null_fast}
+    clow       cap  30   30   28 {plate_low null_low}
+}
+set ports {drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss}
+set cap_row_width 420
+
+# grid in microns, drawn in internal units of 5 nm
+proc u {um} {return [expr {int(round($um * 200))}]}
+set track_pitch [u 0.8]
+set margin [u 2]
+set gap [u 3.5]
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2}]
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# rectangles of one layer in a generated cell, read back from its .mag file
+proc rects {cell layer} {
+    set file [open $cell.mag]
+    set found {}
+    set inside 0
+    foreach line [split [read $file] \n] {
+        if {[string match "<< * >>" $line]} {
+            set inside [expr {[lindex $line 1] eq $layer}]
+        } elseif {$inside && [lindex $line 0] eq "rect"} {
+            lappend found [lrange $line 1 4]
+        }
+    }
+    close $file
+    return [lsort -integer -index 0 $found]
+}
+
+proc centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+# one generated cell, apart from the others in a scratch cell; returns its name and fixed box
+proc generate {instance device args} {
+    global generated
+    set x [expr {[incr generated] * [u 200]}]
+    box values $x 0 $x 0
+    magic::gencell sky130::$device $instance {*}$args
+    set cell [instance list celldef $instance]
+    writeall force $cell
+    return [list $cell [cellname property $cell FIXED_BBOX]]
+}
+
+# terminals: {net x y kind}, kind m1 (via1 to a metal2 stub), gate (stack to a metal4 stub) or m4
+proc mos_terminals {cell kind strip_nets gate_nets body} {
+    set diff [expr {$kind eq "pfet" ? "mvpdiffc" : "mvndiffc"}]
+    set tap [expr {$kind eq "pfet" ? "mvnsubdiffcont" : "mvpsubdiffcont"}]
+    set strips [rects $cell $diff]
+    set gates [rects $cell polycont]
+    if {[llength $strips] != [llength $strip_nets] || [llength $gates] != [llength $gate_nets]} {
+        error "$cell: [llength $strips] strips and [llength $gates] gates drawn"
+    }
+    set terminals {}
+    foreach rect $strips net $strip_nets {
+        lappend terminals [list $net {*}[centre $rect] m1]
+    }
+    foreach rect $gates net $gate_nets {
+        lappend terminals [list $net {*}[centre $rect] gate]
+    }
+    lappend terminals [body_terminal $cell $tap $body]
+}
+
+# body via at the left end of the top side of the guard ring
+proc body_terminal {cell tap body} {
+    set top [lindex [lsort -integer -index 3 [rects $cell $tap]] end]
+    set ring [lindex [lsort -integer -decreasing -index 3 [rects $cell viali]] 0]
+    return [list $body [expr {[lindex $ring 0] + [u 0.13]}] [lindex [centre $top] 1] m1]
+}
+
+proc mos {instance kind w l fingers overlap strip_nets gate_nets body} {
+    lassign [generate $instance sky130_fd_pr__${kind}_g5v0d10v5 w $w l $l nf $fingers m 1 \
+        topc 0 botc 1 doverlap $overlap viagt 100] cell bbox
+    return [list $instance $cell $bbox [mos_terminals $cell $kind $strip_nets $gate_nets $body]]
+}
+
+# every drawn cell: instance, cell, fixed box, terminals, row
+units internal
+snap internal
+load scratch
+set generated 0
+set cells {}
+
+set groups {}
+foreach line [split [string trim $devices] \n] {
+    set line [string trim $line]
+    if {$line eq ""} continue
+    set name [lindex $line 0]
+    set kind [lindex $line 1]
+    if {$kind eq "cap"} {
+        lassign $line name kind w l units nets
+        for {set unit 0} {$unit < $units} {incr unit} {
+            lassign [generate ${name}_$unit sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] cell bbox
+            set top [centre [lindex [rects $cell mimcapcontact] 0]]
+            set bottom [lindex [rects $cell via3] end]
+            set terminals [list \
+                [list [lindex $nets 0] [lindex $top 0] [expr {[lindex $top 1] + [u 2]}] m4] \
+                [list [lindex $nets 1] [lindex [centre $bottom] 0] [expr {[lindex $bottom 3] - [u 0.2]}] m4]]
+            lappend cells [list ${name}_$unit $cell $bbox $terminals cap]
+        }
+    } elseif {$kind eq "res"} {
+        lassign $line name kind w l segments row nets
+        set size [string map {. p} [format %.2f $w]]
+        lassign [generate $name sky130_fd_pr__res_high_po_$size w $w l [expr {double($l) / $segments}] \
+            nx $segments snake [expr {$segments > 1}] viagt 100] cell bbox
+        set ends [lsort -integer -index 1 [rects $cell xpolycontact]]
+        set terminals [list \
+            [list [lindex $nets 1] {*}[centre [lindex $ends 0]] gate] \
+            [list [lindex $nets 0] {*}[centre [lindex $ends end]] m1] \
+            [body_terminal $cell psubdiffcont [lindex $nets 2]]]
+        lappend cells [list $name $cell $bbox $terminals $row]
+    } else {
+        lassign $line name kind w l m fingers row nets group
+        if {$group ne ""} {
+            dict lappend groups $group [list $name $kind $w $l $m $fingers $row $nets]
+            continue
+        }
+        lassign $nets drain gate source body
+        set count [expr {$m * $fingers}]
+        set strip_nets {}
+        for {set strip 0} {$strip <= $count} {incr strip} {
+            lappend strip_nets [expr {$strip % 2 ? $drain : $source}]
+        }
+        lappend cells [list {*}[mos $name $kind [expr {double($w) / $fingers}] $l $count 1 \
+            $strip_nets [lrepeat $count $gate] $body] $row]
+    }
+}
+
+# common centroid: the smaller device at the centre, the larger split around it,
+# a dummy with every terminal on the body at both ends, every finger on its own diffusion
+dict for {group members} $groups {
+    lassign [lsort -integer -decreasing -index end \
+        [lmap member $members {list {*}$member [expr {[lindex $member 4] * [lindex $member 5]}]}]] outer inner
+    lassign $outer name kind w l m fingers row nets outer_count
+    set inner_count [lindex $inner end]
+    set finger_width [expr {double($w) / $fingers}]
+    if {abs($finger_width - double([lindex $inner 2]) / [lindex $inner 5]) > 1e-6 || $l != [lindex $inner 3]} {
+        error "$group: fingers of [lindex $outer 0] and [lindex $inner 0] differ"
+    }
+    set body [lindex $nets 3]
+    set left [expr {$outer_count / 2}]
+    set order [concat dummy [lrepeat $left outer] [lrepeat $inner_count inner] \
+        [lrepeat [expr {$outer_count - $left}] outer] dummy]
+    set strip_nets {}
+    set gate_nets {}
+    foreach finger $order {
+        switch $finger {
+            dummy {lassign [list $body $body $body] drain gate source}
+            outer {lassign [lindex $outer 7] drain gate source}
+            inner {lassign [lindex $inner 7] drain gate source}
+        }
+        lappend strip_nets $source $drain
+        lappend gate_nets $gate
+    }
+    lappend cells [list {*}[mos $group $kind $finger_width $l [llength $order] 0 \
+        $strip_nets $gate_nets $body] $row]
+}
+
+# rows of devices from the table, then rows of capacitor units
+set rows {}
+foreach cell $cells {
+    dict lappend rows [lindex $cell 4] $cell
+}
+set device_rows [lsort -integer [lsearch -all -inline -not [dict keys $rows] cap]]
+set placed_rows [lmap row $device_rows {dict get $rows $row}]
+set line {}
+set width 0
+foreach cell [dict get $rows cap] {
+    set cell_width [expr {[lindex $cell 2 2] - [lindex $cell 2 0]}]
+    if {$line ne "" && $width + $cell_width > [u $cap_row_width]} {
+        lappend placed_rows $line
+        set line {}
+        set width 0
+    }
+    lappend line $cell
+    incr width [expr {$cell_width + [u 1.5]}]
+}
+lappend placed_rows $line
+
+# every net gets a vertical metal2 spine on the left, joined to its tracks
+set nets {}
+foreach cell $cells {
+    foreach terminal [lindex $cell 3] {
+        if {[lsearch $nets [lindex $terminal 0]] < 0} {lappend nets [lindex $terminal 0]}
+    }
+}
+set nets [concat $ports [lmap net [lsort -unique $nets] {if {$net in $ports} continue; set net}]]
+set spine_x {}
+foreach net $nets {
+    dict set spine_x $net [expr {[llength [dict keys $spine_x]] * $track_pitch}]
+}
+set row_x [expr {[llength $nets] * $track_pitch + $margin}]
+
+load tsuba_core
+units internal
+snap internal
+set y 0
+set reach {}
+set spans {}
+set out_well {}
+foreach row $placed_rows {
+    # place the row
+    set x $row_x
+    set top $y
+    set stubs {}
+    foreach cell $row {
+        lassign $cell instance name bbox terminals
+        lassign $bbox x1 y1 x2 y2
+        set dx [expr {$x - $x1}]
+        set dy [expr {$y - $y1}]
+        getcell $name child 0 0 parent $dx $dy
+        foreach terminal $terminals {
+            lassign $terminal net tx ty kind
+            lappend stubs [list $net [expr {$tx + $dx}] [expr {$ty + $dy}] $kind]
+        }
+
+        # a snake resistor leaves its ends on local interconnect
+        if {[string match *res_high_po* $name]} {
+            foreach terminal [lrange $terminals 0 1] {
+                lassign $terminal net tx ty kind
+                square viali [expr {$tx + $dx}] [expr {$ty + $dy}] [u 0.17]
+                square metal1 [expr {$tx + $dx}] [expr {$ty + $dy}] [u 0.35]
+            }
+        }
+        if {[lindex $terminals end 0] eq "out" && [string match *pfet* $name]} {
+            foreach well [rects $name nwell] {
+                lassign $well wx1 wy1 wx2 wy2
+                lappend out_well [list [expr {$wx1 + $dx}] [expr {$wy1 + $dy}] [expr {$wx2 + $dx}] [expr {$wy2 + $dy}]]
+            }
+        }
+        set x [expr {$x + $x2 - $x1 + $gap}]
+        set top [expr {max($top, $y + $y2 - $y1)}]
+    }
+
+    # one track a net above the row
+    set used [lmap stub $stubs {lindex $stub 0}]
+    set row_nets [lmap net $nets {if {$net ni $used} continue; set net}]
+    set track_y {}
+    set track_base [expr {$top + $margin}]
+    foreach net $row_nets {
+        dict set track_y $net [expr {$track_base + [dict size $track_y] * $track_pitch}]
+    }
+    foreach stub $stubs {
+        lassign $stub net sx sy kind
+        set ty [dict get $track_y $net]
+        if {$kind eq "m4"} {
+            paint_box metal4 [expr {$sx - [u 0.16]}] $sy [expr {$sx + [u 0.16]}] $ty
+            square via3 $sx $ty [u 0.32]
+        } else {
+            if {$kind eq "gate"} {
+                square via1 $sx $sy [u 0.26]
+                square via2 $sx $sy [u 0.32]
+                square via3 $sx $sy [u 0.32]
+                paint_box metal4 [expr {$sx - [u 0.16]}] $sy [expr {$sx + [u 0.16]}] $ty
+                square via3 $sx $ty [u 0.32]
+            } else {
+                square via1 $sx $sy [u 0.26]
+                paint_box metal2 [expr {$sx - [u 0.14]}] $sy [expr {$sx + [u 0.14]}] $ty
+                square via2 $sx $ty [u 0.32]
+            }
+        }
+        if {![dict exists $reach $net] || [dict get $reach $net] < $sx} {dict set reach $net $sx}
+    }
+    dict for {net ty} $track_y {
+        set sx [dict get $spine_x $net]
+        paint_box metal3 [expr {$sx - [u 0.16]}] [expr {$ty - [u 0.16]}] \
+            [expr {[dict get $reach $net] + [u 0.16]}] [expr {$ty + [u 0.16]}]
+        square via2 $sx $ty [u 0.32]
+        dict lappend spans $net $ty
+    }
+    set reach {}
+    set y [expr {$track_base + [dict size $track_y] * $track_pitch + $margin}]
+}
+
+# the wells tied to out become one
+if {$out_well ne ""} {
+    set x1 [tcl::mathfunc::min {*}[lmap r $out_well {lindex $r 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap r $out_well {lindex $r 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap r $out_well {lindex $r 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap r $out_well {lindex $r 3}]]
+    paint_box nwell $x1 $y1 $x2 $y2
+}
+
+# spines and port labels
+dict for {net levels} $spans {
+    set sx [dict get $spine_x $net]
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    paint_box metal2 [expr {$sx - [u 0.14]}] [expr {$low - [u 0.16]}] [expr {$sx + [u 0.14]}] [expr {$high + [u 0.16]}]
+    box values [expr {$sx - [u 0.14]}] $low [expr {$sx + [u 0.14]}] $low
+    label $net c metal2
+    if {$net in $ports} {port make}
+}
+
+save tsuba_core
+gds write tsuba_core.gds
+quit -noprompt
