@@ -100,6 +100,18 @@ proc square {layer x y size} {
     paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a via with pads on both metals, 0.09 um beyond the cut except 0.07 um above it
+proc via {number x y} {
+    set cut [u [lindex {0 0.15 0.2 0.2} $number]]
+    set drawn [u [lindex {0 0.26 0.28 0.32} $number]]
+    set half [expr {$cut / 2}]
+    foreach metal [list metal$number metal[expr {$number + 1}]] {
+        paint_box $metal [expr {$x - $half - [u 0.09]}] [expr {$y - $half - [u 0.09]}] \
+            [expr {$x + $half + [u 0.09]}] [expr {$y + $half + [u 0.07]}]
+    }
+    square via$number $x $y $drawn
+}
+
 # rectangles of one layer in a generated cell, read back from its .mag file
 proc rects {cell layer} {
     set file [open $cell.mag]
@@ -114,6 +126,14 @@ proc rects {cell layer} {
     }
     close $file
     return [lsort -integer -index 0 $found]
+}
+
+proc covered {cell layer x y} {
+    foreach rect [rects $cell $layer] {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2} {return 1}
+    }
+    return 0
 }
 
 proc centre {rect} {
@@ -151,11 +171,11 @@ proc mos_terminals {cell kind strip_nets gate_nets body} {
     lappend terminals [body_terminal $cell $tap $body]
 }
 
-# body via at the left end of the top side of the guard ring
+# body via on the top left corner of the guard ring
 proc body_terminal {cell tap body} {
-    set top [lindex [lsort -integer -index 3 [rects $cell $tap]] end]
-    set ring [lindex [lsort -integer -decreasing -index 3 [rects $cell viali]] 0]
-    return [list $body [expr {[lindex $ring 0] + [u 0.13]}] [lindex [centre $top] 1] m1]
+    set taps [rects $cell $tap]
+    set top [lindex [lsort -integer -index 3 $taps] end]
+    return [list $body [lindex [centre [lindex $taps 0]] 0] [lindex [centre $top] 1] m1]
 }
 
 proc mos {instance kind w l fingers overlap strip_nets gate_nets body} {
@@ -305,7 +325,7 @@ foreach row $placed_rows {
         }
 
         # a snake resistor leaves its ends on local interconnect
-        if {[string match *res_high_po* $name]} {
+        if {[string match *res_high_po* $name] && ![covered $name viali {*}[lrange [lindex $terminals 0] 1 2]]} {
             foreach terminal [lrange $terminals 0 1] {
                 lassign $terminal net tx ty kind
                 square viali [expr {$tx + $dx}] [expr {$ty + $dy}] [u 0.17]
@@ -333,29 +353,28 @@ foreach row $placed_rows {
     foreach stub $stubs {
         lassign $stub net sx sy kind
         set ty [dict get $track_y $net]
-        if {$kind eq "m4"} {
-            paint_box metal4 [expr {$sx - [u 0.16]}] $sy [expr {$sx + [u 0.16]}] $ty
-            square via3 $sx $ty [u 0.32]
+        if {$kind eq "gate"} {
+            # the metal3 pad of a stack is stretched upwards to its minimum area
+            paint_box metal3 [expr {$sx - [u 0.19]}] [expr {$sy - [u 0.19]}] [expr {$sx + [u 0.19]}] [expr {$sy + [u 0.47]}]
+            via 1 $sx $sy
+            via 2 $sx $sy
+            via 3 $sx $sy
+        }
+        if {$kind eq "m1"} {
+            via 1 $sx $sy
+            paint_box metal2 [expr {$sx - [u 0.14]}] $sy [expr {$sx + [u 0.14]}] $ty
+            via 2 $sx $ty
         } else {
-            if {$kind eq "gate"} {
-                square via1 $sx $sy [u 0.26]
-                square via2 $sx $sy [u 0.32]
-                square via3 $sx $sy [u 0.32]
-                paint_box metal4 [expr {$sx - [u 0.16]}] $sy [expr {$sx + [u 0.16]}] $ty
-                square via3 $sx $ty [u 0.32]
-            } else {
-                square via1 $sx $sy [u 0.26]
-                paint_box metal2 [expr {$sx - [u 0.14]}] $sy [expr {$sx + [u 0.14]}] $ty
-                square via2 $sx $ty [u 0.32]
-            }
+            paint_box metal4 [expr {$sx - [u 0.16]}] $sy [expr {$sx + [u 0.16]}] $ty
+            via 3 $sx $ty
         }
         if {![dict exists $reach $net] || [dict get $reach $net] < $sx} {dict set reach $net $sx}
     }
     dict for {net ty} $track_y {
         set sx [dict get $spine_x $net]
-        paint_box metal3 [expr {$sx - [u 0.16]}] [expr {$ty - [u 0.16]}] \
-            [expr {[dict get $reach $net] + [u 0.16]}] [expr {$ty + [u 0.16]}]
-        square via2 $sx $ty [u 0.32]
+        paint_box metal3 [expr {$sx - [u 0.19]}] [expr {$ty - [u 0.19]}] \
+            [expr {[dict get $reach $net] + [u 0.19]}] [expr {$ty + [u 0.17]}]
+        via 2 $sx $ty
         dict lappend spans $net $ty
     }
     set reach {}
