@@ -68,7 +68,7 @@ set devices {
     offpark    pfet 1    0.5 1  1 4 {park en vdd vdd}
     offtrip    pfet 1    0.5 1  1 4 {trip en vdd vdd}
 
-    rzero      res  1.41 16  1  5 {outer_zero drive vss}
+    rzero      res  1.41 16  1  2 {outer_zero drive vss}
     rfast      res  0.69 15  1  5 {null_fast split vss}
     rfastlow   res  0.69 300 11 5 {split amp_out vss}
     rlow       res  0.69 105 5  5 {null_low amp_out vss}
@@ -294,7 +294,11 @@ foreach cell $cells {
         if {[lsearch $nets [lindex $terminal 0]] < 0} {lappend nets [lindex $terminal 0]}
     }
 }
-set nets [concat $ports [lmap net [lsort -unique $nets] {if {$net in $ports} continue; set net}]]
+# drive and outer_zero sit between the supplies on every channel and spine: at the ota's output
+# resistance a few femtofarads from the amp would bypass the break of the inner loop
+set shields {vdd outer_zero drive vss}
+set nets [concat [lmap net $ports {if {$net in $shields} continue; set net}] \
+    [lmap net [lsort -unique $nets] {if {$net in $ports || $net in $shields} continue; set net}] $shields]
 set spine_x {}
 foreach net $nets {
     dict set spine_x $net [expr {[llength [dict keys $spine_x]] * $track_pitch}]
@@ -343,7 +347,7 @@ foreach row $placed_rows {
     }
 
     # one track a net above the row
-    set used [lmap stub $stubs {lindex $stub 0}]
+    set used [concat vdd vss [lmap stub $stubs {lindex $stub 0}]]
     set row_nets [lmap net $nets {if {$net ni $used} continue; set net}]
     set track_y {}
     set track_base [expr {$top + $margin}]
@@ -369,6 +373,10 @@ foreach row $placed_rows {
             via 3 $sx $ty
         }
         if {![dict exists $reach $net] || [dict get $reach $net] < $sx} {dict set reach $net $sx}
+    }
+    set right [tcl::mathfunc::max {*}[dict values $reach]]
+    foreach net {vdd vss} {
+        if {![dict exists $reach $net]} {dict set reach $net $right}
     }
     dict for {net ty} $track_y {
         set sx [dict get $spine_x $net]
