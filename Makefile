@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
 WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
 
-.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean layout
+.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload clean layout layout-png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,7 +22,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config -j 8 || status=1; \
 	done; exit $$status
@@ -66,6 +66,10 @@ clean:
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/tsuba_core.gds
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/tsuba_core.gds doc/tsuba_core_layout.png
 
 build/layout/tsuba_core.gds: layout/tsuba_core.tcl
 	rm -rf build/layout && mkdir -p build/layout

@@ -74,3 +74,17 @@ The last but one is kept, because it meets every row at tt. At slow_cold the cro
 **The fast outer gain margin fell to 8.5 dB at slow_cold with the new switch.** The series switch had added about 3 kohm to the fast nulling resistor. The resistor is now 7.5 kohm plus about 1.4 kohm of switch.
 
 **The parking replica missed the working voltage by 17 mV.** A device at a tenth of the width does not hold the same V_SG at the same current density. The replica is now one unit of the second-stage device and one unit of its sink.
+
+## Layout of tsuba_core
+
+**The ends of the long resistors floated.** The kit's generator leaves the ends of a snake res_high_po (rfastlow in 11 segments, rlow in 5) on local interconnect, with no metal1, so the vias of the routing landed on nothing and LVS found four open resistor ends. The script now adds a contact and a metal1 pad where a generated end has none.
+
+**Via enclosures and track notches failed DRC.** Magic's via boxes give only the minimum enclosure on every side, and the rules ask for more on two adjacent sides, so every via of the first cut failed. Each via now has its own pads on both metals, and the tracks are as wide as those pads, because a pad standing 10 nm beyond a track left a notch between two neighbouring vias.
+
+**The inner loop of the drawn core was not negative feedback at 100 Hz.** In core_loop, drive sees only the output resistance of the OTA (71 Mohm in fast mode), and the plant from drive to out has a very high gain at low frequency. The first layout coupled 30 fF from amp_out and pu_gate into drive through neighbouring spines and tracks, and about 30 fF more into outer_zero, which joins drive through the 4 kohm zero resistor. That path bypasses the break of the probe, and the return ratio read -160 degrees at 100 Hz against -80 degrees on the schematic. Putting drive and outer_zero between vdd and vss on every channel and spine brought the phase to -95 degrees. The remaining 0.8 fF from split came from the resistor row, where rzero stood next to rfast and rfastlow, so rzero moved to the stage's PMOS row, and the phase is now within 2 degrees of the schematic's.
+
+**The operating point of core_loop was not a working state.** With bench current sources, the ramped-supply transient that the other loop benches use for their operating point ended with the bias currents near a thousandth of their value. Newton from the bench sources reaches the released state directly (arm and rel at vdd) because the bench has no bias start-up, so core_loop takes a plain operating point, with the drive level set by a DC servo.
+
+**The first servo held out 111 mV off its level.** A parameter in braces inside a behavioural source expression is substituted as text without parentheses, so 10u + 90u*mode times the error became 10u plus 90u times the error. Every such parameter in a behavioural expression is now wrapped in parentheses.
+
+**The low-power inner loop of the drawn core lost 18 degrees at VDD - 1 V.** core_loop reads 35.1 degrees at slow_cold in low power on the extracted core against 53.6 degrees on the schematic. Removing the extracted capacitors one net at a time shows that the bottom plate of clow, which sits on null_low behind the 52 kohm of rlow, costs about 8 degrees with its 0.46 pF to the substrate, and the bottom plate of cfast on null_fast about 3 degrees. A metal2 plane under every unit, tied to the top plate, moved that capacitance onto plate_low, which sits behind the low-power switch, and the margin fell to 32.5 degrees, so the plane was taken out. The bottom plate of clow belongs on plate_low, the lower-impedance side, which is a change of the amp's schematic and of its compensation.
