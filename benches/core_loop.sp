@@ -45,9 +45,12 @@ rservo held 0 1e15
 set wr_singlescale
 set wr_vecnames
 
+* Operating points by Newton from the bench sources, which reach the released state here. The
+* ramped-supply transient of the other loop testbenches ends with these current sources far from their value.
+
 * quiescent current from the supply, as the part that leaves when pu_gate is lifted to vdd
-* The amp's output stage then saturates low and its sink current (25 uA fast, 5 uA low power)
-* leaves with mpu, so the half-current level sits up to 13 mV below the schematic's definition.
+* The amp's output then saturates low, so its own supply current changes too: at tt in fast mode this
+* reads 458 uA where the schematic's mpd carries 489 uA, and the half-current level sits 15 mV high.
 op
 let supply_mid = i(vsupply)
 let vdd_value = v(vdd)

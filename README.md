@@ -78,9 +78,20 @@ The fast-mode wake-up at the typical corner (`make wake`, schematic):
 | spice/ | one SPICE subcircuit a block: tsuba_bias, tsuba_ota, tsuba_amp, tsuba_stage, tsuba_core, and the levels tsuba_loops and tsuba |
 | benches/ | ngspice testbenches of the whole buffer, one a figure group |
 | benches/blocks/ | testbenches of tsuba_bias, tsuba_ota and tsuba_amp alone, with their own configurations |
-| scripts/ | settling, loop-margin and distortion measurements read from the testbench data, and the wake-up plot |
+| layout/ | the Magic script that draws tsuba_core from the PDK's device generators |
+| scripts/ | settling, loop-margin and distortion measurements read from the testbench data, the wake-up plot and the layout picture |
 | signoff/ | the sign-off configuration, the locked limits and the list of open rows |
 | doc/ | the datasheet, the design review, the failure log, the recorded sweeps and the plots |
+
+## Layout
+
+tsuba_core is drawn by layout/tsuba_core.tcl, which Magic runs in batch (`make layout`) into build/layout/tsuba_core.gds. Every device comes from the PDK's own generators, and the sizes come from the table at the top of the script, which follows spice/tsuba_amp.spice and spice/tsuba_stage.spice. A resize is an edit of that table, and the placement follows from the sizes. The devices stand in four rows with the resistors in a fifth, and the 52 MIM units of at most 30 um fill the rows above. Each row has a channel of metal3 tracks above it, one a net, and every net has a metal2 spine on the left that joins its tracks and carries its label. Drive and outer_zero run between vdd and vss on every channel, because the OTA drives them through about 70 Mohm.
+
+mpd and mmir share one n-well tied to out with the other PMOS whose body is out. mmir sits at the centre of the mpd units, with a dummy at each end, and the amp's input pair is drawn ABBA with dummies, every finger on its own diffusion.
+
+![tsuba_core layout](doc/tsuba_core_layout.png)
+
+signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's full rules, LVS, and core_stable, the inner-loop phase margin of the extracted core alone (benches/core_loop.sp). `make layout-png` redraws the picture.
 
 ## Sign-off
 
