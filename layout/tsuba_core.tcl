@@ -179,6 +179,8 @@ proc body_terminal {cell tap body} {
 }
 
 proc mos {instance kind w l fingers overlap strip_nets gate_nets body} {
+    # the guard ring is the only tap, and p-diffusion must lie within 15 um of one (LU.3)
+    if {$w > 25} {error "$instance: fingers of $w um, at most 25 um; raise its fingers per unit"}
     lassign [generate $instance sky130_fd_pr__${kind}_g5v0d10v5 w $w l $l nf $fingers m 1 \
         topc 0 botc 1 doverlap $overlap viagt 100] cell bbox
     return [list $instance $cell $bbox [mos_terminals $cell $kind $strip_nets $gate_nets $body]]
