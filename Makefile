@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
 WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
 
-.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table clean
+.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table clean layout layout-png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,7 +22,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config -j 8 || status=1; \
 	done; exit $$status
@@ -71,3 +71,17 @@ supply-table:
 
 clean:
 	rm -rf build
+
+# tsuba_core drawn from its script, into build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/tsuba_core.gds
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/tsuba_core.gds doc/tsuba_core_layout.png
+
+build/layout/tsuba_core.gds: layout/tsuba_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/tsuba_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
