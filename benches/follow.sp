@@ -18,12 +18,12 @@ cload out 0 200p
 
 .tran 10n 281u
 .control
-save v(out) v(in) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.xstage.pd_gate)
+save v(out) v(in) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.pd_gate)
 run
 let error = v(out) - v(in)
 let error_size = abs(error)
 let mirror_rise = v(xdut.xloops.xcore.mirror) - v(out)
-let pd_gate_rise = v(xdut.xloops.xcore.xstage.pd_gate) - v(out)
+let pd_gate_rise = v(xdut.xloops.xcore.pd_gate) - v(out)
 
 * error at the end of each step
 let errors = vector(13)

@@ -21,8 +21,8 @@ cload out 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.xstage.pd_gate)
+save v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.pd_gate)
 run
-wrdata start.txt v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.xstage.pd_gate)
+wrdata start.txt v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.pd_gate)
 .endc
 .end

@@ -20,8 +20,8 @@ cload out 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.xstage.pd_gate)
+save v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.pd_gate)
 run
-wrdata wake.txt v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.xstage.pd_gate)
+wrdata wake.txt v(out) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.pd_gate)
 .endc
 .end

@@ -22,7 +22,7 @@ def main(argv=None):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(time_us, measure.column(data, "v(out)"), label="out")
     axis.plot(time_us, measure.column(data, "v(xdut.xloops.xcore.mirror)"), label="mirror", linewidth=0.8)
-    axis.plot(time_us, measure.column(data, "v(xdut.xloops.xcore.xstage.pd_gate)"), label="pd_gate", linewidth=0.8)
+    axis.plot(time_us, measure.column(data, "v(xdut.xloops.xcore.pd_gate)"), label="pd_gate", linewidth=0.8)
     axis.axvline(1.0, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("time (us), en rises at 1 us")
     axis.set_ylabel("V")
