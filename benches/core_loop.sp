@@ -26,7 +26,9 @@ vfast_b fast_bp 0 {vdd - fast_mode*vdd}
 rfast_b fast_bp fast_b 1k
 
 vsupply vdd core_vdd 0
-xdut drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b core_vdd 0 tsuba_core
+xdut drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b core_vdd 0 vss_out tsuba_core
+* ammeter in the return of mpd, which carries the quiescent current
+vsink vss_out 0 0
 vprobe pu_gate amp_out dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0
 rload out mid 1k
@@ -48,22 +50,16 @@ set wr_vecnames
 * Operating points by Newton from the bench sources, which reach the released state here. The
 * ramped-supply transient of the other loop testbenches ends with these current sources far from their value.
 
-* quiescent current from the supply, as the part that leaves when pu_gate is lifted to vdd
-* The amp's output then saturates low, so its own supply current changes too: at tt in fast mode this
-* reads 458 uA where the schematic's mpd carries 489 uA, and the half-current level sits 15 mV high.
+* quiescent current at mid-supply sets the level where the load sinks half of it
 op
-let supply_mid = i(vsupply)
-let vdd_value = v(vdd)
-alter vprobe dc = $&vdd_value
-op
-let iq = op1.supply_mid - i(vsupply)
+let iq = abs(i(vsink))
 let iq_ua = iq*1e6
 print iq_ua
-alter vprobe dc = 0
+let vdd_value = v(vdd)
 
-let level_mid = op1.vdd_value/2
-let level_halfq = op1.vdd_value/2 - iq*0.5e3
-let level_high = op1.vdd_value - 1
+let level_mid = vdd_value/2
+let level_halfq = vdd_value/2 - iq*0.5e3
+let level_high = vdd_value - 1
 set levels = ( "$&level_mid" "$&level_halfq" "$&level_high" )
 set names = ( mid halfq high )
 set k = 1
@@ -77,13 +73,13 @@ foreach level $levels
   print out_error_mv drive_drop
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 20 100 1g
+  ac dec 20 1 1g
   let va = v(amp_out)
   let vb = v(pu_gate)
   set voltage_plot = $curplot
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 20 100 1g
+  ac dec 20 1 1g
   let ib = -i(vprobe)
   let va = {$voltage_plot}.va
   let vb = {$voltage_plot}.vb

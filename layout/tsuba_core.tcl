@@ -3,31 +3,39 @@
 # res: name kind w l segments row {a b body}
 # cap: name kind w l units {top bottom}
 set devices {
-    mpd        pfet 66   0.5 30 3 1 {vss pd_gate out out}        output
-    mmir       pfet 66   0.5 1  3 1 {pd_gate pd_gate mirror out} output
+    mpd        pfet 66   1   30 3 1 {vss_out pd_gate out out}    output
+    mmir       pfet 66   1   1  3 1 {pd_gate pd_gate mirror out} output
     mclpd      pfet 100  1   1  5 1 {clampref clampref out out}
-    mclm       pfet 20   1   1  1 1 {vss clampref mirror out}
+    mclm       pfet 40   1   1  2 1 {vss clampref mirror out}
     mclg       pfet 40   1   1  2 1 {vss clampref pd_gate out}
-    mholdpd    pfet 4    0.5 1  1 1 {pd_gate rel out out}
+    mholdpd    pfet 20   0.5 1  1 1 {pd_gate rel out out}
     mholdm     pfet 4    0.5 1  1 1 {mirror rel out out}
 
     mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
-    mgain      pfet 10   1   1  1 2 {mirror drive lim vdd}
-    mbypass    pfet 10   1   4  1 2 {pd_gate drive lim vdd}
-    mlim       pfet 4    1   10 1 2 {lim limg vdd vdd}
+    mgain      pfet 2.5  1   7  1 2 {mirror drive lim vdd}
+    mbypass    pfet 2.5  1   21 1 2 {pd_gate drive lim vdd}
+    mlim       pfet 4    1   14 1 2 {lim limg vdd vdd}
     mlimd      pfet 4    1   1  1 2 {limg limg vdd vdd}
     mrep       pfet 5    1   1  1 2 {rep rep vdd vdd}
-    mpre       pfet 10   1   5  1 2 {prerep prerep vdd vdd}
+    mprelim    pfet 4    1   15 1 2 {prelim limg vdd vdd}
+    mpre       pfet 10   1   5  1 2 {prerep prerep prelim vdd}
     mpreset    pfet 10   0.5 1  1 2 {drive rel prerep vdd}
     mholdpu    pfet 10   0.5 1  1 2 {pu_gate rel vdd vdd}
     swlp       pfet 4    0.5 1  1 2 {cparked fast drive vdd}
     swpark     pfet 2    0.5 1  1 2 {cparked fast_b rep vdd}
-    marmg      pfet 1    2   1  1 2 {arm limg vdd vdd}
+    marmg      pfet 1    4   1  1 2 {arm limg vdd vdd}
+    marmgfast  pfet 1    4   1  1 2 {armfast limg vdd vdd}
+    marmfastsw pfet 1    0.5 1  1 2 {arm fast_b armfast vdd}
     mrelbp     pfet 1    1   1  1 2 {rel_b arm vdd vdd}
     mrelp      pfet 2    0.5 1  1 2 {rel rel_b vdd vdd}
+    mlatep     pfet 4    0.5 1  1 2 {late_b arm vdd vdd}
+    mlatebp    pfet 2    0.5 1  1 2 {late late_b vdd vdd}
+    mplatesrc  pfet 4    1   10 1 2 {plate_src limg vdd vdd}
+    mplateon   pfet 4    0.5 1  1 2 {cpd_plate rel plate_src vdd}
+    mplaterep  pfet 66   1   2  3 2 {vss vss cpd_plate cpd_plate}
 
     mnd        nfet 8    2   1  1 3 {ibias_ref ibias_ref vss vss}
-    mref       nfet 8    2   5  1 3 {pd_gate ibias_ref refs vss}
+    mref       nfet 8    2   7  1 3 {pd_gate ibias_ref refs vss}
     mlims      nfet 8    2   1  1 3 {limg ibias_ref vss vss}
     mreps      nfet 4    2   1  1 3 {rep ibias_ref vss vss}
     mclps      nfet 2    2   1  1 3 {clampref ibias_ref vss vss}
@@ -37,6 +45,11 @@ set devices {
     marmc      nfet 1    0.5 1  1 3 {arm en_b vss vss}
     mrelbn     nfet 1    1   1  1 3 {rel_b arm vss vss}
     mreln      nfet 1    0.5 1  1 3 {rel rel_b vss vss}
+    mlaten     nfet 1    4   1  1 3 {late_b arm vss vss}
+    mlatebn    nfet 1    0.5 1  1 3 {late late_b vss vss}
+    mplate     nfet 20   0.5 1  2 3 {cpd_plate rel plate_sink vss}
+    mplatesink nfet 8    2   20 1 3 {plate_sink ibias_ref vss vss}
+    mplategnd  nfet 20   0.5 1  2 3 {cpd_plate late vss vss}
     mbias      nfet 2    2   4  1 3 {ibias_amp ibias_amp vss vss}
     mtail      nfet 2    2   6  1 3 {tail ibias_amp vss vss}
     msink      nfet 2    2   10 1 3 {amp_out ibias_amp vss vss}
@@ -44,6 +57,12 @@ set devices {
     swsink     nfet 4    0.5 1  1 3 {amp_out wide_b sinklow vss}
     mtrip      nfet 2    2   3  1 3 {trip ibias_amp vss vss}
     mparksink  nfet 2    2   1  1 3 {park ibias_amp vss vss}
+    mpresink   nfet 2    2   3  1 3 {prelevel ibias_amp presinks vss}
+    mpresinklow nfet 2   2   14 1 3 {prelevel_low ibias_amp presinks vss}
+    mpresinklowsw nfet 2 0.5 1  1 3 {prelevel wide_b prelevel_low vss}
+    mpresinksw nfet 2    0.5 1  1 3 {presinks rel_b vss vss}
+    mprefollowsw nfet 4  0.5 1  1 3 {prefollows rel_b prefollowen vss}
+    mprefollowen nfet 4  0.5 1  1 3 {prefollowen en vss vss}
     widen      nfet 4    0.5 1  1 3 {wide trip vss vss}
     widebn     nfet 1    0.5 1  1 3 {wide_b wide vss vss}
     offbias    nfet 1    0.5 1  1 3 {ibias_amp en_b vss vss}
@@ -59,6 +78,8 @@ set devices {
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
     widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
+    mprelevel  pfet 8    2   1  1 4 {prelevel prelevel vdd vdd}
+    mprefollow pfet 50   0.5 1  2 4 {first prelevel prefollows first}
     swnull     pfet 4    0.5 1  1 4 {split fast_b amp_out vdd}
     swlow      pfet 2    0.5 1  1 4 {first fast plate_low vdd}
     pklow      pfet 1    0.5 1  1 4 {plate_low fast_b park vdd}
@@ -68,20 +89,21 @@ set devices {
     offpark    pfet 1    0.5 1  1 4 {park en vdd vdd}
     offtrip    pfet 1    0.5 1  1 4 {trip en vdd vdd}
 
-    rzero      res  1.41 16  1  2 {outer_zero drive vss}
-    rfast      res  0.69 15  1  5 {null_fast split vss}
-    rfastlow   res  0.69 300 11 5 {split amp_out vss}
-    rlow       res  0.69 105 5  5 {null_low amp_out vss}
+    rzero      res  1.41 40  1  2 {outer_zero drive vss}
+    rpd        res  1.41 5   1  5 {pd_gate pd_damp vss}
+    rfast      res  0.69 10  1  5 {null_fast split vss}
+    rfastlow   res  0.69 225 9  5 {split amp_out vss}
+    rlow       res  0.69 78.75 3  5 {null_low amp_out vss}
 
-    couter     cap  27.5 27.5 4  {out outer_zero}
-    couterlp   cap  27.5 27.5 4  {out cparked}
-    cinner     cap  15   15   1  {pu_gate out}
-    cpd        cap  30   30   4  {pd_gate vss}
+    couter     cap  23   23   4  {out outer_zero}
+    couterlp   cap  27.5 27.5 10 {out cparked}
+    cinner     cap  12   12   1  {pu_gate out}
+    cpd        cap  30   30   8  {pd_damp cpd_plate}
     carm       cap  10   10   1  {arm vss}
-    cfast      cap  30   30   10 {first null_fast}
-    clow       cap  30   30   28 {plate_low null_low}
+    cfast      cap  30   30   10 {null_fast first}
+    clow       cap  30   30   28 {null_low plate_low}
 }
-set ports {drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss}
+set ports {drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss vss_out}
 set cap_row_width 420
 
 # grid in microns, drawn in internal units of 5 nm

@@ -36,14 +36,16 @@ xmparksink park ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.
 
 * compensation
 * in low power both capacitors sit on first, and xrfastlow gives the fast branch the same time constant as the low branch
-xcfast first null_fast sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10 $ 18 pF in drawable units, inner crossover below the output pole pair
+* the bottom plates face first and plate_low, because their substrate capacitance behind a
+* nulling resistor costs the low-power inner loop about 10 degrees
+xcfast null_fast first sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10 $ 18 pF in drawable units, inner crossover below the output pole pair
 xrfast null_fast split vss sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 k, with xswnull the zero a little above the crossover
-xrfastlow split out vss sky130_fd_pr__res_high_po w=0.69 l=300 $ 150 k
+xrfastlow split out vss sky130_fd_pr__res_high_po w=0.69 l=225 $ 112 k
 xswnull split fast_b out vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.4 k, shorts xrfastlow in fast mode
 xswlow first fast plate_low vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for little charge on first
 xpklow plate_low fast_b park vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, carries no current
-xclow plate_low null_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 $ 51 pF, 70 pF in all keeps the low-power crossover below p2
-xrlow null_low out vss sky130_fd_pr__res_high_po w=0.69 l=105 $ 52 k, zero in the left half-plane with gm2 of 5 uA
+xclow null_low plate_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28 $ 51 pF, 70 pF in all keeps the low-power crossover below p2
+xrlow null_low out vss sky130_fd_pr__res_high_po w=0.69 l=78.75 $ 39 k, zero in the left half-plane with gm2 of 5 uA, and a gain shelf low enough that the loop crosses before the parasitic poles near 2 MHz
 
 * miller precharge
 * until release first is held below vdd by about the working V_SG of xmdrive less that of mpu, so when pu_gate is let go it falls with first and stops near its working level
