@@ -5,7 +5,7 @@ import csv
 import sys
 import tomllib
 
-START = "<!-- results: written by scripts/results_table.py from build/signoff/tsuba/spec/values.csv -->"
+START = "<!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->"
 END = "<!-- end of results -->"
 
 
@@ -17,11 +17,12 @@ def load_rows(paths):
     return rows
 
 
-def load_values(path):
+def load_values(paths):
     values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
+    for path in paths:
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["netlist"]))
     return values
 
 
@@ -50,31 +51,39 @@ def worst(row, entries):
 
 def table(rows, values, pending):
     lines = [
-        "| Row | Limit | Unit | Typical (tt) | Worst | Where | Status | Source |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         name = row["name"]
         entries = values.get(name, [])
         status = "stretch, " if row.get("stretch") else ""
         if not entries:
-            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | | | | {status}not measured | |")
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | | | | | {status}not measured | |")
             continue
         typical = [entry for entry in entries if entry[0].split()[0] == "tt"]
         typical_text = f"{worst(row, typical)[1]:.4g}" if typical else ""
         where, value, netlist = worst(row, entries)
         met = all(margin(row, entry[1]) >= 0 for entry in entries)
-        status += "met" if met else ("missed, open" if f"tsuba:spec:{name}" in pending else "missed")
+        is_open = any(key.endswith(f":spec:{name}") for key in pending)
+        status += "met" if met else ("missed, open" if is_open else "missed")
         lines.append(
-            f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} | {value:.4g} | {where} | {status} | {netlist} |"
+            f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} | {value:.4g} | {margin(row, value):.3g} "
+            f"| {where} | {status} | {netlist} |"
         )
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default="build/signoff/tsuba/spec/values.csv")
-    parser.add_argument("--config", nargs="+", default=["signoff/tsuba.limits.toml", "signoff/tsuba.toml"])
+    parser.add_argument(
+        "--values", nargs="+", default=["build/signoff/tsuba/spec/values.csv", "build/signoff/tsuba_core/spec/values.csv"]
+    )
+    parser.add_argument(
+        "--config",
+        nargs="+",
+        default=["signoff/tsuba.limits.toml", "signoff/tsuba.toml", "signoff/tsuba_core.limits.toml"],
+    )
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", help="rewrite the results section of this file in place")
     args = parser.parse_args(argv)

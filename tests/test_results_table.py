@@ -33,13 +33,28 @@ def test_table_marks_missed_and_open():
     values = {"wake_fast": [("tt fast_mode=1", 1.0, "schematic"), ("slow_cold fast_mode=1", 3.5, "schematic")]}
     text = results_table.table([MAX_ROW, MIN_ROW], values, {"tsuba:spec:wake_fast"})
     lines = text.splitlines()
-    assert "| wake_fast | <= 3 | us | 1 | 3.5 | slow_cold fast_mode=1 | missed, open | schematic |" in lines
-    assert "| ugb_fast | >= 2 | MHz | | | | not measured | |" in lines
+    assert "| wake_fast | <= 3 | us | 1 | 3.5 | -0.5 | slow_cold fast_mode=1 | missed, open | schematic |" in lines
+    assert "| ugb_fast | >= 2 | MHz | | | | | not measured | |" in lines
+
+
+def test_table_margin_and_open_row_of_another_configuration():
+    values = {"ugb_fast": [("tt fast_mode=1", 2.25, "extracted"), ("slow_cold fast_mode=1", 2.1, "extracted")]}
+    lines = results_table.table([MIN_ROW], values, {"tsuba_core:spec:ugb_fast"}).splitlines()
+    assert "| ugb_fast | >= 2 | MHz | 2.25 | 2.1 | 0.1 | slow_cold fast_mode=1 | met | extracted |" in lines
+
+
+def test_values_of_two_runs_are_joined(tmp_path):
+    first = tmp_path / "first.csv"
+    first.write_text("row,where,value,unit,netlist\nwake_fast,tt fast_mode=1,1.0,us,extracted\n")
+    second = tmp_path / "second.csv"
+    second.write_text("row,where,value,unit,netlist\nwake_fast,slow_cold fast_mode=1,2.0,us,extracted\n")
+    values = results_table.load_values([str(first), str(second)])
+    assert [entry[1] for entry in values["wake_fast"]] == [1.0, 2.0]
 
 
 def test_missing_values_fail(tmp_path):
     with pytest.raises(OSError):
-        results_table.load_values(str(tmp_path / "values.csv"))
+        results_table.load_values([str(tmp_path / "values.csv")])
 
 
 def test_readme_without_section_fails(tmp_path):

@@ -18,7 +18,7 @@ The output stage is an all-PMOS floating current mirror (Aliahmad, High Voltage 
 
 Figures of `signoff run signoff/tsuba.toml` on the schematic, since no block is drawn yet. Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Rows marked open stand in signoff/pending. The table is written by `python3 scripts/results_table.py --readme README.md` after a run.
 
-<!-- results: written by scripts/results_table.py from build/signoff/tsuba/spec/values.csv -->
+<!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|---|
 | wake_fast | <= 3 | us | 0.9717 | 1.53 | slow_cold fast_mode=1 | met | schematic |
