@@ -126,8 +126,10 @@ Second reading of the plan
      - Wake-up, bandwidth and outer phase margin are bound with the drawn core extracted, but only the
        inner-loop row was planned for the extracted core.
      - serious
-     - The configuration of the drawn core will carry wake_fast, wake_lp, ugb_fast and pm_fast as well.
-     - Not built yet: tsuba_core is not drawn (pending).
+     - tsuba_core is drawn, and signoff/tsuba.toml gives it its layout, so every row of the whole buffer
+       (wake-up, bandwidth, phase margins and the rest) simulates the extracted core. signoff/tsuba_core.toml
+       holds DRC, LVS and core_stable on the core alone.
+     - ``signoff run signoff/tsuba.toml`` on the extracted core, and ``signoff run signoff/tsuba_core.toml``.
 
 Failing cases of the release change
 -----------------------------------
@@ -193,3 +195,81 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
      - minor
      - arm is at vdd after release and the precharge is cut by rel_b, so neither can move rel or first.
      - follow, which changes mode both ways.
+
+Review of the changes made while closing the corners
+----------------------------------------------------
+
+Three changes made while closing the corners go beyond sizes: a 1.4 kohm resistor (xrpd) in series with
+the pd_gate capacitor, the release change above as merged with the longer mirror pair, and the port
+vss_out, which brings the drain of mpd out of tsuba_stage, tsuba_core and tsuba_loops so that a testbench
+measures the quiescent current as a net current on the extracted layout. They were reviewed by reading and
+hand calculation, with single testbench runs where a figure had to be confirmed, on the merged design with
+the 1 kohm and 200 pF load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Fast mode, input at VDD - 1 V. After release mgain and mbypass run at the limiter and charge pd_gate
+       at 3 to 4 V/us, the output first runs ahead of mirror, the amp backs mpu off, and pd_gate then
+       passes out, where the well clamps hold it. mpd is off while mpu stays on, so the current that mpd
+       sank goes into the load and the output overshoots by 840 to 913 mV at every corner (settling 3.3 us
+       at tt, 3.9 us at slow_cold).
+     - serious
+     - RELEASE_FIX_1
+     - wake at every corner in both modes, rows wake_fast, wake_lp and wake_well.
+   * - 2
+     - Low power, slow_cold, input at mid-supply. The release timing was set with 12 pF on drive, but the
+       merged stage has 4.2 pF plus 15 pF there, so at release drive is still 342 mV above its working
+       level, mref pulls pd_gate down and the output falls by 231.5 mV.
+     - serious
+     - RELEASE_FIX_2
+     - wake_way, row wake_excursion.
+   * - 3
+     - Low power, input at mid-supply, tt and fast_hot (89 and 160.7 mV). The gate capacitance of mpd to out
+       cuts the step of pd_gate to 0.80 to 0.89 of the step of the plate, so pd_gate lands 118 to 208 mV
+       above its working level, and the precharge follower carries only the amp's imbalance current, so
+       pu_gate lands 29 to 103 mV below its working level.
+     - serious
+     - RELEASE_FIX_3
+     - wake_way, row wake_excursion; ``make wake-mismatch`` for the follower.
+   * - 4
+     - Fast mode, input at 1.75 V, before release. The drive preset turns mgain and mbypass on while mirror
+       and pd_gate are held on out and mref is off, so 22 to 54 uA flow through the holds into the load
+       (22 mV at tt, 36 mV at fast_hot, 46 mV at fast_hot with the input at mid-supply).
+     - minor
+     - RELEASE_FIX_4
+     - wake_way, row wake_excursion.
+   * - 5
+     - A second wake-up after a conversion at VDD - 1 V. The floating plate of the pd_gate capacitor follows
+       out down to about 0 V at the en fall, and at the next enable it is charged through the pd_gate hold
+       into out, so a second wake-up at mid-supply moves the output by 53.4 mV at fast_hot.
+     - serious
+     - RELEASE_FIX_5
+     - Not covered: wake_way starts from power-down. A preceding wake-up at VDD - 1 V in wake_way would
+       cover it.
+   * - 6
+     - Damping of the pd_gate pair by xrpd at slow_cold and fast_hot (resistor and capacitor spreads), and
+       the coupling from out to pd_gate above the zero of xrpd with the pd_gate capacitor (7.9 MHz).
+     - minor
+     - None needed. The shunt conductance of the network at the 2 MHz pair is 0.031 to 0.058 mS over the
+       corners, and the mixed corners lie between. fast_hot is the lightest damping.
+     - loop_outer and loop_inner at every corner; stable_inner_gain is the row with the least margin.
+   * - 7
+     - vss_out carries every current that mpd sinks, 2 to 3 mA at peak, and the join to vss is ideal in
+       simulation, where the extraction is of capacitance only.
+     - minor
+     - vss_out is drawn as its own net with no tap on it, and joined to vss outside the core. Its
+       resistance is not simulated by any testbench.
+     - LVS of tsuba_core, which fails if vss_out merges with vss.
+
+The well rule during the plate charge, the step and the en fall (pd_gate at most 117 mV above out), the
+plate below vss after power-down (lowest -0.13 V), the power-down current at fast_hot (5.25 nA), the enable
+during a supply ramp, en toggled before and just after release, and a mode change during the hold or just
+after release were worked through the merged design and found sound.

@@ -92,15 +92,15 @@ set devices {
     rzero      res  1.41 40  1  2 {outer_zero drive vss}
     rpd        res  1.41 5   1  5 {pd_gate pd_damp vss}
     rfast      res  0.69 10  1  5 {null_fast split vss}
-    rfastlow   res  0.69 225 9  5 {split amp_out vss}
+    rfastlow   res  0.69 136.5 6 5 {split amp_out vss}
     rlow       res  0.69 78.75 3  5 {null_low amp_out vss}
 
-    couter     cap  23   23   4  {out outer_zero}
+    couter     cap  22.3 22.3 4  {out outer_zero}
     couterlp   cap  27.5 27.5 10 {out cparked}
     cinner     cap  12   12   1  {pu_gate out}
     cpd        cap  30   30   8  {pd_damp cpd_plate}
     carm       cap  10   10   1  {arm vss}
-    cfast      cap  30   30   10 {null_fast first}
+    cfast      cap  30   30   16 {null_fast first}
     clow       cap  30   30   28 {null_low plate_low}
 }
 set ports {drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss vss_out}

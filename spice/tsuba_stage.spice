@@ -30,7 +30,7 @@ xmclm vss clampref mirror out sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=1
 xmclg vss clampref pd_gate out sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes the mbypass excess
 
 * compensation
-xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=23 l=23 m=4 $ 4.2 pF, with the zero keeps f_u above 2 MHz at slow_cold
+xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4 $ 4 pF, with the zero and 0.2 pF of wiring from out keeps f_u above 2 MHz at slow_cold
 xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.5 k, zero near 4 MHz gives the phase lost to the pd_gate pole
 xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=10 $ 15 pF more in low power, where only mpd drives out at the crossover
 xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on the high-impedance plate, a few kohm

@@ -129,3 +129,12 @@ The last is kept. Its tt supply is 767 uA in fast mode and 86 uA in low power, a
 **The first servo held out 111 mV off its level.** A parameter in braces inside a behavioural source expression is substituted as text without parentheses, so 10u + 90u*mode times the error became 10u plus 90u times the error. Every such parameter in a behavioural expression is now wrapped in parentheses.
 
 **The low-power inner loop of the drawn core lost 18 degrees at VDD - 1 V.** core_loop reads 35.1 degrees at slow_cold in low power on the extracted core against 53.6 degrees on the schematic. Removing the extracted capacitors one net at a time shows that the bottom plate of clow, which sits on null_low behind the 52 kohm of rlow, costs about 8 degrees with its 0.46 pF to the substrate, and the bottom plate of cfast on null_fast about 3 degrees. A metal2 plane under every unit, tied to the top plate, moved that capacitance onto plate_low, which sits behind the low-power switch, and the margin fell to 32.5 degrees, so the plane was taken out. The bottom plate of clow belongs on plate_low, the lower-impedance side, which is a change of the amp's schematic and of its compensation.
+
+On the merged design, with the 14.4 pF pd_gate capacitor and 15 pF of low-power C_outer, the same case read 29.7 degrees. Turning both Miller capacitors over, so that their bottom plates face first and plate_low, was not enough on its own. The extracted loop keeps a gain shelf of about 15 dB from 100 kHz to 500 kHz above the nulling zero and crosses near 2 MHz, where the wiring adds its lag. The shelf follows the nulling resistor, so rlow and rfastlow came down together to keep their equal time constants. The attempts, core_loop in low power on the extracted core (`signoff sim signoff/tsuba_core.toml core_loop --corner tt,slow_cold,fast_hot --at fast_mode=0`):
+
+| Attempt | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| rlow 52 k, rfastlow 150 k, plates as drawn first | 29.7 degrees | 52.3 degrees | 68.5 degrees |
+| rlow 26 k, rfastlow 75 k | 83.0 degrees | 53.1 degrees | 22.5 degrees, the zero no longer covers p2 |
+| rlow 39 k, rfastlow 112 k (kept) | 57.2 degrees | 75.8 degrees | 71.7 degrees |
+
