@@ -20,6 +20,10 @@ xmlims limg ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 p
 xmreps rep ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference
 xmclps clampref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
 
+* drive floor
+* drive cannot fall more than about 1.5 V below its working level, where mgain and mbypass are long past the limiter, so the OTA cannot wind drive down to its rail while out is still on its way up at wake-up
+xmdrivefloor vdd limg drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower from the limiter gate, sources the OTA's full current one V_GS below limg
+
 * replica of the drive level
 xmrep rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mgain density at half its current
 
