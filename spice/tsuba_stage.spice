@@ -62,12 +62,20 @@ xmpre prerep prerep prelim vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 ad=2.9 
 xmpres prerep ibias presw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ five mref units, 50 uA outruns the OTA's 30 uA
 xmpresw presw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ off after release, a few mV on
 xmpreset drive rel prerep vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ joins drive to the replica
+* in low power three times the preset units join, so drive and its 19 pF reach the working level before the release
+xmprelimlow prelimlow limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xmlim units (w=4 l=1), the ratio of xmprelim to xmpre
+xmprelowsw prelowsrc fast prelimlow vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on in low power only, a few mV
+xmprelow prerep prerep prelowsrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ xmpre units (w=10 l=1), same density
+xmpreslow prerep ibias preslowsw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mref units (w=8 l=2), 10 uA in low power
+xmpreslowsw preslowsw fast_b presw vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on in low power only, cut with xmpres at release
 
 * pd_gate step at release
-* the lower plate of xcpd waits one V_SG of mmir above vss and is pulled to vss at release, so pd_gate steps to its working level at the pace of pu_gate
+* the lower plate of xcpd waits one diode drop above vss and is pulled to vss at release, so pd_gate steps to its working level at the pace of pu_gate
 xmplatesrc plate_src limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten references, charges 14.4 pF in 0.15 us
 xmplateon cpd_plate rel plate_src vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
-xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=66 l=1 m=2 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ two mmir units (w=66 l=1) in their own well at five references each
+xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ four mgain units (w=2.5 l=1), the low-power level, where pu_gate lands low and pd_gate must step further
+xmplaterepfast vss vss platefast platefast sky130_fd_pr__pfet_g5v0d10v5 w=66 l=1 m=2 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ two mmir units (w=66 l=1) in their own well, the fast-mode level at five references each
+xmplatefastsw cpd_plate fast platefast vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS, since the plate sits near 1 V
 xmplate cpd_plate rel plate_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
 xmplatesink plate_sink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twenty xmnd units (w=8 l=2), 80 ns for the step of 14.4 pF in fast mode like pu_gate
 * the plate is grounded hard once arm has climbed further, so xcpd damps pd_gate as before
