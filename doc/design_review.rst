@@ -154,7 +154,8 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
      - first is precharged by a replica follower, pd_gate is stepped through the lower plate of xcpd at
        the pace of pu_gate, drive is preset through a copy of the limiter, and the low-power release
        waits for drive.
-     - wake_way, row wake_excursion at every corner in both modes. Still missed at fast_hot (pending).
+     - wake_way, row wake_excursion at every corner in both modes. Still missed in low power at slow_cold
+       and fast_hot, and by 0.5 mV in fast mode at fast_hot (pending).
    * - 2
      - The plate of xcpd is charged through pd_gate and its hold switch, which lifted pd_gate 351 mV above
        out at fast_hot in fast mode with a 4 um hold and ten reference units.
@@ -193,3 +194,38 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
      - minor
      - arm is at vdd after release and the precharge is cut by rel_b, so neither can move rel or first.
      - follow, which changes mode both ways.
+   * - 8
+     - Input at VDD - 1 V in fast mode, slow_cold, with the mirror pair at L = 1 um and 14.4 pF on pd_gate.
+       pd_gate is stepped up to 1 V below out and rises again only at the net current of mbypass and
+       mref, so out starts late, the OTA winds drive down to 0.3 V and the output overshoots by about
+       900 mV. The wake-up took 3.88 us.
+     - serious
+     - An NMOS follower from the limiter gate keeps drive within about 1.5 V of its working level. Below
+       that mgain and mbypass are already limited, so nothing is lost.
+     - wake at every corner in both modes, row wake_fast (2.00 us at slow_cold).
+   * - 9
+     - The drive floor conducting at a working point would load the OTA and shift drive. Its margin is the
+       V_GS of the follower at the OTA current less the difference between the V_SG of mgain and that of
+       the limiter diode, smallest in low power, where the OTA sinks 3 uA.
+     - serious
+     - The follower's gate is the limiter gate, which tracks the V_SG of mgain over the corners, not the
+       parking replica rep, which the parked low-power capacitor lifts above vdd when out rises.
+     - loop_outer and loop_inner at every level, mode and corner, follow and wake_low. The floor sits 1.44
+       to 1.55 V below the working drive in fast mode at the three corners.
+   * - 10
+     - Input at mid-supply in low power, slow_cold. The preset brings drive down through both parts of
+       C_outer (19 pF) at about 3 uA, so at release drive is still 0.3 V high, mbypass is short and out
+       fell 210 mV.
+     - serious
+     - In low power the preset has three times the units at the same density, cut at release with the
+       others.
+     - wake_way, row wake_excursion (66.6 mV at slow_cold in low power, pending).
+   * - 11
+     - Input at mid-supply in low power, fast_hot. The plate step is shared between 14.4 pF and the gate of
+       mpd, so pd_gate lands about 120 mV above its working level while pu_gate lands 100 mV low, and out
+       rose 160 mV.
+     - serious
+     - The plate waits on four mgain units in low power, a deeper step there, and two mmir units are
+       switched in by an NMOS for the fast-mode level.
+     - wake_way, row wake_excursion (53.9 mV at fast_hot in low power, pending), and wake at VDD - 1 V,
+       row wake_lp (21.8 us at slow_cold).

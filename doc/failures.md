@@ -74,6 +74,34 @@ The last is kept. Its tt supply is 767 uA in fast mode and 86 uA in low power, a
 
 **The loop measurement refuses the low-power level where the load sinks the quiescent current.** There mpu carries about 0.2 uA, and the slow path through the amp adds a lag of about 0.5 degrees at 100 Hz, so the return ratio starts at -90.4 degrees (tt) and -90.9 degrees (slow_cold) at 100 Hz. With pu_gate held at vdd the same level starts at -88.9 degrees, so the lag comes from mpu. The loop measurement takes any start beyond -90 degrees for positive feedback and gives no figure. The loop testbenches now sweep from 1 Hz, where that level starts near -79 degrees, and the least low-power outer phase margin over the four levels reads 55.7 degrees at tt and 52.8 degrees at slow_cold (`signoff sim signoff/tsuba.toml loop_outer --corner tt,slow_cold,fast_hot`, schematic).
 
+**The release fought the resized stage.** With the mirror pair at L = 1 um and the release of the previous note merged, the fast-mode wake-up with the input at VDD - 1 V overshot by 895 mV at tt and settled in 2.37 us at tt and 3.88 us at slow_cold (limit 3 us). At release pd_gate is stepped 0.7 to 1.0 V below out, and from there it rises only as fast as mbypass less mref charges 14.4 pF and the gate of mpd, so out starts late. The precharged first also lands pu_gate at its quiescent level, and the amp then slews it down to the sourcing level at about 0.8 V/us. Meanwhile the OTA winds drive down to 0.3 V, and the outer loop overshoots while drive comes back. mgain and mbypass are past the limiter long before drive reaches that level, so the travel below it only stores error. An NMOS follower from the limiter gate now keeps drive from falling more than about 1.5 V below its working level (floor at 2.19 V against 3.69 V at tt, 1.69 V against 3.13 V at slow_cold, 2.67 V against 4.22 V at fast_hot), and the wake-up settles in 1.31 us at tt and 2.00 us at slow_cold. The attempts, from a copy of the wake testbench with the stage nodes saved, fast mode, input at VDD - 1 V:
+
+| Attempt | Wake-up at tt | Wake-up at slow_cold | Other effect |
+|---|---|---|---|
+| as merged | 2.37 us, 895 mV overshoot | 3.88 us | |
+| no pd_gate step (plate left at vss) | 1.94 us, 842 mV overshoot | | mid-supply excursion 196 mV at tt |
+| half step (plate at 0.6 V, ideal source in a scratch copy) | 2.07 us, 897 mV overshoot | | mid-supply excursion 106 mV |
+| amp tail current tripled | 1.78 us, 832 mV overshoot | | precharge level no longer matched |
+| drive floor from the parking replica rep | 2.04 us, no overshoot | 1.62 us | rep is lifted above vdd by the parked 15 pF, so the floor met drive 40 mV below its working level and out crept for 1 us (1.56 us at fast_hot) |
+| drive floor from the limiter gate (kept) | 1.27 us, 383 mV overshoot | 1.96 us | fast_hot 0.70 us |
+| the same without the pd_gate step, or with half of it | 2.00 us and 2.02 us | 1.82 us | the step stays |
+
+**The low-power release moved the output up to 231 mV.** With the drive floor in place, wake_way read 88.7 mV at tt, 231 mV at slow_cold and 160 mV at fast_hot in low power with the input at mid-supply, against 54 to 115 mV on the old stage sizes. Two causes were found. At slow_cold the preset had not brought drive down through the 19 pF of both C_outer parts at release (3.60 V against 3.31 V), because the 15 pF low-power part doubled the charge, so mbypass was short and out fell. At every corner the step left pd_gate 110 to 125 mV above its working level, since 14.4 pF shares the plate step with the gate of mpd, and pu_gate landed 40 to 100 mV low, so out rose. The low-power preset now has three times the units (same density), and the plate waits on four mgain units in low power, which gives a deeper step there, while two mmir units are switched in for the fast-mode level. The attempts, low power, input at mid-supply:
+
+| Attempt | tt | slow_cold | fast_hot | Other effect |
+|---|---|---|---|---|
+| as merged with the drive floor | 88.7 mV | 231 mV | 160 mV | |
+| low-power part of C_outer parked on rep until release | | 174 mV | 198 mV | rep sits 0.36 V above the working drive before release, so the join kicks drive |
+| low-power preset at three times the units | 79 mV | 90 mV | 156 mV | |
+| the same with the low-power precharge of first at 30 units | | 52 mV | | wake_lp 26.8 us at slow_cold |
+| the same with an earlier low-power release | | 65 mV | | wake_lp 24.1 us at slow_cold |
+| the same with the plate replica of one mmir unit | 69 mV | | 135 mV | |
+| the same with a plate replica of 22 um | 47 mV | | 91 mV | |
+| the same with four mgain units in both modes | 35 mV | 64 mV | 62 mV | fast mode at mid-supply 332 mV at tt |
+| the same with four mgain units, two mmir units switched in for fast mode (kept) | 34.6 mV | 66.6 mV | 53.9 mV | fast mode 38.8, 25.5 and 50.5 mV |
+
+The remaining low-power move is a rise after release, because pu_gate still lands a few tens of mV low. A lower first fixes it at the cost of wake_lp, as before. In fast mode the largest move (50.5 mV at fast_hot, mid-supply) comes before release: mgain and mbypass carry the preset current into pd_gate and mirror while both are held on out, and that current reaches the load.
+
 ## tsuba_bias
 
 **The start-up held on in low power.** The start-up pull-up was gated by the cascode bias and sourced more than the sense device sinks at 0.5 µA. It is now an always-on chain of long PMOS devices of about 0.25 µA, and the sense device is twice the core diode.
