@@ -99,8 +99,10 @@ The last is kept. Its tt supply is 767 uA in fast mode and 86 uA in low power, a
 | the same with a plate replica of 22 um | 47 mV | | 91 mV | |
 | the same with four mgain units in both modes | 35 mV | 64 mV | 62 mV | fast mode at mid-supply 332 mV at tt |
 | the same with four mgain units, two mmir units switched in for fast mode (kept) | 34.6 mV | 66.6 mV | 53.9 mV | fast mode 38.8, 25.5 and 50.5 mV |
+| kept, with the low-power precharge of first at 21 units | | 53.5 mV | 49.3 mV | wake_lp 24.0 us at slow_cold |
+| kept, with two mgain units in low power | 54.3 mV | 43.8 mV | 77.4 mV | a fall of 60 mV at fast_hot with the input at VDD - 1 V |
 
-The remaining low-power move is a rise after release, because pu_gate still lands a few tens of mV low. A lower first fixes it at the cost of wake_lp, as before. In fast mode the largest move (50.5 mV at fast_hot, mid-supply) comes before release: mgain and mbypass carry the preset current into pd_gate and mirror while both are held on out, and that current reaches the load.
+The figures of the kept row are from wake_way (`signoff sim signoff/tsuba.toml wake_way --corner tt,slow_cold,fast_hot`, schematic). The others are from a copy of the wake testbench with the input moved to mid-supply, one buffer a run and a 60 us window, which differs from wake_way by up to 9 mV. The remaining low-power move is a rise after release, because pu_gate still lands a few tens of mV low. A lower first fixes it at the cost of wake_lp, as before. In fast mode the largest move (50.5 mV at fast_hot, mid-supply) comes before release: mgain and mbypass carry the preset current into pd_gate and mirror while both are held on out, and that current reaches the load.
 
 ## tsuba_bias
 
