@@ -156,7 +156,8 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
      - first is precharged by a replica follower, pd_gate is stepped through the lower plate of xcpd at
        the pace of pu_gate, drive is preset through a copy of the limiter, and the low-power release
        waits for drive.
-     - wake_way, row wake_excursion at every corner in both modes. Still missed at fast_hot (pending).
+     - wake_way, row wake_excursion at every corner in both modes. Still missed in low power at slow_cold
+       and fast_hot, and by 0.5 mV in fast mode at fast_hot (pending).
    * - 2
      - The plate of xcpd is charged through pd_gate and its hold switch, which lifted pd_gate 351 mV above
        out at fast_hot in fast mode with a 4 um hold and ten reference units.
@@ -195,6 +196,41 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
      - minor
      - arm is at vdd after release and the precharge is cut by rel_b, so neither can move rel or first.
      - follow, which changes mode both ways.
+   * - 8
+     - Input at VDD - 1 V in fast mode, slow_cold, with the mirror pair at L = 1 um and 14.4 pF on pd_gate.
+       pd_gate is stepped up to 1 V below out and rises again only at the net current of mbypass and
+       mref, so out starts late, the OTA winds drive down to 0.3 V and the output overshoots by about
+       900 mV. The wake-up took 3.88 us.
+     - serious
+     - An NMOS follower from the limiter gate keeps drive within about 1.5 V of its working level. Below
+       that mgain and mbypass are already limited, so nothing is lost.
+     - wake at every corner in both modes, row wake_fast (2.00 us at slow_cold).
+   * - 9
+     - The drive floor conducting at a working point would load the OTA and shift drive. Its margin is the
+       V_GS of the follower at the OTA current less the difference between the V_SG of mgain and that of
+       the limiter diode, smallest in low power, where the OTA sinks 3 uA.
+     - serious
+     - The follower's gate is the limiter gate, which tracks the V_SG of mgain over the corners, not the
+       parking replica rep, which the parked low-power capacitor lifts above vdd when out rises.
+     - loop_outer and loop_inner at every level, mode and corner, follow and wake_low. The floor sits 1.44
+       to 1.55 V below the working drive in fast mode at the three corners.
+   * - 10
+     - Input at mid-supply in low power, slow_cold. The preset brings drive down through both parts of
+       C_outer (19 pF) at about 3 uA, so at release drive is still 0.3 V high, mbypass is short and out
+       fell 210 mV.
+     - serious
+     - In low power the preset has three times the units at the same density, cut at release with the
+       others.
+     - wake_way, row wake_excursion (66.6 mV at slow_cold in low power, pending).
+   * - 11
+     - Input at mid-supply in low power, fast_hot. The plate step is shared between 14.4 pF and the gate of
+       mpd, so pd_gate lands about 120 mV above its working level while pu_gate lands 100 mV low, and out
+       rose 160 mV.
+     - serious
+     - The plate waits on four mgain units in low power, a deeper step there, and two mmir units are
+       switched in by an NMOS for the fast-mode level.
+     - wake_way, row wake_excursion (53.9 mV at fast_hot in low power, pending), and wake at VDD - 1 V,
+       row wake_lp (21.8 us at slow_cold).
 
 Review of the changes made while closing the corners
 ----------------------------------------------------
@@ -222,14 +258,14 @@ the 1 kohm and 200 pF load.
        sank goes into the load and the output overshoots by 840 to 913 mV at every corner (settling 3.3 us
        at tt, 3.9 us at slow_cold).
      - serious
-     - RELEASE_FIX_1
+     - The follower floor on drive of row 8 of the release table above. The wake-up at slow_cold came back to 2.00 us on the schematic.
      - wake at every corner in both modes, rows wake_fast, wake_lp and wake_well.
    * - 2
      - Low power, slow_cold, input at mid-supply. The release timing was set with 12 pF on drive, but the
        merged stage has 4.2 pF plus 15 pF there, so at release drive is still 342 mV above its working
        level, mref pulls pd_gate down and the output falls by 231.5 mV.
      - serious
-     - RELEASE_FIX_2
+     - Three times the preset units in low power, row 10 above. The fall is now 66.6 mV, still above the 50 mV of wake_excursion, which stands in signoff/pending. Parking the low-power part of C_outer until release, the fix proposed here, was not tried.
      - wake_way, row wake_excursion.
    * - 3
      - Low power, input at mid-supply, tt and fast_hot (89 and 160.7 mV). The gate capacitance of mpd to out
@@ -237,21 +273,21 @@ the 1 kohm and 200 pF load.
        above its working level, and the precharge follower carries only the amp's imbalance current, so
        pu_gate lands 29 to 103 mV below its working level.
      - serious
-     - RELEASE_FIX_3
+     - A deeper low-power plate step from its own replica, row 11 above, which covers the divider. The follower still carries no defined current, and the switched current into first that was proposed here was not built, so wake_excursion in low power stands in signoff/pending.
      - wake_way, row wake_excursion; ``make wake-mismatch`` for the follower.
    * - 4
      - Fast mode, input at 1.75 V, before release. The drive preset turns mgain and mbypass on while mirror
        and pd_gate are held on out and mref is off, so 22 to 54 uA flow through the holds into the load
        (22 mV at tt, 36 mV at fast_hot, 46 mV at fast_hot with the input at mid-supply).
      - minor
-     - RELEASE_FIX_4
+     - Not built. Opening the common source of mgain and mbypass until release was proposed. The move reads 50.5 mV at fast_hot in fast mode, 0.5 mV over the row, which stands in signoff/pending.
      - wake_way, row wake_excursion.
    * - 5
      - A second wake-up after a conversion at VDD - 1 V. The floating plate of the pd_gate capacitor follows
        out down to about 0 V at the en fall, and at the next enable it is charged through the pd_gate hold
        into out, so a second wake-up at mid-supply moves the output by 53.4 mV at fast_hot.
      - serious
-     - RELEASE_FIX_5
+     - Not built. Grounding the plate while en is low was proposed, with a check of supply_off. It stands in signoff/pending.
      - Not covered: wake_way starts from power-down. A preceding wake-up at VDD - 1 V in wake_way would
        cover it.
    * - 6
