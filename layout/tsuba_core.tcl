@@ -32,7 +32,11 @@ set devices {
     mlatebp    pfet 2    0.5 1  1 2 {late late_b vdd vdd}
     mplatesrc  pfet 4    1   10 1 2 {plate_src limg vdd vdd}
     mplateon   pfet 4    0.5 1  1 2 {cpd_plate rel plate_src vdd}
-    mplaterep  pfet 66   1   2  3 2 {vss vss cpd_plate cpd_plate}
+    mplaterep  pfet 2.5  1   4  1 2 {vss vss cpd_plate cpd_plate}
+    mplaterepfast pfet 66 1  2  3 2 {vss vss platefast platefast}
+    mprelimlow pfet 4    1   30 1 2 {prelimlow limg vdd vdd}
+    mprelowsw  pfet 20   0.5 1  1 2 {prelowsrc fast prelimlow vdd}
+    mprelow    pfet 10   1   10 1 2 {prerep prerep prelowsrc vdd}
 
     mnd        nfet 8    2   1  1 3 {ibias_ref ibias_ref vss vss}
     mref       nfet 8    2   7  1 3 {pd_gate ibias_ref refs vss}
@@ -41,6 +45,10 @@ set devices {
     mclps      nfet 2    2   1  1 3 {clampref ibias_ref vss vss}
     mpres      nfet 8    2   5  1 3 {prerep ibias_ref presw vss}
     mpresw     nfet 10   0.5 1  1 3 {presw rel_b vss vss}
+    mpreslow   nfet 8    2   10 1 3 {prerep ibias_ref preslowsw vss}
+    mpreslowsw nfet 10   0.5 1  1 3 {preslowsw fast_b presw vss}
+    mdrivefloor nfet 10  1   1  1 3 {vdd limg drive vss}
+    mplatefastsw nfet 4  0.5 1  1 3 {cpd_plate fast platefast vss}
     mrefsw     nfet 20   0.5 1  2 3 {refs rel vss vss}
     marmc      nfet 1    0.5 1  1 3 {arm en_b vss vss}
     mrelbn     nfet 1    1   1  1 3 {rel_b arm vss vss}
