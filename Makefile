@@ -9,12 +9,12 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # fast-mode wake-up at the typical corner, with its plot
-wake: deps
+wake: deps layout
 	$(SIGNOFF) sim signoff/tsuba.toml wake --corner tt --at fast_mode=1
 	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN)/wake.txt doc/wake_tt_fast.png
 
 # outer-loop return ratio at the typical corner, fast mode, with its plot
-loop: deps
+loop: deps layout
 	$(SIGNOFF) sim signoff/tsuba.toml loop_outer --corner tt --at fast_mode=1
 	$(PYTHON) scripts/plot_loop.py build/signoff/tsuba.sim.loop_outer/spec/loop_outer/tt_fast_mode_1.0 doc/loop_outer_tt_fast.png
 
@@ -45,24 +45,24 @@ blocks:
 # longer runs, recorded in doc/sweeps.md
 sweeps: crosscheck offset300 wake-mismatch overload supply-table
 
-crosscheck:
+crosscheck: layout
 	$(SIGNOFF) sim signoff/tsuba.toml step --corner tt --at fast_mode=0,1
 
-offset300: deps
+offset300: deps layout
 	$(SIGNOFF) sim signoff/tsuba.toml offset --corner tt --samples 300
 	$(PYTHON) scripts/offset_sigma.py build/signoff/tsuba.sim.offset/spec/offset
 
 # fast mode only: signoff sim judges every row of a bench at the mode that --at forces
-wake-mismatch:
+wake-mismatch: layout
 	$(SIGNOFF) sim signoff/tsuba.toml wake wake_low --corner tt --samples 20
 
-overload:
+overload: layout
 	$(SIGNOFF) sim signoff/tsuba.toml overload --corner tt,slow_cold,fast_hot --at fast_mode=0,1
 
 # supply current of each block at tt (schematic), and of the whole buffer at every corner;
 # the status of the corner run is ignored because signoff sim judges the tt-only supply rows
 # at the corners it is asked for, and the figures are read from each run's log instead
-supply-table:
+supply-table: layout
 	$(SIGNOFF) sim signoff/tsuba.toml supply_blocks --corner tt --schematic --at fast_mode=0,1
 	-$(SIGNOFF) sim signoff/tsuba.toml supply --corner tt,slow_cold,fast_hot
 	@for run in build/signoff/tsuba.sim.supply/spec/supply/*; do \

@@ -2,6 +2,8 @@ tsuba wake-up from power-down, input at vdd - 1 V
 .include ../spice/tsuba.spice
 .param fast_mode=1
 .param tstop={fast_mode > 0.5 ? 10u : 60u}
+* a coarser print step in low power, where the wake-up takes tens of microseconds
+.param tstep={fast_mode > 0.5 ? 2n : 10n}
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -16,7 +18,7 @@ xdut in out en fast vdd 0 tsuba
 rload out mid 1k
 cload out 0 200p
 
-.tran 2n {tstop}
+.tran {tstep} {tstop}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ The output stage is an all-PMOS floating current mirror (Aliahmad, High Voltage 
 
 ## Results
 
-Figures of `signoff run signoff/tsuba.toml` on the schematic, since no block is drawn yet. Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Rows marked open stand in signoff/pending. The table is written by `python3 scripts/results_table.py --readme README.md` after a run.
+Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone (Source extracted). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Where | Status | Source |
@@ -49,7 +49,7 @@ Figures of `signoff run signoff/tsuba.toml` on the schematic, since no block is 
 | follow_well | <= 300 | mV | 179.1 | 221 | fast_hot | met | schematic |
 <!-- end of results -->
 
-The fast-mode wake-up at the typical corner (`make wake`, schematic):
+The fast-mode wake-up at the typical corner (`make wake`, extracted core):
 
 ![fast-mode wake-up](doc/wake_tt_fast.png)
 
@@ -85,17 +85,17 @@ The fast-mode wake-up at the typical corner (`make wake`, schematic):
 
 ## Layout
 
-tsuba_core is drawn by layout/tsuba_core.tcl, which Magic runs in batch (`make layout`) into build/layout/tsuba_core.gds. Every device comes from the PDK's own generators, and the sizes come from the table at the top of the script, which follows spice/tsuba_amp.spice and spice/tsuba_stage.spice. A resize is an edit of that table, and the placement follows from the sizes. The devices stand in four rows with the resistors in a fifth, and the 52 MIM units of at most 30 um fill the rows above. Each row has a channel of metal3 tracks above it, one a net, and every net has a metal2 spine on the left that joins its tracks and carries its label. Drive and outer_zero run between vdd and vss on every channel, because the OTA drives them through about 70 Mohm.
+tsuba_core is drawn by layout/tsuba_core.tcl, which Magic runs in batch (`make layout`) into build/layout/tsuba_core.gds. Every device comes from the PDK's own generators, and the sizes come from the table at the top of the script, which follows spice/tsuba_amp.spice and spice/tsuba_stage.spice. A resize is an edit of that table, and the placement follows from the sizes. The devices stand in four rows with the resistors in a fifth, and the 68 MIM units of at most 30 um fill the rows above. Each row has a channel of metal3 tracks above it, one a net, and every net has a metal2 spine on the left that joins its tracks and carries its label. Drive and outer_zero run between vdd and vss on every channel, because the OTA drives them through about 70 Mohm. vss_out, the drain of mpd, is a net and port of its own, joined to vss in tsuba, so that the testbenches measure the quiescent current through it.
 
 mpd and mmir share one n-well tied to out with the other PMOS whose body is out. mmir sits at the centre of the mpd units, with a dummy at each end, and the amp's input pair is drawn ABBA with dummies, every finger on its own diffusion.
 
 ![tsuba_core layout](doc/tsuba_core_layout.png)
 
-signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's full rules, LVS, and core_stable, the inner-loop phase margin of the extracted core alone (benches/core_loop.sp). `make layout-png` redraws the picture.
+signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's full rules, LVS, and core_stable, the inner-loop phase margin of the extracted core alone (benches/core_loop.sp). signoff/tsuba.toml gives tsuba_core its layout, so every row of the whole buffer runs on the extraction. `make layout-png` redraws the picture.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast) and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
 
 ## Use
 
@@ -106,4 +106,4 @@ make wake
 make test
 ```
 
-`make loop` plots the outer-loop return ratio at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner and the 10 mV step cross-check of the loop margins. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.
+`make layout` draws the core, and `make loop` plots the outer-loop return ratio at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner, the 10 mV step cross-check of the loop margins, and the supply current of each block and at every corner (`make supply-table`), which the datasheet gives. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.

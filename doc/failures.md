@@ -168,3 +168,18 @@ On the merged design, with the 14.4 pF pd_gate capacitor and 15 pF of low-power 
 | rlow 26 k, rfastlow 75 k | 83.0 degrees | 53.1 degrees | 22.5 degrees, the zero no longer covers p2 |
 | rlow 39 k, rfastlow 112 k (kept) | 57.2 degrees | 75.8 degrees | 71.7 degrees |
 
+
+**The fast-mode loops lost their margins on the extracted core.** With the core drawn and extracted into the whole buffer, ugb_fast read 1.966 MHz at slow_cold, stable_inner 40.1 degrees at slow_cold, stable_inner_gain 9.2 dB and stable_outer_gain 9.8 dB at fast_hot, all met on the schematic. About 0.2 pF of wiring from out to outer_zero adds to C_outer, and the inner loop at VDD - 1 V, which crosses near 4 MHz, takes 9 degrees more lag from the wiring at pu_gate, amp_out and first. The attempts, each run on the extracted netlist with the changed values in both the netlist and the schematic (`signoff sim` of loop_inner and loop_outer at slow_cold and fast_hot in fast mode):
+
+| Attempt | ugb_fast | stable_outer_gain | stable_inner | stable_inner_gain |
+|---|---|---|---|---|
+| as drawn (fast nulling 5.2 k, 10 units of cfast, C_outer 23 um) | 1.966 MHz | 9.84 dB | 40.1 degrees | 9.2 dB |
+| fast nulling resistor 3.6 k | 1.966 MHz | 12.0 dB | 29.9 degrees | 9.0 dB |
+| fast nulling 3.6 k with 12 units of cfast | 1.966 MHz | 13.2 dB | 39.4 degrees | 11.3 dB |
+| fast nulling 7.3 k | 1.966 MHz | 7.3 dB | 31.6 degrees | 6.0 dB |
+| 12 units of cfast | 1.966 MHz | 10.4 dB | 46.7 degrees | 9.9 dB |
+| C_outer 22.3 um | 2.024 MHz | 9.4 dB | | |
+| 14 units of cfast, C_outer 22.3 um | 2.024 MHz | 10.5 dB | 50.5 degrees | 10.3 dB |
+| 16 units of cfast, C_outer 22.5 um | 2.007 MHz | 10.9 dB | 55.1 degrees | 10.6 dB |
+
+The core now has 16 units of cfast with C_outer at 22.3 um, drawn and extracted again (`signoff sim signoff/tsuba.toml loop_inner loop_outer --corner tt,slow_cold,fast_hot`): ugb_fast 2.026 MHz, stable_outer_gain 10.48 dB, stable_inner 53.9 degrees and stable_inner_gain 10.2 dB at their worst corners. rfastlow came down to 68 kohm to keep the time constant of the low-power branch.
