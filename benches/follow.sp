@@ -62,6 +62,12 @@ meas tran to_fast max error_size from=261u to=271u
 let mode_step_mv = max(to_low_power, to_fast)*1e3
 print mode_step_mv
 
+* time from each mode change to the last exit from 1.5 mV
+meas tran low_power_settled when error_size=1.5e-3 fall=last from=61u to=101u
+meas tran fast_settled when error_size=1.5e-3 fall=last from=261u to=271u
+let mode_settle_us = max(low_power_settled - 61u, fast_settled - 261u)*1e6
+print mode_settle_us
+
 * well rule over the whole run
 meas tran mirror_max max mirror_rise from=1u
 meas tran pd_gate_max max pd_gate_rise from=1u

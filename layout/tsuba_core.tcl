@@ -23,8 +23,8 @@ set devices {
     mholdpu    pfet 10   0.5 1  1 2 {pu_gate rel vdd vdd}
     swlp       pfet 4    0.5 1  1 2 {cparked fast drive vdd}
     swpark     pfet 2    0.5 1  1 2 {cparked fast_b rep vdd}
-    marmg      pfet 1    4   1  1 2 {arm limg vdd vdd}
-    marmgfast  pfet 1    4   1  1 2 {armfast limg vdd vdd}
+    marmg      pfet 1    2   1  1 2 {arm limg vdd vdd}
+    marmgfast  pfet 1    2   1  1 2 {armfast limg vdd vdd}
     marmfastsw pfet 1    0.5 1  1 2 {arm fast_b armfast vdd}
     mrelbp     pfet 1    1   1  1 2 {rel_b arm vdd vdd}
     mrelp      pfet 2    0.5 1  1 2 {rel rel_b vdd vdd}

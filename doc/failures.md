@@ -183,3 +183,5 @@ On the merged design, with the 14.4 pF pd_gate capacitor and 15 pF of low-power 
 | 16 units of cfast, C_outer 22.5 um | 2.007 MHz | 10.9 dB | 55.1 degrees | 10.6 dB |
 
 The core now has 16 units of cfast with C_outer at 22.3 um, drawn and extracted again (`signoff sim signoff/tsuba.toml loop_inner loop_outer --corner tt,slow_cold,fast_hot`): ugb_fast 2.026 MHz, stable_outer_gain 10.48 dB, stable_inner 53.9 degrees and stable_inner_gain 10.2 dB at their worst corners. rfastlow came down to 68 kohm to keep the time constant of the low-power branch.
+
+**The extracted core woke too slowly.** The whole buffer on the extracted core read 3.40 us for wake_fast and 46.3 us for wake_lp at slow_cold (`make test`), against 2.24 us and 32.1 us on the schematic of the same design. About 0.2 pF of wiring on arm, as much as xcarm itself, delayed the release by up to 1 us in fast mode and several microseconds in low power, and the larger fast Miller capacitor, which the loops on the extracted core needed, slowed the low-power slew. The arm sources xmarmg and xmarmgfast now run at an eighth of the reference instead of a sixteenth, which gives 2.11 us and 23.8 us at slow_cold on the extracted core (`signoff sim signoff/tsuba.toml wake --corner slow_cold,tt`). The earlier release leaves drive less fully preset, so wake_excursion grew to 106.6 mV at slow_cold in low power, and it stays open.
