@@ -48,20 +48,26 @@ def column(data, name):
     return data[name]
 
 
+def waveform(time, value, start, name):
+    """Time and value as arrays, checked for a measurement that starts at start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise MeasureError(f"{name} needs matching time and value vectors")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start lies outside the waveform")
+    return time, value
+
+
 def settle_time(time, value, start, tolerance, final=None):
     """Time from start to the last exit from final +- tolerance.
 
     The final value defaults to the last sample. A waveform whose last exit
     falls in the last fifth of the window is not taken as settled.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if len(time) < 2 or len(time) != len(value):
-        raise MeasureError("settle_time needs matching time and value vectors")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError("the start lies outside the waveform")
+    time, value = waveform(time, value, start, "settle_time")
     if final is None:
         final = value[-1]
     after = time >= start
@@ -90,14 +96,7 @@ def excursion(time, value, start, direction):
     (every fall below it counts), and "steady" when it must stay put (every move
     beyond the span between the start level and the last sample counts).
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if len(time) < 2 or len(time) != len(value):
-        raise MeasureError("excursion needs matching time and value vectors")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError("the start lies outside the waveform")
+    time, value = waveform(time, value, start, "excursion")
 
     start_level = np.interp(start, time, value)
     final = value[-1]

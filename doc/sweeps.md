@@ -1,6 +1,6 @@
 # Recorded sweeps
 
-Runs too long for CI are make targets, and their last results are kept here. Every figure is from the schematic in ngspice, on the design of the commit that added or last changed this page.
+Runs too long for CI are make targets, and their last results are kept here. Every figure below is from the schematic in ngspice. The records were made on the first circuit, before the mirror pair was lengthened, the release was changed and the core was drawn, and they have not been run again since. `make sweeps` now runs them on the extracted core.
 
 ## Offset, 300 samples (`make offset300`)
 
