@@ -2,7 +2,7 @@
 
 tsuba buffers the 5 V DAC of a microcontroller onto a pin loaded with 1 kohm to mid-supply in parallel with 200 pF. It is a unity-gain class-AB follower with an all-PMOS floating-current-mirror output stage, built on the SKY130 5 V devices. The fast mode wakes within 3 us for conversions at a high rate, and the low-power mode runs at a tenth of the current for slow ones. Powered down, it draws leakage only and leaves the pin to the load.
 
-Every figure below comes from transistor-level simulation of the schematic in ngspice, since no block is drawn yet. The run that made each figure is named beside it. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low). The Python model of errors and noise is not built yet, so this datasheet has no noise density and no distortion at the corners.
+Every figure below comes from transistor-level simulation in ngspice. Unless a row says otherwise, it comes from the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics (extracted), in the CI run of `make test` on the commit that last changed this page's figures. The run that made each other figure is named beside it, with its source. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low). The Python model of errors and noise is not built yet, so this datasheet has no noise density and no distortion at the corners.
 
 ## Operating conditions
 
@@ -16,49 +16,81 @@ Every figure below comes from transistor-level simulation of the schematic in ng
 
 ## Characteristics
 
-From `signoff run signoff/tsuba.toml` (schematic) unless a make target is named.
+From the CI run of `make test` (`signoff run signoff/tsuba.toml`, extracted core) unless a make target is named. Worst is the worst over the three corners and, where a row has several levels, over the levels.
 
 | Parameter | Conditions | Fast, tt | Fast, worst | Low power, tt | Low power, worst | Unit |
 |---|---|---|---|---|---|---|
-| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 0.97 | 1.53 | 9.5 | 16.6 | us |
-| Wake-up to 1.5 mV | input 1.75 V, output from VDD/2 | 1.09 | 1.88 | 7.4 | 11.7 | us |
-| Power-up to 1.5 mV | supply ramped over 100 us, from the ramp end | 0 | 0.10 | 1.2 | 1.6 | us |
-| Unity-gain bandwidth | output 1.75 V and VDD - 1 V | 2.26 | 1.87 | 0.28 | 0.22 | MHz |
-| Phase margin, outer loop | 1.75 V, sink of the quiescent current, VDD/2, VDD - 1 V | 50.5 | 45.0 | 48.1 | 44.6 | deg |
-| Gain margin, outer loop | same levels | 10.6 | 10.05 | 12.3 | 11.6 | dB |
-| Phase margin, inner loop | VDD/2, half the quiescent current sunk, VDD - 1 V | 59 | 52 | 64 | 64 | deg |
-| Supply current | 5.0 V, 27 C, no load current | 742 | | 89 | | uA |
-| Supply current, powered down | 5.5 V, 85 C, fast process | | 3.8 | | 3.8 | nA |
-| Settled error | staircase over the range, with mode changes | 0.29 | 0.79 | 0.29 | 0.79 | mV |
-| Input offset sigma, 300 samples | VDD/2, tt (`make offset300`) | 1.16 | | 1.27 | | mV |
-| Overshoot, 10 mV step | VDD/2, half the quiescent current sunk, VDD - 1 V (`make crosscheck`) | 14.6 / 19.5 / 4.3 | | 19.3 / 20.4 / 7.1 | | % |
-| Recovery from overload | input at vdd for 20 us, back to VDD/2 (`make overload`) | 1.94 | 3.13 | 19.4 | 21.3 | us |
-| THD | 10 kHz, 1.5 Vpp at 2.6 V | -78.6 | | | | dBc |
+| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.51 | 2.11 | 20.2 | 23.8 | us |
+| Wake-up to 1.5 mV | input 1.75 V, output from VDD/2 | 1.14 | 1.62 | 11.7 | 13.6 | us |
+| Power-up to 1.5 mV | supply ramped over 100 us, from the ramp end (0 means settled when the ramp ends) | 0 | 0 | 3.1 | 4.4 | us |
+| Unity-gain bandwidth | output 1.75 V and VDD - 1 V | 2.48 | 2.02 | 0.17 | 0.13 | MHz |
+| Phase margin, outer loop | 1.75 V, sink of the quiescent current, VDD/2, VDD - 1 V | 52.3 | 51.2 | 53.5 | 50.2 | deg |
+| Gain margin, outer loop | same levels | 11.2 | 10.1 | 16.0 | 15.8 | dB |
+| Phase margin, inner loop | VDD/2, half the quiescent current sunk, VDD - 1 V | 54.3 | 53.2 | 66.6 | 64.4 | deg |
+| Gain margin, inner loop | same levels | 10.5 | 10.1 | 20.2 | 18.7 | dB |
+| Phase margin, inner loop of the core alone | same levels (`signoff run signoff/tsuba_core.toml`, row core_stable) | 94.1 | 82.4 | 81.9 | 58.6 | deg |
+| Supply current | 5.0 V, 27 C, no load current | 767 | | 86 | | uA |
+| Supply current, powered down | 5.5 V, 85 C, fast process | | 5.5 | | 5.5 | nA |
+| Settled error | staircase over the range, with mode changes | 0.30 | 0.86 | 0.30 | 0.86 | mV |
+| Input offset, 20 samples | VDD/2 and 2.0 V, tt, both modes | -1.8 to 3.2 | | -1.8 to 3.2 | | mV |
+| Quiescent current against ratio times reference | VDD/2, 10 samples at each corner | -13.5 | -17.5 | | | % |
+| THD | 10 kHz, 1.5 Vpp at 2.6 V | -84.6 | | | | dBc |
 
-The settled error is one figure for the whole staircase, which runs in both modes. The outer-loop figures at slow_cold miss two rows of the specification (bandwidth 1.87 MHz against 2 MHz in fast mode, phase margin 44.6 degrees against 45 in low power), and both stand open in signoff/pending.
+The settled error, the offset and the quiescent-current error are one figure for both modes, because each testbench covers both. The quiescent-current error compares the current in vss_out with the mirror ratio (30) times the share of the stage reference that mmir carries (1.75 times the current into ibias_ref), so it also holds the errors of the reference mirror and of the split between mgain and mbypass. The bandwidth at slow_cold (2.02 MHz), the outer gain margin at fast_hot (10.08 dB) and the inner gain margin at fast_hot (10.12 dB) are the rows with the least margin.
+
+The records of `make offset300`, `make crosscheck`, `make overload` and `make wake-mismatch` in doc/sweeps.md were made on the first circuit and have not been run again on this design.
+
+## Supply current
+
+Each block at tt, from `make supply-table` (testbench supply_blocks, schematic, because the split inside tsuba_core uses device probes that the extraction does not keep):
+
+| Block | Fast (uA) | Low power (uA) | Plan (uA) |
+|---|---|---|---|
+| bias core, start-up and outputs | 46.9 | 5.1 | 20 / 2 |
+| OTA | 76.1 | 7.5 | 60 / 6 |
+| amp | 45.8 | 7.4 | 40 / 4 |
+| stage reference branches (mref, limiter, replicas, clamps) | 88.8 | 9.7 | 50 / 5 |
+| output stage (mpu) | 508.8 | 56.6 | 300 / 30 |
+| total | 766.5 | 86.3 | 470 / 47 |
+
+The whole buffer at every corner, from the same target (testbench supply, extracted core, 5.0 V at tt, 4.5 V at slow_cold and 5.5 V at fast_hot):
+
+| Corner | Fast (uA) | Low power (uA) |
+|---|---|---|
+| tt | 767 | 86 |
+| slow_cold | 466 | 56 |
+| fast_hot | 1220 | 128 |
+
+The specification limits the supply current at tt only (800 uA and 100 uA), and its typical sums are about 360 uA and 36 uA. The output stage holds the sums up. Its quiescent current is set by the inner loop at VDD - 1 V at slow_cold, where mpd alone drives out at the inner crossover: with 15 uA in mmir instead of 17.5 uA (268 uA of quiescent current at slow_cold) that phase margin fell to 40.5 degrees (doc/failures.md). The quiescent current follows the bias resistor over the corners, so fast_hot draws 1.6 times the tt figure. The bias and OTA take more than planned because of their start-up and slew boosts, and the stage reference is 70 uA instead of 50 uA, for the output gm at slow_cold.
 
 ## Mode changes
 
-A change from fast to low power with the output at VDD - 1 V moves the output by 147 mV at tt (104 mV at slow_cold, 207 mV at fast_hot), and the reverse change at 1.75 V by 113 mV. The output settles again within the wake-up time of the new mode (testbench follow).
+A change from fast to low power with the output at VDD - 1 V, or back with the output at 1.75 V, moves the output by up to 375 mV at tt and takes 6.1 us to return within 1.5 mV (264 mV and 7.5 us at slow_cold, 450 mV and 5.1 us at fast_hot). Testbench follow, extracted core, figures mode_step_mv and mode_settle_us. The part after the edge comes from drive moving to its low-power level, and it stands open in signoff/pending as mode_step.
 
 ## Wake-up
 
 ![fast-mode wake-up](wake_tt_fast.png)
 
-The fast-mode wake-up at tt (`make wake`, schematic). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and a replica presets drive. At release the lower plate of the 7.2 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp, so mpu and mpd reach their working currents together.
+The fast-mode wake-up at tt (`make wake`, extracted core). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and replicas preset drive and the amp's first stage. At release the lower plate of the 14.4 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp. A follower from the limiter gate keeps drive within about 1.5 V of its working level while the output travels.
 
-The wrong-way move of the output after the enable edge (testbench wake_way, schematic, row wake_excursion) counts any rise above the starting level with the input at 1.75 V, any fall below it with the input at VDD - 1 V, and any move beyond the starting and final levels with the input at mid-supply.
+The move of the output the wrong way after the enable edge (testbench wake_way, extracted core, row wake_excursion) counts any rise above the starting level with the input at 1.75 V, any fall below it with the input at VDD - 1 V, and any move beyond the starting and final levels with the input at mid-supply. The figure is the worst of the three inputs.
 
-| Input | Fast mode, worst corner | Low power, worst corner |
+| Corner | Fast (mV) | Low power (mV) |
 |---|---|---|
-| 1.75 V | 6.4 mV (fast_hot) | 4.5 mV (fast_hot) |
-| mid-supply | 47.4 mV (fast_hot) | 115.4 mV (fast_hot) |
-| VDD - 1 V | 16.2 mV (slow_cold) | 8.7 mV (fast_hot) |
+| tt | 39.9 | 83.9 |
+| slow_cold | 74.2 | 106.6 |
+| fast_hot | 58.0 | 82.6 |
 
-In low power with the input at mid-supply the limit of 50 mV is missed at every corner (61.5 mV at tt, 53.9 mV at slow_cold).
+The row's 50 mV is missed except at tt in fast mode, and the row stands open in signoff/pending. The fall below the start with the input at VDD - 1 V (row wake_dip) is at most 23.4 mV.
 
 ## Outer loop
 
 ![outer-loop return ratio](loop_outer_tt_fast.png)
 
-The return ratio of the outer loop in fast mode at tt, at the four output levels of the stability rows (`make loop`, Tian probe at fb_outer, schematic). The crossover stays between 2.2 and 2.5 MHz at every level, because the output stage acts as a unity-gain buffer in both sourcing and sinking.
+The return ratio of the outer loop in fast mode at tt, at the four output levels of the stability rows (`make loop`, Tian probe at fb_outer, extracted core).
+
+## Layout
+
+![tsuba_core layout](tsuba_core_layout.png)
+
+tsuba_core (the amp and the output stage) is drawn by layout/tsuba_core.tcl in 227,000 um2, most of it the 68 MIM units. It has zero DRC errors in KLayout's deck and in Magic's full rules and matches its schematic in LVS (`signoff run signoff/tsuba_core.toml`). tsuba_bias and tsuba_ota are not drawn.
