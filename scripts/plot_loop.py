@@ -18,7 +18,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder of loop_outer")
     parser.add_argument("png")
-    parser.add_argument("--title", default="tsuba outer loop, fast mode, typical corner, schematic")
+    parser.add_argument("--title", default="tsuba outer loop, fast mode, typical corner, extracted core")
     args = parser.parse_args(argv)
 
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)

@@ -14,7 +14,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wake.txt from the wake testbench")
     parser.add_argument("png")
-    parser.add_argument("--title", default="tsuba fast-mode wake-up, typical corner, schematic")
+    parser.add_argument("--title", default="tsuba fast-mode wake-up, typical corner, extracted core")
     args = parser.parse_args(argv)
 
     data = measure.read_wrdata(args.data)

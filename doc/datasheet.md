@@ -71,7 +71,7 @@ A change from fast to low power with the output at VDD - 1 V, or back with the o
 
 ![fast-mode wake-up](wake_tt_fast.png)
 
-The fast-mode wake-up at tt (`make wake`, extracted core). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and replicas preset drive and the amp's first stage. At release the lower plate of the 14.4 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp. A follower from the limiter gate keeps drive within about 1.5 V of its working level while the output travels.
+The fast-mode wake-up at tt (`make wake`, extracted core). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and replicas preset drive and the amp's first stage. At release the lower plate of the 14.4 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp. A follower from the limiter gate keeps drive within about 1.5 V of its working level while the output travels. The output still overshoots by about 0.55 V at tt before it settles at 1.51 us, because drive winds down while the output slews and recovers only after the output has passed its final value.
 
 The move of the output the wrong way after the enable edge (testbench wake_way, extracted core, row wake_excursion) counts any rise above the starting level with the input at 1.75 V, any fall below it with the input at VDD - 1 V, and any move beyond the starting and final levels with the input at mid-supply. The figure is the worst of the three inputs.
 
