@@ -210,3 +210,92 @@ def harmonic_distortion(time, value, fundamental, periods, harmonics=9):
     if harmonic_power == 0:
         return -300.0
     return 10 * math.log10(harmonic_power / fundamental_power)
+
+
+def read_ascii_raw(path):
+    """Vectors of a real ngspice raw file written with filetype = ascii."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    header = {}
+    names = []
+    values = []
+    section = None
+    for line in lines:
+        if line.startswith("Variables:"):
+            section = "variables"
+        elif line.startswith("Values:"):
+            section = "values"
+        elif section == "variables":
+            fields = line.split()
+            if len(fields) < 3:
+                raise MeasureError(f"{path} has a garbled variable line: {line!r}")
+            names.append(fields[1])
+        elif section == "values":
+            fields = line.split()
+            if fields:
+                values.append(fields[-1])
+        elif ":" in line:
+            key, _, text = line.partition(":")
+            header[key.strip()] = text.strip()
+
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path} is complex, and only real raw files are read")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path} is not an ngspice raw file") from error
+    if len(names) != count or len(values) != count * points or points == 0:
+        raise MeasureError(f"{path} holds {len(values)} values for {count} vectors of {points} points")
+    try:
+        data = np.array(values, dtype=float).reshape(points, count)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def integrated_rms(frequency, density):
+    """Root of the integral of density squared over the sweep, trapezoids on power."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or len(frequency) != len(density):
+        raise MeasureError("integrated_rms needs matching frequency and density vectors")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("the density holds a negative value, nan or inf")
+    power = density**2
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
+def noise_generators(totals, prefix="onoise_total"):
+    """Integrated output noise power of each device, and of each generator in it.
+
+    totals maps ngspice's noise2 names (prefix followed by the device, then by
+    the generator after a dot or underscore) to squared values, as written with
+    sqrnoise set. The result maps each device to its own total and the leaf
+    generators to theirs. A value of nan raises.
+    """
+    parts = {name[len(prefix):].lstrip("._"): float(np.ravel(value)[0])
+             for name, value in totals.items() if name.startswith(prefix) and name != prefix}
+    if not parts:
+        raise MeasureError(f"no {prefix} contributions in the data")
+    missing = sorted(name for name, value in parts.items() if not math.isfinite(value))
+    if missing:
+        raise MeasureError(f"contributions that are not numbers: {', '.join(missing[:5])}")
+
+    # a generator extends its device's name by a separator and a suffix
+    owned = set()
+    parents = set()
+    for name in parts:
+        for index, character in enumerate(name):
+            if character in "._" and name[:index] in parts:
+                owned.add(name)
+                parents.add(name[:index])
+    devices = {name: value for name, value in parts.items() if name not in owned}
+    leaves = {name: value for name, value in parts.items() if name not in parents}
+    return devices, leaves

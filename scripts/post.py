@@ -1,6 +1,7 @@
 """Figures from the waveforms that a testbench wrote in its run folder."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -68,6 +69,28 @@ def distortion(args):
     print(f"thd_dbc = {thd:.4g}")
 
 
+def noise(args):
+    spectrum = measure.read_wrdata(run_folder(args.spectrum))
+    rms = measure.integrated_rms(measure.column(spectrum, "frequency"), measure.column(spectrum, "density"))
+    totals = measure.read_ascii_raw(run_folder(args.parts))
+    total = float(measure.column(totals, "onoise_total")[0])
+    devices, generators = measure.noise_generators(totals)
+    print(f"note: {args.spectrum} integrates to {rms * 1e6:.4g} uV rms, ngspice gives {math.sqrt(total) * 1e6:.4g}")
+
+    # poly resistors of the kit are a head and a body element inside res_high_po
+    poly = sum(value for name, value in devices.items() if name.endswith((".rbody", ".rhead")))
+    if poly <= 0:
+        raise measure.MeasureError("the poly resistors contribute no noise")
+    print(f"noise_poly_uv_rms = {math.sqrt(poly) * 1e6:.4g}")
+
+    negative = sorted((value, name) for name, value in generators.items() if value < 0)
+    for value, name in negative:
+        print(f"note: {name} contributes {value * 1e12:.4g} uV^2 ({100 * value / total:.3g} % of the total power)")
+    lost = -sum(value for value, _ in negative)
+    print(f"noise_negative_uv_rms = {math.sqrt(lost) * 1e6:.4g}")
+    print(f"noise_negative_pct = {100 * lost / total:.4g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,6 +124,11 @@ def main(argv=None):
     thd.add_argument("--frequency", type=float, required=True)
     thd.add_argument("--periods", type=int, required=True)
     thd.set_defaults(handler=distortion)
+
+    spectra = commands.add_parser("noise", help="integrated output noise and the contributions of the devices")
+    spectra.add_argument("spectrum", help="density written by wrdata, V/sqrt(Hz)")
+    spectra.add_argument("parts", help="noise2 plot as an ascii raw file, written with sqrnoise set")
+    spectra.set_defaults(handler=noise)
 
     args = parser.parse_args(argv)
     try:

@@ -409,3 +409,111 @@ def test_post_excursion_needs_a_node(tmp_path, monkeypatch):
     wake_way_file(tmp_path / "wake_way.txt", 0.0, 0.0, 0.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["excursion", "wake_way.txt", "--start", "1e-6"]) == 1
+
+
+# noise spectra
+
+def write_raw(path, values):
+    lines = ["Title: test", "Plotname: Integrated Noise - V^2 or A^2", "Flags: real",
+             f"No. Variables: {len(values)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage^2" for index, name in enumerate(values)]
+    lines.append("Values:")
+    for index, value in enumerate(values.values()):
+        lines.append(f" 0\t{value!r}" if index == 0 else f"\t{value!r}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_flat_density_integrates_to_root_bandwidth():
+    frequency = np.logspace(1, 6, 101)
+    rms = measure.integrated_rms(frequency, np.full(101, 10e-9))
+    assert rms == pytest.approx(10e-9 * math.sqrt(1e6 - 10), rel=1e-9)
+
+
+def test_single_pole_density_integrates_to_kt_over_c():
+    resistance, capacitance = 1e3, 1e-9
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    frequency = np.logspace(0, 10, 4001)
+    white = math.sqrt(4 * 1.380649e-23 * 300 * resistance)
+    density = white / np.sqrt(1 + (frequency / corner) ** 2)
+    rms = measure.integrated_rms(frequency, density)
+    assert rms == pytest.approx(math.sqrt(1.380649e-23 * 300 / capacitance), rel=0.01)
+
+
+def test_negative_density_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_rms([10, 100, 1000], [1e-9, -1e-9, 1e-9])
+
+
+def test_raw_round_trip(tmp_path):
+    write_raw(tmp_path / "parts.raw", {"onoise_total": 4e-10, "onoise_total_rload": 1e-10})
+    data = measure.read_ascii_raw(tmp_path / "parts.raw")
+    assert data["onoise_total"][0] == pytest.approx(4e-10)
+    assert data["onoise_total_rload"][0] == pytest.approx(1e-10)
+
+
+def test_raw_garbled_fails(tmp_path):
+    write_raw(tmp_path / "parts.raw", {"onoise_total": 4e-10, "onoise_total_rload": 1e-10})
+    text = (tmp_path / "parts.raw").read_text().replace("No. Variables: 2", "No. Variables: 3")
+    (tmp_path / "parts.raw").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_ascii_raw(tmp_path / "parts.raw")
+    (tmp_path / "bad.raw").write_text("not a raw file\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_ascii_raw(tmp_path / "bad.raw")
+    with pytest.raises(measure.MeasureError):
+        measure.read_ascii_raw(tmp_path / "absent.raw")
+
+
+MOS = "m.xdut.xshort.msky130_fd_pr__nfet_g5v0d10v5"
+POLY = "r.xdut.xres_fast.rbody"
+
+PARTS = {
+    "onoise_total": 2.0e-10,
+    "onoise_total.m.xdut.xamp.msky130_fd_pr__pfet_g5v0d10v5": 1.5e-10,
+    "onoise_total.m.xdut.xamp.msky130_fd_pr__pfet_g5v0d10v5.id": 1.0e-10,
+    "onoise_total.m.xdut.xamp.msky130_fd_pr__pfet_g5v0d10v5.1overf": 0.5e-10,
+    f"onoise_total.{MOS}": -0.25e-10,
+    f"onoise_total.{MOS}.id": -0.25e-10,
+    f"onoise_total_{POLY}": 0.75e-10,
+    f"onoise_total_{POLY}_thermal": 0.75e-10,
+    f"onoise_total_{POLY}_1overf": 0.0,
+    "inoise_total": 1.0,
+}
+
+
+def test_generators_split_devices_and_leaves():
+    devices, leaves = measure.noise_generators({name: np.array([value]) for name, value in PARTS.items()})
+    assert set(devices) == {"m.xdut.xamp.msky130_fd_pr__pfet_g5v0d10v5", MOS, POLY}
+    assert leaves[f"{MOS}.id"] == pytest.approx(-0.25e-10)
+    assert f"{POLY}_thermal" in leaves and POLY not in leaves
+    assert sum(leaves.values()) == pytest.approx(PARTS["onoise_total"])
+
+
+def test_generators_nan_fails():
+    parts = dict(PARTS, **{f"onoise_total.{MOS}.id": float("nan")})
+    with pytest.raises(measure.MeasureError):
+        measure.noise_generators({name: np.array([value]) for name, value in parts.items()})
+
+
+def noise_run(path, parts):
+    frequency = np.logspace(1, 6, 101)
+    write_wrdata(path / "noise.txt", {"frequency": frequency, "density": np.full(101, 20e-9)})
+    write_raw(path / "noise_parts.raw", parts)
+
+
+def test_post_noise_poly_and_negative(tmp_path, monkeypatch, capsys):
+    noise_run(tmp_path, PARTS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise", "noise.txt", "noise_parts.raw"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["noise_poly_uv_rms"]) == pytest.approx(math.sqrt(0.75e-10) * 1e6, rel=1e-3)
+    assert float(lines["noise_negative_uv_rms"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(lines["noise_negative_pct"]) == pytest.approx(12.5, rel=1e-3)
+
+
+def test_post_noise_without_poly_fails(tmp_path, monkeypatch):
+    parts = {name: value for name, value in PARTS.items() if POLY not in name}
+    noise_run(tmp_path, parts)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise", "noise.txt", "noise_parts.raw"]) == 1
+    assert post.main(["noise", "absent.txt", "noise_parts.raw"]) == 1
