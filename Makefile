@@ -1,22 +1,42 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/tsuba*.toml))
-WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake/tt_fast_mode_1.0
+WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake
+MODEL_RUN := build/signoff/tsuba.sim.model/spec/model
+NOISE_RUN := build/signoff/tsuba.sim.noise/spec/noise
+PSRR_RUN := build/signoff/tsuba.sim.psrr/spec/psrr
 
-.PHONY: deps wake loop test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table clean layout layout-png
+.PHONY: deps wake loop model noise test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table clean layout layout-png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# fast-mode wake-up at the typical corner, with its plot
+# wake-up at the typical corner in both modes, with their plots
 wake: deps layout
-	$(SIGNOFF) sim signoff/tsuba.toml wake --corner tt --at fast_mode=1
-	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN)/wake.txt doc/wake_tt_fast.png
+	$(SIGNOFF) sim signoff/tsuba.toml wake --corner tt -j 2
+	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN)/tt_fast_mode_1/wake.txt doc/wake_tt_fast.png
+	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN)/tt_fast_mode_0/wake.txt doc/wake_tt_low.png \
+		--title "tsuba low-power wake-up, typical corner, extracted core"
 
 # outer-loop return ratio at the typical corner, fast mode, with its plot
 loop: deps layout
 	$(SIGNOFF) sim signoff/tsuba.toml loop_outer --corner tt --at fast_mode=1
 	$(PYTHON) scripts/plot_loop.py build/signoff/tsuba.sim.loop_outer/spec/loop_outer/tt_fast_mode_1.0 doc/loop_outer_tt_fast.png
+
+# the model at every corner, and its THD over the corners beside the transistors at tt; the status
+# of the corner run is kept, so a missed model_wake fails the target after the plot is written
+model: deps layout
+	$(SIGNOFF) sim signoff/tsuba.toml model --corner tt,slow_cold,fast_hot -j 3; echo $$? > build/model.status
+	$(SIGNOFF) sim signoff/tsuba.toml thd --corner tt
+	$(PYTHON) scripts/plot_thd.py $(MODEL_RUN) build/signoff/tsuba.sim.thd/spec/thd/tt/post.log doc/thd_corners.png
+	@exit $$(cat build/model.status)
+
+# output noise and supply rejection at the typical corner, both modes, with their plots
+noise: deps layout
+	$(SIGNOFF) sim signoff/tsuba.toml noise --corner tt --at fast_mode=0,1 -j 2
+	$(SIGNOFF) sim signoff/tsuba.toml psrr --corner tt --at fast_mode=0,1 -j 2
+	$(PYTHON) scripts/plot_noise.py noise $(NOISE_RUN)/tt_fast_mode_0.0/noise.txt $(NOISE_RUN)/tt_fast_mode_1.0/noise.txt doc/noise_tt.png
+	$(PYTHON) scripts/plot_noise.py psrr $(PSRR_RUN)/tt_fast_mode_0.0/psrr.txt $(PSRR_RUN)/tt_fast_mode_1.0/psrr.txt doc/psrr_tt.png
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

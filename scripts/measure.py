@@ -88,6 +88,22 @@ def settle_time(time, value, start, tolerance, final=None):
     return exit_time - start
 
 
+def first_crossing(time, value, level, start, direction):
+    """Time of the first crossing of level after start, rising or falling, interpolated."""
+    time, value = waveform(time, value, start, "first_crossing")
+    if direction == "rising":
+        hits = np.nonzero((time[1:] > start) & (value[:-1] < level) & (value[1:] >= level))[0]
+    elif direction == "falling":
+        hits = np.nonzero((time[1:] > start) & (value[:-1] > level) & (value[1:] <= level))[0]
+    else:
+        raise MeasureError(f"unknown direction {direction}")
+    if len(hits) == 0:
+        raise MeasureError(f"the waveform never crosses {level:.4g} {direction} after {start:.4g}")
+    k = hits[0]
+    fraction = (level - value[k]) / (value[k + 1] - value[k])
+    return max(time[k] + fraction * (time[k + 1] - time[k]), start)
+
+
 def excursion(time, value, start, direction):
     """How far a waveform moves the wrong way after start, in its own unit.
 

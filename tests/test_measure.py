@@ -517,3 +517,27 @@ def test_post_noise_without_poly_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["noise", "noise.txt", "noise_parts.raw"]) == 1
     assert post.main(["noise", "absent.txt", "noise_parts.raw"]) == 1
+
+
+# first crossing
+
+def test_first_crossing_ramp_rising_and_falling():
+    time = np.linspace(0, 10e-6, 1001)
+    ramp = time * 1e6
+    assert measure.first_crossing(time, ramp, 4.0, 1e-6, "rising") == pytest.approx(4e-6, rel=1e-6)
+    assert measure.first_crossing(time, 10 - ramp, 4.0, 1e-6, "falling") == pytest.approx(6e-6, rel=1e-6)
+
+
+def test_first_crossing_takes_first_after_start():
+    time = np.linspace(0, 4e-6, 4001)
+    wave = np.sin(2 * math.pi * 1e6 * time)
+    assert measure.first_crossing(time, wave, 0.0, 0.5e-6, "rising") == pytest.approx(1e-6, abs=2e-9)
+    assert measure.first_crossing(time, wave, 0.0, 0.1e-6, "falling") == pytest.approx(0.5e-6, abs=2e-9)
+
+
+def test_first_crossing_wrong_direction_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, time * 1e6, 4.0, 1e-6, "falling")
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, time * 1e6, 4.0, 1e-6, "sideways")

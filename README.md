@@ -16,7 +16,7 @@ The output stage is an all-PMOS floating current mirror (Aliahmad, High Voltage 
 
 ## Results
 
-Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The Source column is the label that signoff writes, which reads schematic for the rows of the whole buffer although each run's cells file holds tsuba_core extracted by Magic (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The Source column is the label that signoff writes, which reads schematic for the rows of the whole buffer although each run's cells file holds tsuba_core extracted by Magic (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source |
@@ -81,7 +81,8 @@ The fast-mode wake-up at the typical corner (`make wake`, extracted core):
 | benches/ | ngspice testbenches of the whole buffer, one a figure group |
 | benches/blocks/ | testbenches of tsuba_bias, tsuba_ota and tsuba_amp alone, with their own configurations |
 | layout/ | the Magic script that draws tsuba_core from the PDK's device generators |
-| scripts/ | settling, loop-margin and distortion measurements read from the testbench data, the wake-up plot and the layout picture |
+| model/ | the model of errors and noise (tsuba_model.py) and its testbench, which simulates the blocks, computes the figures and runs the transistor wake-up (characterise.py) |
+| scripts/ | settling, loop-margin, distortion and noise measurements read from the testbench data, and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the list of open rows |
 | doc/ | the datasheet, the design review, the failure log, the recorded sweeps and the plots |
 
@@ -97,7 +98,7 @@ signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast) and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1967 s (33 minutes), above the aim of 30 minutes, which also stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1967 s (33 minutes), above the aim of 30 minutes, which also stands in signoff/pending.
 
 ## Use
 
@@ -108,4 +109,4 @@ make wake
 make test
 ```
 
-`make layout` draws the core, and `make loop` plots the outer-loop return ratio at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner, the 10 mV step cross-check of the loop margins, and the supply current of each block and at every corner (`make supply-table`), which the datasheet gives. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.
+`make layout` draws the core, and `make loop` plots the outer-loop return ratio at the typical corner. `make model` runs the model at every corner and plots its THD over the corners, and `make noise` plots the output noise and the supply rejection at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner, the 10 mV step cross-check of the loop margins, and the supply current of each block and at every corner (`make supply-table`), which the datasheet gives. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.

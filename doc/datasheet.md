@@ -2,7 +2,7 @@
 
 tsuba buffers the 5 V DAC of a microcontroller onto a pin loaded with 1 kohm to mid-supply in parallel with 200 pF. It is a unity-gain class-AB follower with an all-PMOS floating-current-mirror output stage, built on the SKY130 5 V devices. The fast mode wakes within 3 us for conversions at a high rate, and the low-power mode runs at a tenth of the current for slow ones. Powered down, it draws leakage only and leaves the pin to the load.
 
-Every figure below comes from transistor-level simulation in ngspice. Unless a row says otherwise, it comes from the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics (extracted), in the CI run of `make test` on the commit that last changed this page's figures. The run that made each other figure is named beside it, with its source. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low). The Python model of errors and noise is not built yet, so this datasheet has no noise density and no distortion at the corners.
+Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. Unless a row names a make target, a figure comes from the CI run of `make test` on the commit that last changed this page's figures. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
 
 ## Operating conditions
 
@@ -14,27 +14,48 @@ Every figure below comes from transistor-level simulation in ngspice. Unless a r
 | Load | 1 kohm to VDD/2 in parallel with 200 pF | | |
 | en, fast | 5 V CMOS levels | | |
 
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | input | DAC voltage, 1.75 V to VDD - 1 V |
+| out | output | buffered voltage, high impedance when powered down |
+| en | input | 5 V CMOS enable, 1 = on, 0 = powered down |
+| fast | input | 5 V CMOS mode, 1 = fast, 0 = low power |
+| vdd | supply | 4.5 V to 5.5 V |
+| vss | supply | ground |
+
 ## Characteristics
 
-From the CI run of `make test` (`signoff run signoff/tsuba.toml`, extracted core) unless a make target is named. Worst is the worst over the three corners and, where a row has several levels, over the levels.
+Worst is the worst over the three corners and, where a row has several levels, over the levels. The model's bandwidth and phase margin are given in doc/model.md beside the transistor figures at the same level.
 
-| Parameter | Conditions | Fast, tt | Fast, worst | Low power, tt | Low power, worst | Unit |
-|---|---|---|---|---|---|---|
-| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.51 | 2.11 | 20.2 | 23.8 | us |
-| Wake-up to 1.5 mV | input 1.75 V, output from VDD/2 | 1.14 | 1.62 | 11.7 | 13.6 | us |
-| Power-up to 1.5 mV | supply ramped over 100 us, from the ramp end (0 means settled when the ramp ends) | 0 | 0 | 3.1 | 4.4 | us |
-| Unity-gain bandwidth | output 1.75 V and VDD - 1 V | 2.48 | 2.02 | 0.17 | 0.13 | MHz |
-| Phase margin, outer loop | 1.75 V, sink of the quiescent current, VDD/2, VDD - 1 V | 52.3 | 51.2 | 53.5 | 50.2 | deg |
-| Gain margin, outer loop | same levels | 11.2 | 10.1 | 16.0 | 15.8 | dB |
-| Phase margin, inner loop | VDD/2, half the quiescent current sunk, VDD - 1 V | 54.3 | 53.2 | 66.6 | 64.4 | deg |
-| Gain margin, inner loop | same levels | 10.5 | 10.1 | 20.2 | 18.7 | dB |
-| Phase margin, inner loop of the core alone | same levels (`signoff run signoff/tsuba_core.toml`, row core_stable) | 94.1 | 82.4 | 81.9 | 58.6 | deg |
-| Supply current | 5.0 V, 27 C, no load current | 767 | | 86 | | uA |
-| Supply current, powered down | 5.5 V, 85 C, fast process | | 5.5 | | 5.5 | nA |
-| Settled error | staircase over the range, with mode changes | 0.30 | 0.86 | 0.30 | 0.86 | mV |
-| Input offset, 20 samples | VDD/2 and 2.0 V, tt, both modes | -1.8 to 3.2 | | -1.8 to 3.2 | | mV |
-| Quiescent current against ratio times reference | VDD/2, 10 samples at each corner | -13.5 | -17.5 | | | % |
-| THD | 10 kHz, 1.5 Vpp at 2.6 V | -84.6 | | | | dBc |
+| Parameter | Conditions | Fast, tt | Fast, worst | Low power, tt | Low power, worst | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.51 | 2.11 | 20.2 | 23.8 | us | extracted |
+| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.39 | 2.03 | 21.3 | 26.1 | us | model, `make model` |
+| Wake-up to 1.5 mV | input 1.75 V, output from VDD/2 | 1.14 | 1.62 | 11.7 | 13.6 | us | extracted |
+| Power-up to 1.5 mV | supply ramped over 100 us, from the ramp end (0 means settled when the ramp ends) | 0 | 0 | 3.1 | 4.4 | us | extracted |
+| Unity-gain bandwidth | output 1.75 V and VDD - 1 V | 2.48 | 2.02 | 0.17 | 0.13 | MHz | extracted |
+| Phase margin, outer loop | 1.75 V, sink of the quiescent current, VDD/2, VDD - 1 V | 52.3 | 51.2 | 53.5 | 50.2 | deg | extracted |
+| Gain margin, outer loop | same levels | 11.2 | 10.1 | 16.0 | 15.8 | dB | extracted |
+| Phase margin, inner loop | VDD/2, half the quiescent current sunk, VDD - 1 V | 54.3 | 53.2 | 66.6 | 64.4 | deg | extracted |
+| Gain margin, inner loop | same levels | 10.5 | 10.1 | 20.2 | 18.7 | dB | extracted |
+| Phase margin, inner loop of the core alone | same levels (`signoff run signoff/tsuba_core.toml`, row core_stable) | 94.1 | 82.4 | 81.9 | 58.6 | deg | extracted |
+| Slew rate | output rising | 4.7 | 3.2 | 0.135 | 0.085 | V/us | model, `make model` |
+| Gain error | DC, output at VDD - 1 V | -0.0001 | -0.0006 | -0.0014 | -0.0034 | % | model, `make model` |
+| Supply current | 5.0 V, 27 C, no load current | 767 | | 86 | | uA | extracted |
+| Supply current, powered down | 5.5 V, 85 C, fast process | | 5.5 | | 5.5 | nA | extracted |
+| Settled error | staircase over the range, with mode changes | 0.30 | 0.86 | 0.30 | 0.86 | mV | extracted |
+| Input offset, 20 samples | VDD/2 and 2.0 V, tt, both modes | -1.8 to 3.2 | | -1.8 to 3.2 | | mV | extracted |
+| Input offset sigma | pair constants and gm ratios of the OTA | 1.05 | 1.07 | 1.19 | 1.20 | mV | model, `make model` |
+| Quiescent current against ratio times reference | VDD/2, 10 samples at each corner | -13.5 | -17.5 | | | % | extracted |
+| THD | 10 kHz, 1.5 Vpp at 2.6 V | -84.6 | | | | dBc | extracted |
+| THD | 10 kHz, 1.5 Vpp at 2.6 V | -103.7 | -97.9 | | | dBc | model, `make model` |
+| Output noise | 10 Hz to 1 MHz, output at VDD/2 | 41.2 | 42.0 | 127 | 154 | uV rms | .noise estimate, extracted, `make model` |
+| Output noise density | 1 kHz | 123 | 143 | 113 | 123 | nV/sqrt(Hz) | .noise estimate, extracted, `make model` |
+| Supply rejection | vdd to out, 1 kHz | 70.3 | 66.7 | 45.4 | 43.4 | dB | extracted, testbench psrr |
+| Supply rejection | vdd to out, 100 kHz | 30.6 | 29.3 | 4.8 | 2.3 | dB | extracted, testbench psrr |
+| Supply rejection | vdd to out, 1 MHz | 10.7 | 9.3 | 15.5 | 10.2 | dB | extracted, testbench psrr |
 
 The settled error, the offset and the quiescent-current error are one figure for both modes, because each testbench covers both. The quiescent-current error compares the current in vss_out with the mirror ratio (30) times the share of the stage reference that mmir carries (1.75 times the current into ibias_ref), so it also holds the errors of the reference mirror and of the split between mgain and mbypass. The bandwidth at slow_cold (2.02 MHz), the outer gain margin at fast_hot (10.08 dB) and the inner gain margin at fast_hot (10.12 dB) are the rows with the least margin.
 
@@ -71,7 +92,9 @@ A change from fast to low power with the output at VDD - 1 V, or back with the o
 
 ![fast-mode wake-up](wake_tt_fast.png)
 
-The fast-mode wake-up at tt (`make wake`, extracted core). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and replicas preset drive and the amp's first stage. At release the lower plate of the 14.4 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp. A follower from the limiter gate keeps drive within about 1.5 V of its working level while the output travels. The output still overshoots by about 0.55 V at tt before it settles at 1.51 us, because drive winds down while the output slews and recovers only after the output has passed its final value.
+![low-power wake-up](wake_tt_low.png)
+
+The wake-up at tt in both modes (`make wake`, extracted core). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and replicas preset drive and the amp's first stage. At release the lower plate of the 14.4 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp. A follower from the limiter gate keeps drive within about 1.5 V of its working level while the output travels. The output still overshoots by about 0.55 V at tt before it settles at 1.51 us, because drive winds down while the output slews and recovers only after the output has passed its final value.
 
 The move of the output the wrong way after the enable edge (testbench wake_way, extracted core, row wake_excursion) counts any rise above the starting level with the input at 1.75 V, any fall below it with the input at VDD - 1 V, and any move beyond the starting and final levels with the input at mid-supply. The figure is the worst of the three inputs.
 
@@ -83,11 +106,31 @@ The move of the output the wrong way after the enable edge (testbench wake_way, 
 
 The row's 50 mV is missed except at tt in fast mode, and the row stands open in signoff/pending. The fall below the start with the input at VDD - 1 V (row wake_dip) is at most 23.4 mV.
 
+The model splits the fast-mode wake-up into the start up to the first move of the output (0.55 us at tt), the slew at the output stage's own rate (0.31 us), the recovery of drive from its floor (0.19 us) and the linear settling of the overshoot (0.34 us). Its sum is 1.39 us at tt against 1.51 us from the transistors, and the row model_wake holds the difference within 15 % at every corner (doc/model.md).
+
 ## Outer loop
 
 ![outer-loop return ratio](loop_outer_tt_fast.png)
 
 The return ratio of the outer loop in fast mode at tt, at the four output levels of the stability rows (`make loop`, Tian probe at fb_outer, extracted core).
+
+## Distortion
+
+![THD over corners](thd_corners.png)
+
+THD at 10 kHz with 1.5 Vpp at 2.6 V into the load, fast mode (`make model` and testbench thd at tt, extracted core). The model adds the harmonics that the stage's static curve needs on drive, divided down by the outer loop at each harmonic, to those of the OTA's offset over its common mode, which the follower passes to the output unchanged. The transistors read -84.6 dBc at tt, 19 dB more than the model, because the output steps by about 0.8 mV once a period as it rises through about 2.4 V. mpu turns off while the stage sinks more than about 0.2 mA, and pu_gate must slew back to its threshold when the output turns up. The model's static curve does not hold this step (doc/model.md). Both meet the specification's -60 dBc with a wide margin.
+
+## Noise
+
+![output noise density](noise_tt.png)
+
+Output noise density at tt in both modes (`make noise`, testbench noise, extracted core). It is an estimate from .noise at the operating point with the output at VDD/2. In fast mode the OTA's input pair and its NMOS mirror give most of it. In low power the bias core (xright and xdiode) and its resistors lead, and the density peaks near 230 kHz, where the low-power loop has the least rejection. Fully-on NMOS switches show a small negative channel noise in the kit's models, which takes 0.2 to 2.2 % off the noise power, and the figures keep it. The figures at every corner are in doc/model.md.
+
+## Supply rejection
+
+![supply rejection](psrr_tt.png)
+
+Rejection from vdd to out at tt in both modes (`make noise`, testbench psrr, extracted core, output at VDD/2). The corner figures in the table above come from `signoff sim signoff/tsuba.toml psrr --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The low-power mode rejects little between 50 kHz and 500 kHz, and near 230 kHz the output moves slightly more than vdd, because the low-power outer loop crosses near 0.2 MHz and has little gain left there to reject the supply. A supply for the low-power mode must be quiet in that band.
 
 ## Layout
 

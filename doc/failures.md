@@ -185,3 +185,11 @@ On the merged design, with the 14.4 pF pd_gate capacitor and 15 pF of low-power 
 The core now has 16 units of cfast with C_outer at 22.3 um, drawn and extracted again (`signoff sim signoff/tsuba.toml loop_inner loop_outer --corner tt,slow_cold,fast_hot`): ugb_fast 2.026 MHz, stable_outer_gain 10.48 dB, stable_inner 53.9 degrees and stable_inner_gain 10.2 dB at their worst corners. rfastlow came down to 68 kohm to keep the time constant of the low-power branch.
 
 **The extracted core woke too slowly.** The whole buffer on the extracted core read 3.40 us for wake_fast and 46.3 us for wake_lp at slow_cold (`make test`), against 2.24 us and 32.1 us on the schematic of the same design. About 0.2 pF of wiring on arm, as much as xcarm itself, delayed the release by up to 1 us in fast mode and several microseconds in low power, and the larger fast Miller capacitor, which the loops on the extracted core needed, slowed the low-power slew. The arm sources xmarmg and xmarmgfast now run at an eighth of the reference instead of a sixteenth, which gives 2.11 us and 23.8 us at slow_cold on the extracted core (`signoff sim signoff/tsuba.toml wake --corner slow_cold,tt`). The earlier release leaves drive less fully preset, so wake_excursion grew to 106.6 mV at slow_cold in low power, and it stays open.
+
+## Model
+
+**The stage's static curve depended on the direction of the sweep.** An open-loop DC sweep of drive with out into the load put out on a rail on either side of a window a few tens of mV wide, and the stage came out of saturation at a different drive level going up (3.69 V at tt) than coming down (3.50 V in a slow ramp). A sweep of 200 points also took 10 minutes on the extracted core. The curve is now the integral of 1/abs(A2) over nine output levels, with A2 read from the node voltages of the closed loop, where the stage never saturates.
+
+**The first loop gain read 12 degrees too much phase.** With gm1 and g_o1 of the OTA taken at DC, the model gave 69.6 degrees at VDD - 1 V in fast mode at tt, against 57.6 degrees from testbench loop_outer. The OTA's own poles at its folding and mirror nodes were missing. gm1 and the output admittance of the OTA now come from an AC run over frequency, and the model gives 57.9 degrees.
+
+**The transistor THD is 19 dB worse than the model's.** Testbench thd reads -84.6 dBc at tt, the same with reltol = 1e-5, against -103.7 dBc from the model. The output steps by about 0.8 mV once a period as it rises through about 2.4 V. While the stage sinks more than about 0.2 mA, mpu turns off and pu_gate sits within 0.05 V of vdd, so when the output turns up the amp must first pull pu_gate down by about 0.9 V. The step is far inside the specification's -60 dBc. A floor on the current of mpu is not built yet (signoff/pending, thd_step).
