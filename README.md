@@ -37,10 +37,10 @@ Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.
 | stable_inner_gain | >= 10 | dB | 10.51 | 10.12 | 0.12 | fast_hot fast_mode=1 | met | schematic |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | schematic |
 | startup_lp | <= 25 | us | 3.093 | 4.408 | 20.6 | slow_cold fast_mode=0 | met | schematic |
-| model_wake | >= -15 and <= 15 | % | | | | | not measured | |
+| model_wake | >= -15 and <= 15 | % | -7.964 | -7.964 | 7.04 | tt | met | schematic |
 | iq_accuracy | >= -25 and <= 25 | % | -13.48 | -17.48 | 7.52 | slow_cold sample 6 | stretch, met | schematic |
 | thd_tt | <= -60 | dBc | -84.59 | -84.59 | 24.6 | tt | stretch, met | schematic |
-| thd_model | <= -60 | dBc | | | | | stretch, not measured | |
+| thd_model | <= -60 | dBc | -103.7 | -97.89 | 37.9 | fast_hot | stretch, met | schematic |
 | wake_dip | <= 50 | mV | 19.12 | 23.37 | 26.6 | fast_hot fast_mode=0 | met | schematic |
 | wake_excursion | <= 50 | mV | 83.89 | 106.6 | -56.6 | slow_cold fast_mode=0 | missed, open | schematic |
 | wake_well | <= 300 | mV | 168.6 | 208.5 | 91.5 | fast_hot fast_mode=1 | met | schematic |
@@ -98,7 +98,7 @@ signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1967 s (33 minutes), above the aim of 30 minutes, which also stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1727 s (29 minutes), within the aim of 30 minutes.
 
 ## Use
 
