@@ -124,13 +124,13 @@ THD at 10 kHz with 1.5 Vpp at 2.6 V into the load, fast mode (`make model` and t
 
 ![output noise density](noise_tt.png)
 
-Output noise density at tt in both modes (`make noise`, testbench noise, extracted core). It is an estimate from .noise at the operating point with the output at VDD/2. In fast mode the OTA's input pair and its NMOS mirror give most of it. In low power the bias core (xright and xdiode) and its resistors lead, and the density peaks near 230 kHz, where the low-power loop has the least rejection. Fully-on NMOS switches show a small negative channel noise in the kit's models, which takes 0.2 to 2.2 % off the noise power, and the figures keep it. The figures at every corner are in doc/model.md.
+Output noise density at tt in both modes (testbench noise, extracted core, from the two commands and the plot script of `make noise`). It is an estimate from .noise at the operating point with the output at VDD/2. In fast mode the OTA's input pair and its NMOS mirror give most of it. In low power the bias core (xright and xdiode) and its resistors lead, and the density peaks near 230 kHz, where the low-power loop has the least rejection. Fully-on NMOS switches show a small negative channel noise in the kit's models, which takes 0.2 to 2.2 % off the noise power, and the figures keep it. The figures at every corner are in doc/model.md.
 
 ## Supply rejection
 
 ![supply rejection](psrr_tt.png)
 
-Rejection from vdd to out at tt in both modes (`make noise`, testbench psrr, extracted core, output at VDD/2). The corner figures in the table above come from `signoff sim signoff/tsuba.toml psrr --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The low-power mode rejects little between 50 kHz and 500 kHz, and near 230 kHz the output moves slightly more than vdd, because the low-power outer loop crosses near 0.2 MHz and has little gain left there to reject the supply. A supply for the low-power mode must be quiet in that band.
+Rejection from vdd to out at tt in both modes (testbench psrr, extracted core, output at VDD/2, from the commands of `make noise`). The corner figures in the table above come from `signoff sim signoff/tsuba.toml psrr --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The low-power mode rejects little between 50 kHz and 500 kHz, and near 230 kHz the output moves slightly more than vdd, because the low-power outer loop crosses near 0.2 MHz and has little gain left there to reject the supply. A supply for the low-power mode must be quiet in that band.
 
 ## Layout
 

@@ -39,7 +39,7 @@ The pair constants A_VT are 11.6 mV um for the 5 V NMOS and 17 mV um for the 5 V
 
 ## Results
 
-From `make model` (testbench model at tt, slow_cold and fast_hot, extracted core). The transistor bandwidth and phase margin are those of testbench loop_outer at VDD - 1 V, the level at which the model's A2 is taken, from `signoff sim signoff/tsuba.toml loop_outer --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The transistor wake-up is the model bench's own run of testbench wake.
+From `signoff sim signoff/tsuba.toml model --corner tt,slow_cold,fast_hot`, the first step of `make model` (extracted core). The CI run of `make test` prints the same model_wake and thd_model. The transistor bandwidth and phase margin are those of testbench loop_outer at VDD - 1 V, the level at which the model's A2 is taken, from `signoff sim signoff/tsuba.toml loop_outer --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The transistor wake-up is the model bench's own run of testbench wake.
 
 | Figure | Mode | tt model | tt transistors | slow_cold model | slow_cold transistors | fast_hot model | fast_hot transistors | Unit |
 |---|---|---|---|---|---|---|---|---|
