@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -334,8 +335,7 @@ def characterise(runner, vdd, mode):
     step, stop = ("2n", "5u") if fast else ("10n", "40u")
     runner.deck(f"start_{name}", "bias start and release", mode, START.format(step=step, stop=stop))
     runner.run(f"start_{name}", ["start.txt"])
-    os.replace(os.path.join(runner.folder, "start.txt"), os.path.join(runner.folder, f"start_{name}.txt"))
-    parameters = start_phases(runner.data(f"start_{name}.txt"), vdd)
+    parameters = start_phases(runner.data("start.txt"), vdd)
 
     drive = parameters["drive_preset"]
     runner.deck(
@@ -377,20 +377,16 @@ def characterise(runner, vdd, mode):
     gains = {level: runner.data(output) for level, output in zip(levels, outputs)}
 
     frequency = measure.column(miller_out, "frequency").real
-    for data in (miller_drive, ota_gm, ota_admittance):
-        if not np.allclose(measure.column(data, "frequency").real, frequency, rtol=1e-6):
-            raise SimulationError("the OTA and Miller runs use different frequencies")
+    for data in [miller_drive, ota_gm, ota_admittance, *gains.values()]:
+        other = measure.column(data, "frequency").real
+        if len(other) != len(frequency) or np.max(np.abs(other / frequency - 1)) > 1e-6:
+            raise SimulationError("the OTA, Miller and loop runs use different frequencies")
     parameters["frequency"] = frequency
     parameters["gm1_f"] = measure.column(ota_gm, "gm")
     parameters["y_o1"] = measure.column(ota_admittance, "y_out")
     parameters["y_c"] = measure.column(miller_out, "y_outer")
     parameters["y_dd"] = measure.column(miller_drive, "y_drive")
-    parameters["a2"] = {}
-    for level, data in gains.items():
-        f = measure.column(data, "frequency").real
-        if len(f) != len(frequency) or np.max(np.abs(f / frequency - 1)) > 1e-6:
-            raise SimulationError("the loop and Miller runs use different frequencies")
-        parameters["a2"][level] = measure.column(data, "a2")
+    parameters["a2"] = {level: measure.column(data, "a2") for level, data in gains.items()}
     parameters["levels"] = levels
     return parameters
 
@@ -442,7 +438,7 @@ def figures(parameters, vdd, mode):
     result["wake_us"] = sum(phases.values()) * 1e6
 
     if mode == 1:
-        levels = [level for level in parameters["levels"][:-1]]
+        levels = parameters["levels"][:-1]
         slopes = [abs(parameters["a2"][level][0].real) for level in levels]
         curve_out, curve_drive = tsuba_model.transfer_from_gain(levels, slopes)
         harmonics = tsuba_model.harmonics_needed(curve_out, curve_drive, THD_CENTRE, THD_AMPLITUDE)
@@ -463,7 +459,7 @@ def figures(parameters, vdd, mode):
     return result
 
 
-def bench_deck(runner, bench, name, mode, replace=()):
+def bench_deck(runner, bench, name, mode):
     """A testbench deck of the project on this run's netlist, at one mode."""
     with open(os.path.join(ROOT, "benches", bench)) as handle:
         text = handle.read()
@@ -475,8 +471,6 @@ def bench_deck(runner, bench, name, mode, replace=()):
     text, count = re.subn(r"^\.param fast_mode=\S+", f".param fast_mode={mode}", text, flags=re.M)
     if count != 1:
         raise SimulationError(f"benches/{bench} sets fast_mode {count} times")
-    for old, new in replace:
-        text = text.replace(old, new)
     with open(os.path.join(runner.folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
 
@@ -516,8 +510,6 @@ def main(argv=None):
     if args.vdd is None:
         raise SimulationError("no supply voltage (SIGNOFF_VDD)")
 
-    from concurrent.futures import ThreadPoolExecutor
-
     runners = {mode: Runner(os.path.join(args.folder, f"mode{mode}"), args.header, args.netlist) for mode in (1, 0)}
     wake_runner = Runner(os.path.join(args.folder, "transistors"), args.header, args.netlist)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -528,15 +520,14 @@ def main(argv=None):
         noise = {mode: future.result() for mode, future in noise.items()}
         wake_transistors = wake.result()
 
+    results = {mode: figures(blocks[mode], args.vdd, mode) for mode in (1, 0)}
     for mode, prefix in ((1, "fast"), (0, "low")):
-        result = figures(blocks[mode], args.vdd, mode)
-        result.update(noise[mode])
-        for key, value in result.items():
+        for key, value in {**results[mode], **noise[mode]}.items():
             print(f"{prefix}_{key} = {value:.5g}")
-    model_wake = figures(blocks[1], args.vdd, 1)["wake_us"] * 1e-6
+    model_wake = results[1]["wake_us"] * 1e-6
     print(f"wake_transistors_us = {wake_transistors * 1e6:.5g}")
     print(f"wake_error_pct = {100 * (model_wake - wake_transistors) / wake_transistors:.4g}")
-    print(f"thd_dbc = {figures(blocks[1], args.vdd, 1)['thd_dbc']:.4g}")
+    print(f"thd_dbc = {results[1]['thd_dbc']:.4g}")
 
 
 if __name__ == "__main__":
