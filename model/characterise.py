@@ -483,21 +483,12 @@ def transistor_wake(runner):
     return measure.settle_time(measure.column(data, "time"), measure.column(data, "v(out)"), 1e-6, TOLERANCE)
 
 
-PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
-
-
 def output_noise(runner, mode):
     """Output noise density at 1 kHz and 100 kHz and its total from 10 Hz to 1 MHz, from .noise."""
     name = f"noise_mode{mode}"
     bench_deck(runner, "noise.sp", name, mode)
     log = runner.run(name, ["noise.txt"])
-    printed = dict(PRINTED.findall(log))
-    values = {}
-    for key in ("noise_1k_nv", "noise_100k_nv", "noise_uv_rms"):
-        if key not in printed:
-            raise SimulationError(f"{name}.sp printed no {key}")
-        values[key] = float(printed[key])
-    return values
+    return {key: measure.printed_value(log, key) for key in ("noise_1k_nv", "noise_100k_nv", "noise_uv_rms")}
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 """Waveform and loop measurements for the tsuba testbenches."""
 
 import math
+import re
 
 import numpy as np
 
@@ -226,6 +227,17 @@ def harmonic_distortion(time, value, fundamental, periods, harmonics=9):
     if harmonic_power == 0:
         return -300.0
     return 10 * math.log10(harmonic_power / fundamental_power)
+
+
+def printed_value(text, name):
+    """The number printed as 'name = number' on a line of a log; a missing or garbled one fails."""
+    match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if not match:
+        raise MeasureError(f"no line {name} = number")
+    try:
+        return float(match.group(1))
+    except ValueError as error:
+        raise MeasureError(f"{name} is not a number: {match.group(1)}") from error
 
 
 def read_ascii_raw(path):

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 
 import matplotlib
 
@@ -20,13 +19,7 @@ def printed_value(path, name):
         text = open(path).read()
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    match = re.search(rf"^{name} = (\S+)\s*$", text, re.M)
-    if not match:
-        raise measure.MeasureError(f"{path} prints no {name}")
-    try:
-        return float(match.group(1))
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {name} is not a number") from error
+    return measure.printed_value(text, name)
 
 
 def main(argv=None):

@@ -541,3 +541,18 @@ def test_first_crossing_wrong_direction_fails():
         measure.first_crossing(time, time * 1e6, 4.0, 1e-6, "falling")
     with pytest.raises(measure.MeasureError):
         measure.first_crossing(time, time * 1e6, 4.0, 1e-6, "sideways")
+
+
+# printed figures
+
+def test_printed_value_reads_exact_name():
+    text = "fast_noise_uv_rms = 41.2\nnoise_uv_rms = 127\n"
+    assert measure.printed_value(text, "noise_uv_rms") == pytest.approx(127.0)
+    assert measure.printed_value(text, "fast_noise_uv_rms") == pytest.approx(41.2)
+
+
+def test_printed_value_missing_or_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.printed_value("noise_uv_rms = nan-ish\n", "noise_uv_rms")
+    with pytest.raises(measure.MeasureError):
+        measure.printed_value("noise_1k_nv = 12\n", "noise_uv_rms")
