@@ -9,12 +9,46 @@ START = "<!-- results: written by scripts/results_table.py from the values.csv o
 END = "<!-- end of results -->"
 
 
+def load_config(path):
+    """A configuration with the files that it includes, their lists joined."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.pop("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        for key, value in load_config(other).items():
+            if isinstance(value, list):
+                config[key] = value + config.get(key, [])
+            elif isinstance(value, dict):
+                config[key] = {**value, **config.get(key, {})}
+            else:
+                config.setdefault(key, value)
+    return config
+
+
 def load_rows(paths):
     rows = []
     for path in paths:
-        with open(path, "rb") as handle:
-            rows.extend(tomllib.load(handle).get("spec", []))
+        rows.extend(load_config(path).get("spec", []))
     return rows
+
+
+def row_sources(paths):
+    """Source and run of each row: model where a command bench prints it, extracted where the
+    configuration holds a layout, and signoff's own label otherwise (None)."""
+    sources = {}
+    for path in paths:
+        config = load_config(path)
+        commands = {bench["name"] for bench in config.get("bench", []) if "command" in bench}
+        drawn = "layout" in config.get("library", {}) or any("layout" in cell for cell in config.get("cell", []))
+        for row in config.get("spec", []):
+            if row.get("figure", "").split(".")[0] in commands:
+                source = "model"
+            elif drawn:
+                source = "extracted"
+            else:
+                source = None
+            sources[row["name"]] = (source, f"signoff run {path}")
+    return sources
 
 
 def load_values(paths):
@@ -49,9 +83,16 @@ def worst(row, entries):
     return min(entries, key=lambda entry: margin(row, entry[1]))
 
 
-def table(rows, values, pending):
+def source_text(name, netlist, sources):
+    if sources is None or name not in sources:
+        return netlist
+    source, run = sources[name]
+    return f"{source or netlist}, {run}"
+
+
+def table(rows, values, pending, sources=None):
     lines = [
-        "| Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source |",
+        "| Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
@@ -59,7 +100,8 @@ def table(rows, values, pending):
         entries = values.get(name, [])
         status = "stretch, " if row.get("stretch") else ""
         if not entries:
-            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | | | | | {status}not measured | |")
+            source = f" {source_text(name, '', sources)}" if sources and name in sources else ""
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | | | | | {status}not measured |{source} |")
             continue
         typical = [entry for entry in entries if entry[0].split()[0] == "tt"]
         typical_text = f"{worst(row, typical)[1]:.4g}" if typical else ""
@@ -69,7 +111,7 @@ def table(rows, values, pending):
         status += "met" if met else ("missed, open" if is_open else "missed")
         lines.append(
             f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {typical_text} | {value:.4g} | {margin(row, value):.3g} "
-            f"| {where} | {status} | {netlist} |"
+            f"| {where} | {status} | {source_text(name, netlist, sources)} |"
         )
     return "\n".join(lines)
 
@@ -82,7 +124,8 @@ def main(argv=None):
     parser.add_argument(
         "--config",
         nargs="+",
-        default=["signoff/tsuba.limits.toml", "signoff/tsuba.toml", "signoff/tsuba_core.limits.toml"],
+        default=["signoff/tsuba.toml", "signoff/tsuba_core.toml"],
+        help="configurations, with the files that they include",
     )
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", help="rewrite the results section of this file in place")
@@ -90,7 +133,7 @@ def main(argv=None):
 
     with open(args.pending) as handle:
         pending = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
-    text = table(load_rows(args.config), load_values(args.values), pending)
+    text = table(load_rows(args.config), load_values(args.values), pending, row_sources(args.config))
     if not args.readme:
         print(text)
         return 0

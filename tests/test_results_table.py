@@ -68,3 +68,43 @@ def test_readme_without_section_fails(tmp_path):
     readme.write_text("# x\n")
     argv = ["--values", str(values), "--config", str(limits), "--pending", str(pending), "--readme", str(readme)]
     assert results_table.main(argv) == 1
+
+
+def write_config(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_row_sources_model_extracted_and_signoff_label(tmp_path):
+    limits = write_config(
+        tmp_path,
+        "limits.toml",
+        '[[spec]]\nname = "wake_fast"\nfigure = "wake.settle_us"\nmax = 3.0\n'
+        '[[spec]]\nname = "model_wake"\nfigure = "model.wake_error_pct"\nmax = 15.0\n',
+    )
+    drawn = write_config(
+        tmp_path,
+        "drawn.toml",
+        f'include = "{limits}"\n[[cell]]\nname = "core"\nlayout = "core.gds"\n'
+        '[[bench]]\nname = "model"\ncommand = "python3 model.py"\n',
+    )
+    sources = results_table.row_sources([drawn])
+    assert sources["wake_fast"] == ("extracted", f"signoff run {drawn}")
+    assert sources["model_wake"] == ("model", f"signoff run {drawn}")
+    plain = write_config(tmp_path, "plain.toml", f'include = "{limits}"\n')
+    assert results_table.row_sources([plain])["wake_fast"] == (None, f"signoff run {plain}")
+
+
+def test_table_writes_source_and_run():
+    values = {"wake_fast": [("tt fast_mode=1", 1.0, "schematic")]}
+    sources = {"wake_fast": ("extracted", "signoff run signoff/tsuba.toml"), "ugb_fast": (None, "signoff run x.toml")}
+    lines = results_table.table([MAX_ROW, MIN_ROW], values, set(), sources).splitlines()
+    assert "| wake_fast | <= 3 | us | 1 | 1 | 2 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |" in lines
+    assert "| ugb_fast | >= 2 | MHz | | | | | not measured | , signoff run x.toml |" in lines
+
+
+def test_included_rows_are_loaded(tmp_path):
+    limits = write_config(tmp_path, "limits.toml", '[[spec]]\nname = "wake_fast"\nfigure = "wake.settle_us"\nmax = 3.0\n')
+    top = write_config(tmp_path, "top.toml", f'include = "{limits}"\n[[spec]]\nname = "own"\nfigure = "wake.dip_mv"\nmax = 50.0\n')
+    assert [row["name"] for row in results_table.load_rows([top])] == ["wake_fast", "own"]

@@ -16,39 +16,39 @@ The output stage is an all-PMOS floating current mirror (Aliahmad, High Voltage 
 
 ## Results
 
-Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The Source column is the label that signoff writes, which reads schematic for the rows of the whole buffer although each run's cells file holds tsuba_core extracted by Magic (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of the CI run of `make test`, which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds tsuba_core extracted by Magic (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
-| Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source |
+| Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
 |---|---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 1.507 | 2.106 | 0.894 | slow_cold fast_mode=1 | met | schematic |
-| wake_lp | <= 25 | us | 20.16 | 23.84 | 1.16 | slow_cold fast_mode=0 | met | schematic |
-| ugb_fast | >= 2 | MHz | 2.481 | 2.02 | 0.02 | slow_cold fast_mode=1 | met | schematic |
-| pm_fast | >= 45 | deg | 57.56 | 54.57 | 9.57 | fast_hot fast_mode=1 | met | schematic |
-| idd_fast | <= 800 | uA | 767.5 | 767.5 | 32.5 | tt fast_mode=1 | met | schematic |
-| idd_lp | <= 100 | uA | 86.31 | 86.31 | 13.7 | tt fast_mode=0 | met | schematic |
-| idd_off | <= 200 | nA |  | 5.54 | 194 | fast_hot | met | schematic |
-| offset | >= -8 and <= 8 | mV | 3.163 | 3.163 | 4.84 | tt sample 6 | met | schematic |
-| follow_tt | <= 2 | mV | 0.3037 | 0.3037 | 1.7 | tt | met | schematic |
-| follow | <= 2 | mV | 0.3037 | 0.8569 | 1.14 | fast_hot | met | schematic |
-| stable_outer | >= 45 | deg | 52.27 | 50.22 | 5.22 | slow_cold fast_mode=0 | met | schematic |
-| stable_outer_gain | >= 10 | dB | 11.18 | 10.08 | 0.08 | fast_hot fast_mode=1 | met | schematic |
-| stable_inner | >= 45 | deg | 54.28 | 53.17 | 8.17 | slow_cold fast_mode=1 | met | schematic |
-| stable_inner_gain | >= 10 | dB | 10.51 | 10.12 | 0.12 | fast_hot fast_mode=1 | met | schematic |
-| startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | schematic |
-| startup_lp | <= 25 | us | 3.093 | 4.408 | 20.6 | slow_cold fast_mode=0 | met | schematic |
-| model_wake | >= -15 and <= 15 | % | -7.964 | -7.964 | 7.04 | tt | met | schematic |
-| iq_accuracy | >= -25 and <= 25 | % | -13.48 | -17.48 | 7.52 | slow_cold sample 6 | stretch, met | schematic |
-| thd_tt | <= -60 | dBc | -84.59 | -84.59 | 24.6 | tt | stretch, met | schematic |
-| thd_model | <= -60 | dBc | -103.7 | -97.89 | 37.9 | fast_hot | stretch, met | schematic |
-| wake_dip | <= 50 | mV | 19.12 | 23.37 | 26.6 | fast_hot fast_mode=0 | met | schematic |
-| wake_excursion | <= 50 | mV | 83.89 | 106.6 | -56.6 | slow_cold fast_mode=0 | missed, open | schematic |
-| wake_well | <= 300 | mV | 168.6 | 208.5 | 91.5 | fast_hot fast_mode=1 | met | schematic |
-| wake_low_fast | <= 3 | us | 1.142 | 1.615 | 1.39 | slow_cold fast_mode=1 | met | schematic |
-| wake_low_lp | <= 25 | us | 11.66 | 13.57 | 11.4 | slow_cold fast_mode=0 | met | schematic |
-| wake_low_well | <= 300 | mV | 82.94 | 101.7 | 198 | fast_hot fast_mode=0 | met | schematic |
-| follow_well | <= 300 | mV | 175.5 | 208.5 | 91.5 | fast_hot | met | schematic |
-| core_stable | >= 45 | deg | 81.87 | 58.63 | 13.6 | fast_hot fast_mode=0 | met | layout |
+| wake_fast | <= 3 | us | 1.507 | 2.106 | 0.894 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_lp | <= 25 | us | 20.16 | 23.84 | 1.16 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| ugb_fast | >= 2 | MHz | 2.481 | 2.02 | 0.02 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| pm_fast | >= 45 | deg | 57.56 | 54.57 | 9.57 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_fast | <= 800 | uA | 767.5 | 767.5 | 32.5 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_lp | <= 100 | uA | 86.31 | 86.31 | 13.7 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_off | <= 200 | nA |  | 5.54 | 194 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| offset | >= -8 and <= 8 | mV | 3.163 | 3.163 | 4.84 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_tt | <= 2 | mV | 0.3037 | 0.3037 | 1.7 | tt | met | extracted, signoff run signoff/tsuba.toml |
+| follow | <= 2 | mV | 0.3037 | 0.8569 | 1.14 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 52.27 | 50.22 | 5.22 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer_gain | >= 10 | dB | 11.18 | 10.08 | 0.08 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner | >= 45 | deg | 54.28 | 53.17 | 8.17 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_gain | >= 10 | dB | 10.51 | 10.12 | 0.12 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| startup_lp | <= 25 | us | 3.093 | 4.408 | 20.6 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| model_wake | >= -15 and <= 15 | % | -7.964 | -7.964 | 7.04 | tt | met | model, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -13.48 | -17.48 | 7.52 | slow_cold sample 6 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_tt | <= -60 | dBc | -84.59 | -84.59 | 24.6 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_model | <= -60 | dBc | -103.7 | -97.89 | 37.9 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
+| wake_dip | <= 50 | mV | 19.12 | 23.37 | 26.6 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_excursion | <= 50 | mV | 83.89 | 106.6 | -56.6 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| wake_well | <= 300 | mV | 168.6 | 208.5 | 91.5 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast | <= 3 | us | 1.142 | 1.615 | 1.39 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_lp | <= 25 | us | 11.66 | 13.57 | 11.4 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_well | <= 300 | mV | 82.94 | 101.7 | 198 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_well | <= 300 | mV | 175.5 | 208.5 | 91.5 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| core_stable | >= 45 | deg | 81.87 | 58.63 | 13.6 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
 The fast-mode wake-up at the typical corner (`make wake`, extracted core):
