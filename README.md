@@ -98,7 +98,7 @@ signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1727 s (29 minutes), within the aim of 30 minutes.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1727 s on b953e46 and 1896 s (32 minutes) on 3b98a16, so it stands at or just above the aim of 30 minutes, which signoff/pending records.
 
 ## Use
 
