@@ -5,8 +5,9 @@ WAKE_RUN := build/signoff/tsuba.sim.wake/spec/wake
 MODEL_RUN := build/signoff/tsuba.sim.model/spec/model
 NOISE_RUN := build/signoff/tsuba.sim.noise/spec/noise
 PSRR_RUN := build/signoff/tsuba.sim.psrr/spec/psrr
+CROSSED := $(shell awk '/^name/ {gsub(/name = |"/, ""); printf "%s%s", sep, $$0; sep = ","}' benches/crossed/corners.toml)
 
-.PHONY: deps wake loop model noise test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table clean layout layout-png
+.PHONY: deps wake loop model noise test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table crossed clean layout layout-png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -63,7 +64,7 @@ blocks:
 	done
 
 # longer runs, recorded in doc/sweeps.md
-sweeps: crosscheck offset300 wake-mismatch overload supply-table
+sweeps: crosscheck offset300 wake-mismatch overload supply-table crossed
 
 crosscheck: layout
 	$(SIGNOFF) sim signoff/tsuba.toml step --corner tt --at fast_mode=0,1
@@ -78,6 +79,17 @@ wake-mismatch: layout
 
 overload: layout
 	$(SIGNOFF) sim signoff/tsuba.toml overload --corner tt,slow_cold,fast_hot --at fast_mode=0,1
+
+# the shortest testbench of each block at the crossed corners of benches/crossed/corners.toml;
+# every run goes ahead and the target fails if any of them missed a row or failed
+crossed: layout
+	@status=0; \
+	$(SIGNOFF) sim benches/crossed/bias.toml bias_wake bias_op --corner $(CROSSED) -j 8 || status=1; \
+	$(SIGNOFF) sim benches/crossed/ota.toml ota_ac --corner $(CROSSED) -j 8 || status=1; \
+	$(SIGNOFF) sim benches/crossed/amp.toml amp_ac --corner $(CROSSED) -j 8 || status=1; \
+	$(SIGNOFF) sim benches/crossed/tsuba_core.toml core_loop --corner $(CROSSED) -j 8 || status=1; \
+	$(SIGNOFF) sim benches/crossed/tsuba.toml wake start iq_ratio loop_inner loop_outer --corner $(CROSSED) -j 8 || status=1; \
+	exit $$status
 
 # supply current of each block at tt (schematic), and of the whole buffer at every corner;
 # the status of the corner run is ignored because signoff sim judges the tt-only supply rows

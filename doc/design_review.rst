@@ -203,7 +203,8 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
        900 mV. The wake-up took 3.88 us.
      - serious
      - An NMOS follower from the limiter gate keeps drive within about 1.5 V of its working level. Below
-       that mgain and mbypass are already limited, so nothing is lost.
+       that mgain and mbypass are already limited, so nothing is lost. The follower's gate later moved to
+       floorgate (review of the changes made at the crossed corners, rows 1 and 6).
      - wake at every corner in both modes, row wake_fast (2.00 us at slow_cold).
    * - 9
      - The drive floor conducting at a working point would load the OTA and shift drive. Its margin is the
@@ -211,7 +212,8 @@ schematic at tt, slow_cold and fast_hot in both modes, with the 1 kohm and 200 p
        the limiter diode, smallest in low power, where the OTA sinks 3 uA.
      - serious
      - The follower's gate is the limiter gate, which tracks the V_SG of mgain over the corners, not the
-       parking replica rep, which the parked low-power capacitor lifts above vdd when out rises.
+       parking replica rep, which the parked low-power capacitor lifts above vdd when out rises. floorgate
+       now follows limg one PMOS V_SG higher, which keeps that tracking.
      - loop_outer and loop_inner at every level, mode and corner, follow and wake_low. The floor sits 1.44
        to 1.55 V below the working drive in fast mode at the three corners.
    * - 10
@@ -309,3 +311,105 @@ The well rule during the plate charge, the step and the en fall (pd_gate at most
 plate below vss after power-down (lowest -0.13 V), the power-down current at fast_hot (5.25 nA), the enable
 during a supply ramp, en toggled before and just after release, and a mode change during the hold or just
 after release were worked through the merged design and found sound.
+
+Review of the changes made at the crossed corners
+-------------------------------------------------
+
+The shortest testbench of each block was run once at eight crossings of process, supply, temperature and
+passives inside the specification's ranges (``make crossed``, corners in benches/crossed/corners.toml,
+results in doc/sweeps.md). Two faults found there were fixed by changes that go beyond sizes, both in
+tsuba_core: the pull-up of the amp's width comparator moved its gate from en_b to fast, and the drive floor
+took its gate from a new node, floorgate, one PMOS source-follower drop above limg, held at vdd while
+powered down. An earlier form of the second change, with the gate on lim, was drawn and then dropped
+(doc/failures.md). Each change was reviewed by reading and hand calculation with the 1 kohm and 200 pF load,
+with capacitances taken from the extracted core. Row 6 of the previous table took the mixed corners to lie
+between slow_cold and fast_hot. For the fast-mode loops at VDD - 1 V they do not, and those misses stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ss, 5.5 V, -40 C, fast mode. With the amp at its fast width, the wake-up reads 3.80 us. After the
+       slew the output rings while drive comes back from 1.67 V below its working level, where the body
+       effect of the floor follower had let it wind.
+     - serious
+     - The floor follower's gate moved to floorgate (rows 6 to 9).
+     - wake, row wake_fast_top_supply (slow_cold at 5.5 V), and ``make crossed``.
+   * - 2
+     - Every fast enable starts narrow, since xofftrip holds trip at vdd while powered down, and during
+       that phase the 17-unit precharge pulls prelevel 0.2 to 0.5 V deep. The change shortens the phase
+       (about 0.19 us after en at tt against 0.35 us before, 0.24 us against 0.55 us at slow_cold).
+     - minor
+     - None while the wake rows hold. trip could follow fast while powered down (an NMOS pair on en_b and
+       fast in place of xofftrip), which is not built.
+     - wake, wake_low and wake_way at every corner in both modes.
+   * - 3
+     - Block testbench amp_mode, swap case at fast_mode=0. ibias is held at 1 uA while fast rises, so the
+       units now join and first steps by about 80 to 150 mV. The buffer never makes this step, because
+       there ibias follows fast.
+     - minor
+     - None to the circuit. The swap step at fast_mode=0 reads as a change of width.
+     - amp_mode (benches/blocks/amp.toml).
+   * - 4
+     - Low power to fast while enabled and loaded. The units join 0.18 to 0.32 us after the edge, within
+       about 0.1 us of ibias settling, and earlier than before (0.35 to 0.45 us at tt). Only the parasitic
+       charge on trip sets this time.
+     - none
+     - None needed. A redraw near trip must repeat this check.
+     - follow (both mode changes), pending row mode_step.
+   * - 5
+     - Power-down, fast changing while en is low, and a supply ramp. xofftrip holds trip at vdd while
+       powered down and no path conducts from vdd. On a ramp trip floats until ibias flows, which moves
+       nothing, and the amp then starts wide.
+     - none
+     - None needed.
+     - supply_off (idd_off), start (startup_fast).
+   * - 6
+     - The follower's current at the working drive. With the gate on lim its gate-source voltage there was
+       the whole V_SG of mgain, about 0.15 V short of its threshold at the sf corners, and testbench
+       core_loop, which feeds drive through 71 Mohm, read out 7 to 10 mV low at sf, 4.5 V, -40 C.
+       floorgate lowers that voltage by 0.12 to 0.25 V. core_loop on the schematic then reads 0.4 to
+       0.9 nA into drive at the sf corners in fast mode, about 9 uV of offset against the OTA's 30 uA, and
+       a few pA elsewhere.
+     - minor
+     - floorgate, kept. At the sf corners the outer loop loses 7 to 9 dB of its DC gain to the follower,
+       with no change near the crossover.
+     - core_loop at the crossed corners (``make crossed``). follow and offset at tt, slow_cold and
+       fast_hot. The sf corners are not in CI.
+   * - 7
+     - The floor against the limiter. The floor sits 0.3 to 0.9 V below the working drive, and mgain and
+       mbypass reach 90 % of the limiter current 0.06 to 0.19 V below it, so the stage still reaches its
+       full limited current when slewing up.
+     - none
+     - None needed.
+     - wake and wake_low at every corner; ``make overload``, not run since the change.
+   * - 8
+     - floorgate floated while powered down, and at 85 C its own well would pull it towards vss. After a
+       long power-down it would reach its level only 0.25 to 0.35 us after release, and no testbench starts
+       from that state.
+     - minor
+     - A minimum PMOS on en (xmofffloor) holds floorgate at vdd while powered down, where drive is also at
+       vdd, so the follower carries nothing.
+     - supply_off (idd_off), wake in both modes.
+   * - 9
+     - In the drawn core floorgate runs beside late (40 fF) and cpd_plate (42 fF), out of about 180 fF.
+       late rises 0.2 to 0.4 us after release and lifts floorgate by 0.3 to 0.5 V for a few nanoseconds,
+       which at the sf corners puts about 0.07 pC on drive near the end of the fast wake-up (an estimate
+       of 10 to 20 mV at out).
+     - minor
+     - None yet. floorgate could join the shielded nets of layout/tsuba_core.tcl, which would move every
+       track of the core.
+     - wake at sf, 4.5 V, -40 C in ``make crossed``. wake_way is not run at the crossed corners.
+   * - 10
+     - The gate change must reach layout/tsuba_core.tcl, or LVS fails and every row of the whole buffer
+       keeps the old floor on the extracted core.
+     - serious
+     - The device table was changed with the schematic.
+     - LVS of tsuba_core (``signoff run signoff/tsuba_core.toml``).

@@ -36,6 +36,9 @@ set devices {
     mplaterepfast pfet 66 1  2  3 2 {vss vss platefast platefast}
     mprelimlow pfet 4    1   30 1 2 {prelimlow limg vdd vdd}
     mprelowsw  pfet 20   0.5 1  1 2 {prelowsrc fast prelimlow vdd}
+    mfloorsrc  pfet 1    2   1  1 2 {floorgate limg vdd vdd}
+    mfloorshift pfet 10  1   1  1 2 {vss limg floorgate floorgate}
+    mofffloor  pfet 1    0.5 1  1 2 {floorgate en vdd vdd}
     mprelow    pfet 10   1   10 1 2 {prerep prerep prelowsrc vdd}
 
     mnd        nfet 8    2   1  1 3 {ibias_ref ibias_ref vss vss}
@@ -47,7 +50,7 @@ set devices {
     mpresw     nfet 10   0.5 1  1 3 {presw rel_b vss vss}
     mpreslow   nfet 8    2   10 1 3 {prerep ibias_ref preslowsw vss}
     mpreslowsw nfet 10   0.5 1  1 3 {preslowsw fast_b presw vss}
-    mdrivefloor nfet 10  1   1  1 3 {vdd limg drive vss}
+    mdrivefloor nfet 10  1   1  1 3 {vdd floorgate drive vss}
     mplatefastsw nfet 4  0.5 1  1 3 {cpd_plate fast platefast vss}
     mrefsw     nfet 20   0.5 1  2 3 {refs rel vss vss}
     marmc      nfet 1    0.5 1  1 3 {arm en_b vss vss}
@@ -82,7 +85,7 @@ set devices {
     mdrive     pfet 8    2   2  1 4 {amp_out first vdd vdd}
     mdrivefast pfet 8    2   8  1 4 {amp_out first boost vdd}
     swdrive    pfet 20   0.5 1  2 4 {boost wide_b vdd vdd}
-    tripup     pfet 0.42 20  1  1 4 {trip en_b vdd vdd}
+    tripup     pfet 0.42 20  1  1 4 {trip fast vdd vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
     widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}

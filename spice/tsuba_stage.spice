@@ -21,8 +21,13 @@ xmreps rep ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd
 xmclps clampref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
 
 * drive floor
-* drive cannot fall more than about 1.5 V below its working level, where mgain and mbypass are long past the limiter, so the OTA cannot wind drive down to its rail while out is still on its way up at wake-up
-xmdrivefloor vdd limg drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower from the limiter gate, sources the OTA's full current one V_GS below limg
+* drive cannot fall far below its working level, where mgain and mbypass are long past the limiter, so the OTA cannot wind drive down to its rail while out is still on its way up at wake-up
+* the follower's gate is lifted one PMOS threshold above limg, because its own threshold grows with its source voltage, which let drive wind 1.7 V down at ss, 5.5 V, -40 C and made the output ring after the slew
+* a gate on lim itself left the follower about 0.15 V short of conducting at the working drive at the sf corners
+xmfloorsrc floorgate limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, as xmarmg
+xmfloorshift vss limg floorgate floorgate sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, near weak inversion, in its own well
+xmdrivefloor vdd floorgate drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the OTA's full current one V_GS below floorgate
+xmofffloor floorgate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds floorgate at vdd while powered down, where its own well would pull it low
 
 * replica of the drive level
 xmrep rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mgain density at half its current

@@ -51,6 +51,8 @@ Figures of the CI run of `make test`, which runs `signoff run signoff/tsuba.toml
 | core_stable | >= 45 | deg | 81.87 | 58.63 | 13.6 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
+wake_fast_top_supply and stable_inner_top_supply run at slow_cold with the supply at 5.5 V. They keep two faults that the crossed corners of `make crossed` found, and the misses that remain at those crossings stand in signoff/pending (doc/sweeps.md).
+
 The fast-mode wake-up at the typical corner (`make wake`, extracted core):
 
 ![fast-mode wake-up](doc/wake_tt_fast.png)
@@ -80,6 +82,7 @@ The fast-mode wake-up at the typical corner (`make wake`, extracted core):
 | spice/ | one SPICE subcircuit a block: tsuba_bias, tsuba_ota, tsuba_amp, tsuba_stage, tsuba_core, and the levels tsuba_loops and tsuba |
 | benches/ | ngspice testbenches of the whole buffer, one a figure group |
 | benches/blocks/ | testbenches of tsuba_bias, tsuba_ota and tsuba_amp alone, with their own configurations |
+| benches/crossed/ | the crossed corners and the configurations that run the block and buffer testbenches at them |
 | layout/ | the Magic script that draws tsuba_core from the PDK's device generators |
 | model/ | the model of errors and noise (tsuba_model.py) and its testbench, which simulates the blocks, computes the figures and runs the transistor wake-up (characterise.py) |
 | scripts/ | settling, loop-margin, distortion and noise measurements read from the testbench data, and the plots |
@@ -109,4 +112,4 @@ make wake
 make test
 ```
 
-`make layout` draws the core, and `make loop` plots the outer-loop return ratio at the typical corner. `make model` runs the model at every corner and plots its THD over the corners, and `make noise` plots the output noise and the supply rejection at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner, the 10 mV step cross-check of the loop margins, and the supply current of each block and at every corner (`make supply-table`), which the datasheet gives. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.
+`make layout` draws the core, and `make loop` plots the outer-loop return ratio at the typical corner. `make model` runs the model at every corner and plots its THD over the corners, and `make noise` plots the output noise and the supply rejection at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner, the 10 mV step cross-check of the loop margins, and the supply current of each block and at every corner (`make supply-table`), which the datasheet gives. `make crossed` runs the shortest testbench of each block at eight crossings of process, supply, temperature and passives that the locked corners do not pair (benches/crossed/corners.toml), and doc/sweeps.md keeps its results, misses included. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.

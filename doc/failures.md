@@ -104,6 +104,20 @@ The last is kept. Its tt supply is 767 uA in fast mode and 86 uA in low power, a
 
 The figures of the kept row are from wake_way (`signoff sim signoff/tsuba.toml wake_way --corner tt,slow_cold,fast_hot`, schematic). The others are from a copy of the wake testbench with the input moved to mid-supply, one buffer a run and a 60 us window, which differs from wake_way by up to 9 mV. The remaining low-power move is a rise after release, because pu_gate still lands a few tens of mV low. A lower first fixes it at the cost of wake_lp, as before. In fast mode the largest move (50.5 mV at fast_hot, mid-supply) comes before release: mgain and mbypass carry the preset current into pd_gate and mirror while both are held on out, and that current reaches the load.
 
+**The output rang after the fast wake-up at ss, 5.5 V and -40 C.** This crossing of the specification's ranges is not a locked corner and was first run by `make crossed`. With the amp at its fast width (see tsuba_amp), wake_fast read 3.80 us there on the extracted core. The drive floor, an NMOS follower from limg, let drive wind down to 2.45 V against its working 4.12 V, since the follower's threshold grows with its source voltage (1.26 V below the working level at slow_cold, 1.67 V here). Drive then took about 0.5 us to come back while mgain and mbypass ran at the limiter, so the output overshot to 5.18 V and rang. The follower's gate now sits on floorgate, one PMOS source-follower drop above limg. The attempts, fast mode, wake testbench on the schematic, with the error out - in at VDD - 1 V from an operating point at sf, 4.5 V, 85 C, where the follower comes closest to conducting at the working drive:
+
+| Attempt | ss, 5.5 V, -40 C | tt | Error at sf, 4.5 V, 85 C |
+|---|---|---|---|
+| as merged, gate on limg, w = 10 um | 3.18 us | 1.06 us | 0.06 mV |
+| four times the width | 3.17 us | | |
+| body tied to the source, in a scratch copy (the drawn core has no isolated p-well) | 1.63 us | 1.02 us | |
+| gate on lim, w = 10 um | 1.68 us | 1.03 us | -0.70 mV |
+| gate on lim, w = 3 um | 1.81 us | 1.04 us | -0.18 mV |
+| gate on lim, w = 2 um, l = 2 um | 3.23 us | 1.05 us | 0.03 mV |
+| gate on floorgate, a PMOS follower (w = 10 um) from limg at an eighth of the reference (kept) | 1.60 us | 1.02 us | 0.04 mV |
+
+The gate on lim at 3 um was drawn and extracted first. In testbench core_loop, which feeds drive through 71 Mohm, it clamped drive at sf, 4.5 V, -40 C (out 7 to 10 mV low), and Newton failed at the cold crossings in low power, because the follower's gate-source voltage at the working drive is there the whole V_SG of mgain, about 0.15 V short of its threshold. floorgate lowers that voltage by 0.12 to 0.25 V. A minimum PMOS on en holds floorgate at vdd while powered down, where its own well would otherwise pull it low. On the extracted core wake_fast now reads 1.98 us at ss, 5.5 V, -40 C (`make crossed`). The row wake_fast_top_supply holds this case.
+
 ## tsuba_bias
 
 **The start-up held on in low power.** The start-up pull-up was gated by the cascode bias and sourced more than the sense device sinks at 0.5 µA. It is now an always-on chain of long PMOS devices of about 0.25 µA, and the sense device is twice the core diode.
@@ -138,13 +152,15 @@ The figures of the kept row are from wake_way (`signoff sim signoff/tsuba.toml w
 
 **The second stage changed its level with the mode.** The voltage on first depended on the current per second-stage unit, which changed tenfold with the mode. Eight of the ten drive units now leave in low power and ten more sink units join, so each unit carries 2.5 uA in both modes. The swapped Miller capacitor became 18 pF always connected plus 52 pF added in low power, parked on the one-unit replica of the drive.
 
-**Switching the widths at the fast edge gave steps of 100 to 300 mV.** ibias takes 0.05 to 0.3 us to settle after the edge, so the current per unit ran ahead of or behind the width change. A small comparator now switches the widths when ibias passes about half its fast value.
+**Switching the widths at the fast edge gave steps of 100 to 300 mV.** ibias takes 0.05 to 0.3 us to settle after the edge, so the current per unit ran ahead of or behind the width change. A small comparator now lets the units leave when ibias falls below about half its fast value. Going to fast mode its pull-up is cut at the edge, and the units join once ibias has discharged trip (see the last entry of this section).
 
 **The low-power inner loop rang with one unit and 18 pF.** The second stage's gm was too low for the crossover. Two units stay in low power, with 70 pF in all and a 52 kohm and 150 kohm nulling pair of equal time constants.
 
 **The fast outer gain margin fell to 8.5 dB at slow_cold with the new switch.** The series switch had added about 3 kohm to the fast nulling resistor. The resistor is now 7.5 kohm plus about 1.4 kohm of switch.
 
 **The parking replica missed the working voltage by 17 mV.** A device at a tenth of the width does not hold the same V_SG at the same current density. The replica is now one unit of the second-stage device and one unit of its sink.
+
+**The amp stayed at its low-power width in fast mode at ss, 5.5 V and -40 C.** The width comparator weighed three quarters of ibias against a pull-up of about 4 uA with its gate on en_b. The pull-up's current grows with the supply and with cold, and at ss, 5.5 V and -40 C with resistors and capacitors high the fast ibias is only 6.5 uA, so trip sat at 3.0 V and eight of the ten second-stage units stayed out. The whole buffer on the extracted core read 25.8 degrees of outer and 33.1 degrees of inner phase margin at VDD - 1 V there (`make crossed`). The pull-up now has its gate on fast, so it is off in fast mode, and the units join 0.2 to 0.3 us after the fast edge, once xmtrip has discharged trip. The outer and inner margins there now read 53.3 and 47.9 degrees at their worst levels (`make crossed`, extracted core), and the row stable_inner_top_supply holds the case.
 
 ## Layout of tsuba_core
 
