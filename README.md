@@ -21,34 +21,36 @@ Figures of the CI run of `make test`, which runs `signoff run signoff/tsuba.toml
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
 |---|---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 1.507 | 2.106 | 0.894 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_lp | <= 25 | us | 20.16 | 23.84 | 1.16 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| ugb_fast | >= 2 | MHz | 2.481 | 2.02 | 0.02 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| pm_fast | >= 45 | deg | 57.56 | 54.57 | 9.57 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_fast | <= 800 | uA | 767.5 | 767.5 | 32.5 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_lp | <= 100 | uA | 86.31 | 86.31 | 13.7 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_off | <= 200 | nA |  | 5.54 | 194 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| wake_fast | <= 3 | us | 1.267 | 1.722 | 1.28 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_lp | <= 25 | us | 20.91 | 24.82 | 0.18 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| ugb_fast | >= 2 | MHz | 2.48 | 2.019 | 0.019 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| pm_fast | >= 45 | deg | 57.43 | 54.46 | 9.46 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_fast | <= 800 | uA | 764.5 | 764.5 | 35.5 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_lp | <= 100 | uA | 86.49 | 86.49 | 13.5 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_off | <= 200 | nA |  | 5.644 | 194 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
 | offset | >= -8 and <= 8 | mV | 3.163 | 3.163 | 4.84 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
 | follow_tt | <= 2 | mV | 0.3037 | 0.3037 | 1.7 | tt | met | extracted, signoff run signoff/tsuba.toml |
 | follow | <= 2 | mV | 0.3037 | 0.8569 | 1.14 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer | >= 45 | deg | 52.27 | 50.22 | 5.22 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer_gain | >= 10 | dB | 11.18 | 10.08 | 0.08 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner | >= 45 | deg | 54.28 | 53.17 | 8.17 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_gain | >= 10 | dB | 10.51 | 10.12 | 0.12 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 52.03 | 50.2 | 5.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer_gain | >= 10 | dB | 11.11 | 10.02 | 0.02 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner | >= 45 | deg | 54.16 | 53 | 8 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_gain | >= 10 | dB | 10.51 | 10.11 | 0.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| startup_lp | <= 25 | us | 3.093 | 4.408 | 20.6 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| model_wake | >= -15 and <= 15 | % | -7.964 | -7.964 | 7.04 | tt | met | model, signoff run signoff/tsuba.toml |
-| iq_accuracy | >= -25 and <= 25 | % | -13.48 | -17.48 | 7.52 | slow_cold sample 6 | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_tt | <= -60 | dBc | -84.59 | -84.59 | 24.6 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_model | <= -60 | dBc | -103.7 | -97.89 | 37.9 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
-| wake_dip | <= 50 | mV | 19.12 | 23.37 | 26.6 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_excursion | <= 50 | mV | 83.89 | 106.6 | -56.6 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| wake_well | <= 300 | mV | 168.6 | 208.5 | 91.5 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_fast | <= 3 | us | 1.142 | 1.615 | 1.39 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_lp | <= 25 | us | 11.66 | 13.57 | 11.4 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_well | <= 300 | mV | 82.94 | 101.7 | 198 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_well | <= 300 | mV | 175.5 | 208.5 | 91.5 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| core_stable | >= 45 | deg | 81.87 | 58.63 | 13.6 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
+| startup_lp | <= 25 | us | 3.096 | 4.409 | 20.6 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| model_wake | >= -15 and <= 15 | % | -1.697 | -1.697 | 13.3 | tt | met | model, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -18.28 | -23.72 | 1.28 | slow_cold sample 10 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_tt | <= -60 | dBc | -84.58 | -84.58 | 24.6 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_model | <= -60 | dBc | -103.7 | -97.78 | 37.8 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
+| wake_fast_top_supply | <= 3 | us |  | 1.976 | 1.02 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_top_supply | >= 45 | deg |  | 47.94 | 2.94 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_dip | <= 50 | mV | 18.78 | 22.18 | 27.8 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_excursion | <= 50 | mV | 79.1 | 101.5 | -51.5 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| wake_well | <= 300 | mV | 160.3 | 198.6 | 101 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast | <= 3 | us | 1.172 | 1.642 | 1.36 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_lp | <= 25 | us | 11.82 | 13.77 | 11.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_well | <= 300 | mV | 82.9 | 101.4 | 199 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_well | <= 300 | mV | 160.7 | 199.1 | 101 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| core_stable | >= 45 | deg | 81.87 | 58.62 | 13.6 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
 wake_fast_top_supply and stable_inner_top_supply run at slow_cold with the supply at 5.5 V. They keep two faults that the crossed corners of `make crossed` found, and the misses that remain at those crossings stand in signoff/pending (doc/sweeps.md).
@@ -101,7 +103,7 @@ signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1727 s on b953e46 and 1896 s (32 minutes) on 3b98a16, so it stands at or just above the aim of 30 minutes, which signoff/pending records.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1896 s on 3b98a16 and 2285 s (38 minutes) on 56779af, above the aim of 30 minutes, which signoff/pending records.
 
 ## Use
 

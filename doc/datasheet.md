@@ -2,7 +2,7 @@
 
 tsuba buffers the 5 V DAC of a microcontroller onto a pin loaded with 1 kohm to mid-supply in parallel with 200 pF. It is a unity-gain class-AB follower with an all-PMOS floating-current-mirror output stage, built on the SKY130 5 V devices. The fast mode wakes within 3 us for conversions at a high rate, and the low-power mode runs at a tenth of the current for slow ones. Powered down, it draws leakage only and leaves the pin to the load.
 
-Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. Unless a row names a make target, a figure comes from the CI run of `make test` on the commit that last changed this page's figures. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
+Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. Unless a row names a make target, a figure comes from the CI run of `make test` on 56779af. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
 
 ## Operating conditions
 
@@ -31,33 +31,33 @@ Worst is the worst over the three corners and, where a row has several levels, o
 
 | Parameter | Conditions | Fast, tt | Fast, worst | Low power, tt | Low power, worst | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.51 | 2.11 | 20.2 | 23.8 | us | extracted |
-| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.39 | 2.03 | 21.3 | 26.1 | us | model, `make model` |
-| Wake-up to 1.5 mV | input 1.75 V, output from VDD/2 | 1.14 | 1.62 | 11.7 | 13.6 | us | extracted |
+| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.27 | 1.72 | 20.9 | 24.8 | us | extracted |
+| Wake-up to 1.5 mV | input VDD - 1 V, output from VDD/2 | 1.25 | 1.73 | 21.8 | 26.8 | us | model, `make model` |
+| Wake-up to 1.5 mV | input 1.75 V, output from VDD/2 | 1.17 | 1.64 | 11.8 | 13.8 | us | extracted |
 | Power-up to 1.5 mV | supply ramped over 100 us, from the ramp end (0 means settled when the ramp ends) | 0 | 0 | 3.1 | 4.4 | us | extracted |
 | Unity-gain bandwidth | output 1.75 V and VDD - 1 V | 2.48 | 2.02 | 0.17 | 0.13 | MHz | extracted |
-| Phase margin, outer loop | 1.75 V, sink of the quiescent current, VDD/2, VDD - 1 V | 52.3 | 51.2 | 53.5 | 50.2 | deg | extracted |
-| Gain margin, outer loop | same levels | 11.2 | 10.1 | 16.0 | 15.8 | dB | extracted |
-| Phase margin, inner loop | VDD/2, half the quiescent current sunk, VDD - 1 V | 54.3 | 53.2 | 66.6 | 64.4 | deg | extracted |
+| Phase margin, outer loop | 1.75 V, sink of the quiescent current, VDD/2, VDD - 1 V | 52.0 | 51.1 | 53.5 | 50.2 | deg | extracted |
+| Gain margin, outer loop | same levels | 11.1 | 10.0 | 16.0 | 15.8 | dB | extracted |
+| Phase margin, inner loop | VDD/2, half the quiescent current sunk, VDD - 1 V | 54.2 | 53.0 | 66.5 | 64.4 | deg | extracted |
 | Gain margin, inner loop | same levels | 10.5 | 10.1 | 20.2 | 18.7 | dB | extracted |
 | Phase margin, inner loop of the core alone | same levels (`signoff run signoff/tsuba_core.toml`, row core_stable) | 94.1 | 82.4 | 81.9 | 58.6 | deg | extracted |
-| Slew rate | output rising | 4.7 | 3.2 | 0.135 | 0.085 | V/us | model, `make model` |
+| Slew rate | output rising | 4.6 | 3.1 | 0.135 | 0.085 | V/us | model, `make model` |
 | Gain error | DC, output at VDD - 1 V | -0.0001 | -0.0006 | -0.0014 | -0.0034 | % | model, `make model` |
-| Supply current | 5.0 V, 27 C, no load current | 767 | | 86 | | uA | extracted |
-| Supply current, powered down | 5.5 V, 85 C, fast process | | 5.5 | | 5.5 | nA | extracted |
+| Supply current | 5.0 V, 27 C, no load current | 765 | | 86 | | uA | extracted |
+| Supply current, powered down | 5.5 V, 85 C, fast process | | 5.6 | | 5.6 | nA | extracted |
 | Settled error | staircase over the range, with mode changes | 0.30 | 0.86 | 0.30 | 0.86 | mV | extracted |
 | Input offset, 20 samples | VDD/2 and 2.0 V, tt, both modes | -1.8 to 3.2 | | -1.8 to 3.2 | | mV | extracted |
 | Input offset sigma | pair constants and gm ratios of the OTA | 1.05 | 1.07 | 1.19 | 1.20 | mV | model, `make model` |
-| Quiescent current against ratio times reference | VDD/2, 10 samples at each corner | -13.5 | -17.5 | | | % | extracted |
+| Quiescent current against ratio times reference | VDD/2, 10 samples at each corner | -18.3 | -23.7 | | | % | extracted |
 | THD | 10 kHz, 1.5 Vpp at 2.6 V | -84.6 | | | | dBc | extracted |
-| THD | 10 kHz, 1.5 Vpp at 2.6 V | -103.7 | -97.9 | | | dBc | model, `make model` |
+| THD | 10 kHz, 1.5 Vpp at 2.6 V | -103.7 | -97.8 | | | dBc | model, `make model` |
 | Output noise | 10 Hz to 1 MHz, output at VDD/2 | 41.2 | 42.0 | 127 | 154 | uV rms | .noise estimate, extracted, `make model` |
 | Output noise density | 1 kHz | 123 | 143 | 113 | 123 | nV/sqrt(Hz) | .noise estimate, extracted, `make model` |
 | Supply rejection | vdd to out, 1 kHz | 70.3 | 66.7 | 45.4 | 43.4 | dB | extracted, testbench psrr |
 | Supply rejection | vdd to out, 100 kHz | 30.6 | 29.3 | 4.8 | 2.3 | dB | extracted, testbench psrr |
 | Supply rejection | vdd to out, 1 MHz | 10.7 | 9.3 | 15.5 | 10.2 | dB | extracted, testbench psrr |
 
-The settled error, the offset and the quiescent-current error are one figure for both modes, because each testbench covers both. The quiescent-current error compares the current in vss_out with the mirror ratio (30) times the share of the stage reference that mmir carries (1.75 times the current into ibias_ref), so it also holds the errors of the reference mirror and of the split between mgain and mbypass. The bandwidth at slow_cold (2.02 MHz), the outer gain margin at fast_hot (10.08 dB) and the inner gain margin at fast_hot (10.12 dB) are the rows with the least margin.
+The settled error, the offset and the quiescent-current error are one figure for both modes, because each testbench covers both. The quiescent-current error compares the current in vss_out with the mirror ratio (30) times the share of the stage reference that mmir carries (1.75 times the current into ibias_ref), so it also holds the errors of the reference mirror and of the split between mgain and mbypass. The bandwidth at slow_cold (2.02 MHz), the outer gain margin at fast_hot (10.02 dB), the inner gain margin at fast_hot (10.11 dB) and the low-power wake-up at slow_cold (24.82 us) are the rows with the least margin. The quiescent-current error moved from -17.5 % to -23.7 % with the devices added at the crossed corners, because each new instance shifts the mismatch draws of the fixed seeds. The supply rejection rows come from runs made before the changes at the crossed corners and were not run again. The floor follower they touch is off at the operating point, and the noise figures, which `make model` did run again, moved by less than 0.1 %.
 
 The records of `make offset300`, `make crosscheck`, `make overload` and `make wake-mismatch` in doc/sweeps.md were made on the first circuit and have not been run again on this design.
 
@@ -82,11 +82,11 @@ The whole buffer at every corner, from the same target (testbench supply, extrac
 | slow_cold | 466 | 56 |
 | fast_hot | 1220 | 128 |
 
-The specification limits the supply current at tt only (800 uA and 100 uA), and its typical sums are about 360 uA and 36 uA. The output stage holds the sums up. Its quiescent current is set by the inner loop at VDD - 1 V at slow_cold, where mpd alone drives out at the inner crossover: with 15 uA in mmir instead of 17.5 uA (268 uA of quiescent current at slow_cold) that phase margin fell to 40.5 degrees (doc/failures.md). The quiescent current follows the bias resistor over the corners, so fast_hot draws 1.6 times the tt figure. The bias and OTA take more than planned because of their start-up and slew boosts, and the stage reference is 70 uA instead of 50 uA, for the output gm at slow_cold.
+Both tables come from `make supply-table` before the changes at the crossed corners and were not run again. The CI run on 56779af reads 765 uA and 86 uA at tt. The specification limits the supply current at tt only (800 uA and 100 uA), and its typical sums are about 360 uA and 36 uA. The output stage holds the sums up. Its quiescent current is set by the inner loop at VDD - 1 V at slow_cold, where mpd alone drives out at the inner crossover: with 15 uA in mmir instead of 17.5 uA (268 uA of quiescent current at slow_cold) that phase margin fell to 40.5 degrees (doc/failures.md). The quiescent current follows the bias resistor over the corners, so fast_hot draws 1.6 times the tt figure. The bias and OTA take more than planned because of their start-up and slew boosts, and the stage reference is 70 uA instead of 50 uA, for the output gm at slow_cold.
 
 ## Mode changes
 
-A change from fast to low power with the output at VDD - 1 V, or back with the output at 1.75 V, moves the output by up to 375 mV at tt and takes 6.1 us to return within 1.5 mV (264 mV and 7.5 us at slow_cold, 450 mV and 5.1 us at fast_hot). Testbench follow, extracted core, figures mode_step_mv and mode_settle_us. The part after the edge comes from drive moving to its low-power level, and it stands open in signoff/pending as mode_step.
+A change from fast to low power with the output at VDD - 1 V, or back with the output at 1.75 V, moves the output by up to 361 mV at tt and takes 6.1 us to return within 1.5 mV (256 mV and 7.5 us at slow_cold, 442 mV and 5.1 us at fast_hot, CI run on 56779af). Testbench follow, extracted core, figures mode_step_mv and mode_settle_us. The part after the edge comes from drive moving to its low-power level, and it stands open in signoff/pending as mode_step.
 
 ## Wake-up
 
@@ -94,19 +94,19 @@ A change from fast to low power with the output at VDD - 1 V, or back with the o
 
 ![low-power wake-up](wake_tt_low.png)
 
-The wake-up at tt in both modes (`make wake`, extracted core). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and replicas preset drive and the amp's first stage. At release the lower plate of the 14.4 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp. A follower from the limiter gate keeps drive within about 1.5 V of its working level while the output travels. The output still overshoots by about 0.55 V at tt before it settles at 1.51 us, because drive winds down while the output slews and recovers only after the output has passed its final value.
+The wake-up at tt in both modes (`make wake`, extracted core). At the enable edge, pd_gate and mirror are held on out and pu_gate on vdd while the bias starts and replicas preset drive and the amp's first stage. At release the lower plate of the 14.4 pF capacitor on pd_gate is pulled to vss, which steps pd_gate down, while pu_gate falls with the precharged Miller capacitor of the amp. A follower from floorgate, one PMOS V_SG above the limiter gate, keeps drive from winding far below its working level while the output travels. The output overshoots by about 160 mV at tt, 0.95 us after the enable edge, and settles at 1.27 us.
 
 The move of the output the wrong way after the enable edge (testbench wake_way, extracted core, row wake_excursion) counts any rise above the starting level with the input at 1.75 V, any fall below it with the input at VDD - 1 V, and any move beyond the starting and final levels with the input at mid-supply. The figure is the worst of the three inputs.
 
 | Corner | Fast (mV) | Low power (mV) |
 |---|---|---|
-| tt | 39.9 | 83.9 |
-| slow_cold | 74.2 | 106.6 |
-| fast_hot | 58.0 | 82.6 |
+| tt | 39.7 | 79.1 |
+| slow_cold | 76.3 | 101.5 |
+| fast_hot | 57.4 | 76.8 |
 
-The row's 50 mV is missed except at tt in fast mode, and the row stands open in signoff/pending. The fall below the start with the input at VDD - 1 V (row wake_dip) is at most 23.4 mV.
+The row's 50 mV is missed except at tt in fast mode, and the row stands open in signoff/pending. The fall below the start with the input at VDD - 1 V (row wake_dip) is at most 22.2 mV.
 
-The model splits the fast-mode wake-up into the start up to the first move of the output (0.55 us at tt), the slew at the output stage's own rate (0.31 us), the recovery of drive from its floor (0.19 us) and the linear settling of the overshoot (0.34 us). Its sum is 1.39 us at tt against 1.51 us from the transistors, and the row model_wake holds the difference within 15 % at every corner (doc/model.md).
+The model splits the fast-mode wake-up into the start up to the first move of the output (0.56 us at tt), the slew at the output stage's own rate (0.32 us), the recovery of drive from its floor (0.08 us) and the linear settling of the overshoot (0.29 us). Its sum is 1.25 us at tt against 1.27 us from the transistors, and the row model_wake holds the difference within 15 % at every corner (doc/model.md).
 
 ## Outer loop
 
@@ -131,6 +131,19 @@ Output noise density at tt in both modes (testbench noise, extracted core, from 
 ![supply rejection](psrr_tt.png)
 
 Rejection from vdd to out at tt in both modes (testbench psrr, extracted core, output at VDD/2, from the commands of `make noise`). The corner figures in the table above come from `signoff sim signoff/tsuba.toml psrr --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The low-power mode rejects little between 50 kHz and 500 kHz, and near 230 kHz the output moves slightly more than vdd, because the low-power outer loop crosses near 0.2 MHz and has little gain left there to reject the supply. A supply for the low-power mode must be quiet in that band.
+
+## Crossed corners
+
+The characteristics above hold over the three locked corners. At crossings of process, supply, temperature and passives that those corners do not pair (`make crossed`, extracted core, doc/sweeps.md) the buffer wakes, starts and stays stable in both modes, with the following limits of use, which stand open in signoff/pending:
+
+| Condition | Figure | Limit | Unit |
+|---|---|---|---|
+| ss, 4.5 V, 85 C, resistors and capacitors high | unity-gain bandwidth, fast, 1.90 | at least 2 | MHz |
+| ff, 5.5 V, 85 C, resistors and capacitors high | unity-gain bandwidth, fast, 1.96 | at least 2 | MHz |
+| ss, 4.5 V, -40 C, resistors and capacitors low | outer phase and gain margin at VDD - 1 V, fast, 42.4 and 8.71 | at least 45 and 10 | deg, dB |
+| ff, 5.5 V, -40 C, resistors and capacitors low | inner phase and gain margin at VDD - 1 V, fast, 40.0 and 9.83 | at least 45 and 10 | deg, dB |
+| ss, 5.5 V, -40 C, resistors and capacitors high | low-power wake-up, 26.7 | at most 25 | us |
+| ff, 5.5 V, 85 C, resistors and capacitors high | low-power wake-up, 26.4 | at most 25 | us |
 
 ## Layout
 

@@ -116,7 +116,7 @@ The figures of the kept row are from wake_way (`signoff sim signoff/tsuba.toml w
 | gate on lim, w = 2 um, l = 2 um | 3.23 us | 1.05 us | 0.03 mV |
 | gate on floorgate, a PMOS follower (w = 10 um) from limg at an eighth of the reference (kept) | 1.60 us | 1.02 us | 0.04 mV |
 
-The gate on lim at 3 um was drawn and extracted first. In testbench core_loop, which feeds drive through 71 Mohm, it clamped drive at sf, 4.5 V, -40 C (out 7 to 10 mV low), and Newton failed at the cold crossings in low power, because the follower's gate-source voltage at the working drive is there the whole V_SG of mgain, about 0.15 V short of its threshold. floorgate lowers that voltage by 0.12 to 0.25 V. A minimum PMOS on en holds floorgate at vdd while powered down, where its own well would otherwise pull it low. On the extracted core wake_fast now reads 1.98 us at ss, 5.5 V, -40 C (`make crossed`). The row wake_fast_top_supply holds this case.
+The gate on lim at 3 um was drawn and extracted first. In testbench core_loop, which feeds drive through 71 Mohm, it clamped drive at sf, 4.5 V, -40 C (out 7 to 10 mV low), and Newton failed at the cold crossings in low power, because the follower's gate-source voltage at the working drive is there the whole V_SG of mgain, about 0.15 V short of its threshold. floorgate lowers that voltage by 0.12 to 0.25 V. A minimum PMOS on en holds floorgate at vdd while powered down, where its own well would otherwise pull it low. On the extracted core wake_fast now reads 1.98 us at ss, 5.5 V, -40 C (`make crossed`) and 1.27, 1.72 and 0.89 us at tt, slow_cold and fast_hot (CI run on 56779af). wake_lp at slow_cold moved from 23.84 us to 24.82 us over the changes at the crossed corners, which leaves 0.18 us to its limit. The cause was not isolated. The layout's tracks move whenever a net is added, and the low-power slew depends on the capacitance of drive and out. The row wake_fast_top_supply holds this case.
 
 ## tsuba_bias
 

@@ -43,36 +43,36 @@ From `signoff sim signoff/tsuba.toml model --corner tt,slow_cold,fast_hot`, the 
 
 | Figure | Mode | tt model | tt transistors | slow_cold model | slow_cold transistors | fast_hot model | fast_hot transistors | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Wake-up to 1.5 mV | fast | 1.387 | 1.507 | 2.034 | 2.106 | 0.959 | 1.034 | us |
-| Error of the model (row model_wake) | fast | -7.96 | | -3.44 | | -7.23 | | % |
-| Wake-up to 1.5 mV | low power | 21.32 | 20.16 | 26.12 | 23.84 | 16.30 | 14.98 | us |
-| Bandwidth at VDD - 1 V | fast | 3.010 | 3.007 | 2.536 | 2.533 | 3.681 | 3.662 | MHz |
-| Phase margin at VDD - 1 V | fast | 57.9 | 57.6 | 56.3 | 56.0 | 57.1 | 56.6 | deg |
+| Wake-up to 1.5 mV | fast | 1.246 | 1.267 | 1.732 | 1.722 | 0.881 | 0.893 | us |
+| Error of the model (row model_wake) | fast | -1.70 | | 0.53 | | -1.29 | | % |
+| Wake-up to 1.5 mV | low power | 21.83 | 20.91 | 26.76 | 24.82 | 16.75 | 15.46 | us |
+| Bandwidth at VDD - 1 V | fast | 3.008 | 3.005 | 2.534 | 2.532 | 3.679 | 3.660 | MHz |
+| Phase margin at VDD - 1 V | fast | 57.7 | 57.4 | 56.1 | 55.9 | 57.0 | 56.4 | deg |
 | Bandwidth at VDD - 1 V | low power | 0.195 | 0.195 | 0.157 | 0.157 | 0.245 | 0.245 | MHz |
 | Phase margin at VDD - 1 V | low power | 59.5 | 59.4 | 57.0 | 56.9 | 62.0 | 61.9 | deg |
 | C_outer at 10 kHz | fast | 4.24 | | 4.74 | | 3.77 | | pF |
 | C_outer at 10 kHz | low power | 20.3 | | 22.6 | | 18.0 | | pF |
 | gm1 | fast | 97.9 | | 94.2 | | 104.9 | | uS |
 | Slew current of the OTA | fast | 31.0 | | 18.8 | | 47.8 | | uA |
-| Slew rate | fast | 4.69 | | 3.15 | | 6.98 | | V/us |
-| Slew rate | low power | 0.135 | | 0.085 | | 0.203 | | V/us |
+| Slew rate | fast | 4.57 | | 3.12 | | 6.85 | | V/us |
+| Slew rate | low power | 0.135 | | 0.085 | | 0.201 | | V/us |
 | Gain error | fast | -0.0001 | | -0.0001 | | -0.0006 | | % |
 | Gain error | low power | -0.0014 | | -0.0034 | | -0.0015 | | % |
 | Offset sigma | fast | 1.05 | | 1.04 | | 1.07 | | mV |
 | Offset sigma | low power | 1.19 | | 1.18 | | 1.20 | | mV |
-| THD, 10 kHz, 1.5 Vpp at 2.6 V | fast | -103.7 | -84.6 | -103.5 | | -97.9 | | dBc |
+| THD, 10 kHz, 1.5 Vpp at 2.6 V | fast | -103.7 | -84.6 | -103.5 | | -97.8 | | dBc |
 
 The wake-up phases in fast mode:
 
 | Phase | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| Start to the first move of out | 0.545 | 0.885 | 0.332 | us |
-| Slew | 0.309 | 0.380 | 0.243 | us |
-| Recovery of drive | 0.194 | 0.354 | 0.113 | us |
-| Linear settling | 0.339 | 0.415 | 0.271 | us |
-| Sum | 1.387 | 2.034 | 0.959 | us |
+| Start to the first move of out | 0.560 | 0.899 | 0.340 | us |
+| Slew | 0.318 | 0.385 | 0.248 | us |
+| Recovery of drive | 0.079 | 0.108 | 0.055 | us |
+| Linear settling | 0.290 | 0.340 | 0.239 | us |
+| Sum | 1.246 | 1.732 | 0.881 | us |
 
-The model reads the fast-mode wake-up 3 to 8 % short, and the low-power wake-up 6 to 10 % long. Its bandwidth and phase margin at VDD - 1 V are within 0.6 % and 0.6 degrees of the transistors in both modes at every corner. The fast-mode output slews at the stage's own rate (SR_stage), which is below I_slew / C_outer at every corner. The offset sigma agrees with the 20 mismatch samples of testbench offset at tt (-1.8 to 3.2 mV in both modes).
+The model reads the fast-mode wake-up within 2 % of the transistors, and the low-power wake-up 4 to 8 % long. Before the drive floor took its gate from floorgate, the fast-mode figure read 3 to 8 % short. Its bandwidth and phase margin at VDD - 1 V are within 0.6 % and 0.6 degrees of the transistors in both modes at every corner. The fast-mode output slews at the stage's own rate (SR_stage), which is below I_slew / C_outer at every corner. The offset sigma agrees with the 20 mismatch samples of testbench offset at tt (-1.8 to 3.2 mV in both modes).
 
 The model's THD is 19 dB below the transistor figure at tt, and it is not a limit of the transient's accuracy: testbench thd with reltol = 1e-5 reads the same -84.59 dBc. The transistor spectrum is nearly flat from the third to the seventh harmonic (about -95 dBc each, -88 dBc at the second), and the error waveform shows why: once a period, as the output rises through about 2.4 V, it steps by about 0.8 mV for less than 2.5 us. Nothing of this shows at the same level on the way down. A slow ramp of the input from 1.85 V to 2.8 V at the sine's pace (whole buffer, extracted core, tt) shows its cause. While the stage sinks more than about 0.2 mA, mpu turns off and pu_gate sits within 0.05 V of vdd. When the output turns up, the amp must first pull pu_gate down by about 0.9 V to the threshold of mpu, and the output error steps by 3 mV meanwhile. The static curve of the model cannot hold such a direction-dependent event, so the model's THD is optimistic. A floor on the current of mpu would remove the step, and it stands open in signoff/pending (thd_step).
 
