@@ -16,7 +16,7 @@ xdut in out en fast vdd 0 tsuba
 rload out mid 1k
 cload out 0 200p
 
-.tran 10n 281u
+.tran 10n 281u 0 50n
 .control
 save v(out) v(in) v(xdut.xloops.xcore.mirror) v(xdut.xloops.xcore.pd_gate)
 run
@@ -25,33 +25,34 @@ let error_size = abs(error)
 let mirror_rise = v(xdut.xloops.xcore.mirror) - v(out)
 let pd_gate_rise = v(xdut.xloops.xcore.pd_gate) - v(out)
 
-* error at the end of each step
+* error at the end of each step, averaged over its last 0.5 us because single points ring
+* with the larger steps
 let errors = vector(13)
-meas tran step0 find error at=10.95u
+meas tran step0 avg error from=10.45u to=10.95u
 let errors[0] = step0
-meas tran step1 find error at=20.95u
+meas tran step1 avg error from=20.45u to=20.95u
 let errors[1] = step1
-meas tran step2 find error at=30.95u
+meas tran step2 avg error from=30.45u to=30.95u
 let errors[2] = step2
-meas tran step3 find error at=40.95u
+meas tran step3 avg error from=40.45u to=40.95u
 let errors[3] = step3
-meas tran step4 find error at=50.95u
+meas tran step4 avg error from=50.45u to=50.95u
 let errors[4] = step4
-meas tran step5 find error at=60.95u
+meas tran step5 avg error from=60.45u to=60.95u
 let errors[5] = step5
-meas tran step6 find error at=100.95u
+meas tran step6 avg error from=100.45u to=100.95u
 let errors[6] = step6
-meas tran step7 find error at=140.95u
+meas tran step7 avg error from=140.45u to=140.95u
 let errors[7] = step7
-meas tran step8 find error at=180.95u
+meas tran step8 avg error from=180.45u to=180.95u
 let errors[8] = step8
-meas tran step9 find error at=220.95u
+meas tran step9 avg error from=220.45u to=220.95u
 let errors[9] = step9
-meas tran step10 find error at=260.95u
+meas tran step10 avg error from=260.45u to=260.95u
 let errors[10] = step10
-meas tran step11 find error at=270.95u
+meas tran step11 avg error from=270.45u to=270.95u
 let errors[11] = step11
-meas tran step12 find error at=280.95u
+meas tran step12 avg error from=280.45u to=280.95u
 let errors[12] = step12
 let error_mv = vecmax(abs(errors))*1e3
 print error_mv

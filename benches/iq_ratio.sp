@@ -25,12 +25,13 @@ cload out 0 200p
 * ratio and share, read back by the control script
 vratio ratio_value 0 {ratio*share}
 
-.tran 5n 10u
+.tran 5n 10u 0 50n
 .control
 save i(vsink) i(vref) v(ratio_value)
 run
-meas tran iq find i(vsink) at=10u
-meas tran iref find i(vref) at=10u
+* averages over the last microsecond, since single points ring with the larger steps
+meas tran iq avg i(vsink) from=9u to=10u
+meas tran iref avg i(vref) from=9u to=10u
 let iq_ua = abs(iq)*1e6
 let iref_ua = abs(iref)*1e6
 let error_pct = (abs(iq)/(v(ratio_value)[0]*abs(iref)) - 1)*100

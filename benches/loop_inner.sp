@@ -22,10 +22,17 @@ cload out 0 200p
 
 .control
 * operating point from a ramped supply: Newton and gmin stepping can settle on states
-* that no power-up reaches (the bias start-up and the release latch)
-optran 0 0 0 20n 100u 50u
+* that no power-up reaches (the bias start-up and the release latch); the low-power output
+* slews at a tenth of the fast rate, so its ramp and hold are longer
+let fast_level = @vfast[dc]
+if fast_level > 0
+  optran 0 0 0 100n 40u 20u
+else
+  optran 0 0 0 200n 100u 50u
+end
 set wr_singlescale
 set wr_vecnames
+save v(amp_out) v(pu_gate) v(vdd) i(vprobe) i(vsink)
 
 * quiescent current at mid-supply sets the level where the load sinks half of it
 op

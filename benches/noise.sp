@@ -20,7 +20,15 @@ cload out 0 200p
 .noise v(out) vsrc dec 20 10 1meg 1
 
 .control
-optran 0 0 0 20n 100u 50u
+* operating point from a ramped supply: Newton and gmin stepping can settle on states
+* that no power-up reaches (the bias start-up and the release latch); the low-power output
+* slews at a tenth of the fast rate, so its ramp and hold are longer
+let fast_level = @efast[gain]
+if fast_level > 0
+  optran 0 0 0 100n 40u 20u
+else
+  optran 0 0 0 200n 100u 50u
+end
 set wr_singlescale
 set wr_vecnames
 set filetype = ascii

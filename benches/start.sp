@@ -17,7 +17,8 @@ xdut in out en fast vdd 0 tsuba
 rload out mid 1k
 cload out 0 200p
 
-.tran 10n {tstop}
+* the supply ramps slowly, so the step may grow to 100 ns
+.tran 10n {tstop} 0 100n
 .control
 set wr_singlescale
 set wr_vecnames

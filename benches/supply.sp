@@ -1,7 +1,7 @@
 tsuba supply current, enabled, input at mid-supply
 .include ../spice/tsuba.spice
 .param fast_mode=1
-.param tstop={fast_mode > 0.5 ? 15u : 100u}
+.param tstop={fast_mode > 0.5 ? 15u : 80u}
 .param tavg={fast_mode > 0.5 ? 10u : 70u}
 
 vdd vdd 0 {vdd}
@@ -21,9 +21,9 @@ vstop window_stop 0 {tstop}
 rload out mid 1k
 cload out 0 200p
 
-.tran 5n {tstop}
+.tran 5n {tstop} 0 {tstop/200}
 .control
-save i(vdd) v(out) v(window_start) v(window_stop)
+save i(vdd) v(window_start) v(window_stop)
 run
 let window_start = v(window_start)[0]
 let window_stop = v(window_stop)[0]

@@ -15,8 +15,8 @@ xdut in out en fast vdd 0 tsuba
 rload out mid 1k
 cload out 0 200p
 
-* five periods after the wake-up, the post script reads the last four
-.tran 20n 505u 0 20n
+* two periods after the wake-up, the post script reads the last one
+.tran 20n 205u 0 40n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -18,7 +18,8 @@ xdut in out en fast vdd 0 tsuba
 rload out mid 1k
 cload out 0 200p
 
-.tran {tstep} {tstop}
+* the step may grow to five print steps once the output has settled
+.tran {tstep} {tstop} 0 {5*tstep}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -34,7 +34,8 @@ xhigh inhigh outhigh enhigh fasthigh vdd 0 tsuba
 rloadhigh outhigh mid 1k
 cloadhigh outhigh 0 200p
 
-.tran {tstep} {tstop}
+* the step may grow to five print steps once the outputs have settled
+.tran {tstep} {tstop} 0 {5*tstep}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -64,7 +64,7 @@ xbias en fast en_b fast_b ibias_ota ibias_amp ibias_ref_bias vdd 0 tsuba_bias
 vref ibias_ref_bias ibias_ref 0
 xota fb in drive ibias_ota en en_b vdd 0 tsuba_ota
 xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd 0 0 tsuba_core
-.tran {step} {stop}
+.tran {step} {stop} 0 {largest}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -86,9 +86,10 @@ ren enp en 1k
 xloops in fb pu_gate pu_gate out en fast vdd 0 0 tsuba_loops
 vprobe fb out dc 0 ac 1
 .control
-optran 0 0 0 20n 100u 50u
+optran 0 0 0 {optran}
 set wr_singlescale
 set wr_vecnames
+save v(out) v(xloops.drive)
 set k = 1
 foreach level {level_list}
   alterparam level = $level
@@ -332,8 +333,8 @@ def characterise(runner, vdd, mode):
     """Block parameters of one mode."""
     name = f"mode{mode}"
     fast = mode == 1
-    step, stop = ("2n", "5u") if fast else ("10n", "40u")
-    runner.deck(f"start_{name}", "bias start and release", mode, START.format(step=step, stop=stop))
+    step, largest, stop = ("2n", "10n", "5u") if fast else ("10n", "50n", "40u")
+    runner.deck(f"start_{name}", "bias start and release", mode, START.format(step=step, largest=largest, stop=stop))
     runner.run(f"start_{name}", ["start.txt"])
     parameters = start_phases(runner.data("start.txt"), vdd)
 
@@ -370,8 +371,10 @@ def characterise(runner, vdd, mode):
 
     levels = list(THD_LEVELS) + [vdd - 1] if fast else [vdd - 1]
     level_list = " ".join(spice_number(level) for level in levels)
+    # the low-power output slews at a tenth of the fast rate, so its ramp and hold are longer
+    optran = "100n 40u 20u" if fast else "200n 100u 50u"
     runner.deck(f"loop_{name}", "core gain in the closed loop", mode, LOOP.format(
-        levels=os.path.join(ROOT, "spice", "tsuba_loops.spice"), level_list=level_list))
+        levels=os.path.join(ROOT, "spice", "tsuba_loops.spice"), level_list=level_list, optran=optran))
     outputs = [f"loop_{k + 1}.txt" for k in range(len(levels))]
     runner.run(f"loop_{name}", outputs)
     gains = {level: runner.data(output) for level, output in zip(levels, outputs)}

@@ -103,7 +103,33 @@ signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list. On 8 cores `.ci/run` took 1896 s on 3b98a16 and 2285 s (38 minutes) on 56779af, above the aim of 30 minutes, which signoff/pending records.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
+
+### CPU time
+
+CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. CPU_TIME_LINE
+
+The table gives the CPU time of one ngspice run of each testbench on one thread. Before is e22351e at tt, each testbench run alone by `signoff sim signoff/tsuba.toml BENCH --corner tt -j 1`, seven at a time on eight cores. After is the `signoff run` of both configurations with `-j 8` on eight cores, so each run shared the machine with seven others, which makes a run up to 1.5 times longer than alone (thd takes 57 s alone and 89 s there). Runs counts the runs of one CI run, the planted faults left out. The model is one command bench per corner, whose decks run two at a time, and its times are the sums of its decks.
+
+| Testbench | Runs | Before, tt (s) | After, tt (s) | After, slowest run (s) | After, all runs (s) |
+|---|---|---|---|---|---|
+| offset | 20 | 97 to 125 | 12 to 18 | 18 (tt) | 320 |
+| wake_way | 6 | 238 to 260 | 79 to 88 | 88 (tt) | 473 |
+| start | 6 | 135 to 175 | 23 to 29 | 30 (fast_hot) | 158 |
+| iq_ratio | 30 | 35 to 41 | 8 to 11 | 12 (fast_hot) | 303 |
+| follow | 3 | 311 | 89 | 89 (tt) | 264 |
+| loop_outer | 6 | 94 to 130 | 34 to 68 | 93 (slow_cold, low power) | 329 |
+| loop_inner | 7 | 82 to 117 | 41 to 53 | 76 (slow_cold, low power) | 358 |
+| supply | 2 | 45 to 232 | 10 to 11 | 11 (tt) | 20 |
+| supply_off | 1 | 18 (fast_hot), deck unchanged | | 27 (fast_hot) | 27 |
+| wake | 7 | 59 to 86 | 16 to 19 | 28 (slow_cold, 5.5 V) | 141 |
+| wake_low | 6 | 66 to 88 | 24 to 27 | 27 (fast_hot) | 145 |
+| thd | 1 | 291 | 89 | 89 (tt) | 89 |
+| model | 3 | 493 | 286 | 286 (tt) | 752 |
+| core_loop | 6 | 22 to 45, deck unchanged | 38 to 53 | 59 (slow_cold) | 265 |
+| planted faults | 2 | | | 115 (ota_tail_units, three runs of loop_outer) | 124 |
+
+Every deck runs within 2 minutes on one thread at its slowest corner, the longest being loop_outer in low power at slow_cold (93 s), and the longest single deck of the model is its OTA deck in low power at tt (82 s). ngspice takes 3770 s of the run, and extraction, DRC, LVS, the layout and the unit tests the rest. The cuts, and every figure of a changed testbench before and after at tt and slow_cold, are in doc/sweeps.md. ngspice's KLU solver (`.options klu`) ran the fast wake-up 21 % and a low-power loop testbench 12 % faster in a trial on the same figures, and it is not used yet.
 
 ## Use
 

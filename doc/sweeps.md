@@ -4,7 +4,7 @@ Runs too long for CI are make targets, and their last results are kept here. Eve
 
 ## Offset, 300 samples (`make offset300`)
 
-Mismatch samples at tt with fixed seeds. Each sample wakes the buffer in each mode and reads out - in at mid-supply and at 2.0 V, where the load sinks 0.5 mA. The table is printed by scripts/offset_sigma.py.
+Mismatch samples at tt with fixed seeds. Each sample wakes the buffer in each mode with the input at mid-supply, then steps the input to 2.0 V, where the load sinks 0.5 mA, and reads out - in averaged over the settled end of each level. The table is printed by scripts/offset_sigma.py. It was made when the testbench still woke the buffer once for each level and read a single time point, and it has not been run again since.
 
 | Case | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) |
 |---|---|---|---|---|---|
@@ -94,3 +94,141 @@ The first run found two faults, both at ss_cold_high, and both are fixed (doc/fa
 - wake_lp is 26.7 us at ss_cold_high and 26.4 us at ff_passives_high. The low-power slew, three times ibias into 19 pF, is slowest with the resistor high, and at 5.5 V the output travels 1.75 V.
 
 `make crossed` also runs the two rows at 5.5 V at every crossing. stable_inner_top_supply reads 39.1 degrees at ss_passives_low with the supply at 5.5 V, the same miss of the inner loop at the cold end with low passives.
+
+## Testbenches before and after the cuts of CI time
+
+The testbenches of CI were shortened so that the whole of `.ci/run` fits in 120 CPU-minutes on two cores. What a row judges is unchanged, and no row, corner, mismatch sample, output level or mode was dropped. The cuts are these:
+
+- ngspice holds its time step at the print step unless a largest step is given, so the settled parts of every transient ran at the print step, 2 to 20 ns. The wake-up testbenches (wake, wake_low and wake_way) now allow five print steps, start 100 ns while the supply ramps over its unchanged 100 us, follow and iq_ratio 50 ns, supply a two-hundredth of the run and thd 40 ns. The truncation-error control still shortens the step wherever the waveform moves.
+- offset wakes the buffer once per mode at mid-supply and steps the input to 2.0 V after 8 us (fast) or 40 us (low power), instead of waking it four times.
+- With the larger steps a single time point of a settled waveform rings by up to 2 % in current and 0.15 mV in offset, so offset, iq_ratio and the settled errors of follow now average over the last 1 us, 5 us or 0.5 us of each level. On the same run the averages agree within 0.5 uV and 0.01 % whatever the largest step, and they are compared below with the single points of the earlier testbench.
+- supply averages the low-power current over 70 to 80 us of an 80 us run instead of 70 to 100 us of a 100 us run. The current falls by about 0.03 % between the two windows.
+- thd runs two periods after the wake-up and analyses the last one, in place of five and four. Both give -84.58 dBc at tt.
+- The loop testbenches, and the loop and noise decks of the model, take each operating point from a ramped-supply transient whose step may now grow to 100 ns (fast) or 200 ns (low power), where it was held at 20 ns. In fast mode the ramp is 20 us and the hold 20 us, where the low-power mode keeps 50 us and 50 us because its output slews at a tenth of the fast rate.
+- The model's start deck allows five print steps.
+
+The figures of each changed testbench before (e22351e) and after, from `signoff sim signoff/tsuba.toml BENCH --corner tt,slow_cold` on the extracted core, with samples 1 and 2 of offset and iq_ratio. The four offsets of a sample are fast at mid-supply and at 2.0 V, then low power at both levels. Lists of loop figures follow the output levels of the testbench.
+
+| Testbench | Run | Figure | Before | After |
+|---|---|---|---|---|
+| wake | slow_cold fast_mode=0 | settle_us | 24.82 | 24.91 |
+| wake | slow_cold fast_mode=0 | dip_mv | 10.9 | 10.73 |
+| wake | slow_cold fast_mode=0 | well_mv | 93.75 | 93.89 |
+| wake | slow_cold fast_mode=1 | settle_us | 1.722 | 1.725 |
+| wake | slow_cold fast_mode=1 | dip_mv | 15.79 | 15.69 |
+| wake | slow_cold fast_mode=1 | well_mv | 129.6 | 130.1 |
+| wake | slow_cold fast_mode=1 vdd=5.5 | settle_us | 1.976 | 1.975 |
+| wake | slow_cold fast_mode=1 vdd=5.5 | dip_mv | 15.71 | 15.6 |
+| wake | slow_cold fast_mode=1 vdd=5.5 | well_mv | 125.7 | 127.2 |
+| wake | tt fast_mode=0 | settle_us | 20.91 | 20.82 |
+| wake | tt fast_mode=0 | dip_mv | 16.15 | 16.16 |
+| wake | tt fast_mode=0 | well_mv | 120.3 | 120.9 |
+| wake | tt fast_mode=1 | settle_us | 1.267 | 1.269 |
+| wake | tt fast_mode=1 | dip_mv | 18.78 | 18.71 |
+| wake | tt fast_mode=1 | well_mv | 160.3 | 160.3 |
+| wake | tt fast_mode=1 vdd=5.5 | settle_us | 1.343 | 1.344 |
+| wake | tt fast_mode=1 vdd=5.5 | dip_mv | 18.84 | 18.8 |
+| wake | tt fast_mode=1 vdd=5.5 | well_mv | 162 | 162 |
+| wake_low | slow_cold fast_mode=0 | settle_us | 13.77 | 13.76 |
+| wake_low | slow_cold fast_mode=0 | well_mv | 63.03 | 61.55 |
+| wake_low | slow_cold fast_mode=1 | settle_us | 1.642 | 1.644 |
+| wake_low | slow_cold fast_mode=1 | well_mv | 39.58 | 39.53 |
+| wake_low | tt fast_mode=0 | settle_us | 11.82 | 11.82 |
+| wake_low | tt fast_mode=0 | well_mv | 82.9 | 82.7 |
+| wake_low | tt fast_mode=1 | settle_us | 1.172 | 1.179 |
+| wake_low | tt fast_mode=1 | well_mv | 60.34 | 59.62 |
+| wake_way | slow_cold fast_mode=0 | excursion_mv | 101.5 | 100.4 |
+| wake_way | slow_cold fast_mode=1 | excursion_mv | 76.32 | 78.73 |
+| wake_way | tt fast_mode=0 | excursion_mv | 79.1 | 78.29 |
+| wake_way | tt fast_mode=1 | excursion_mv | 39.68 | 39.54 |
+| start | slow_cold fast_mode=0 | settle_us | 4.409 | 4.417 |
+| start | slow_cold fast_mode=0 | well_mv | 12.84 | 12.86 |
+| start | slow_cold fast_mode=1 | settle_us | 0 | 0 |
+| start | slow_cold fast_mode=1 | well_mv | 0.7422 | 0.7416 |
+| start | tt fast_mode=0 | settle_us | 3.096 | 3.113 |
+| start | tt fast_mode=0 | well_mv | 8.967 | 8.981 |
+| start | tt fast_mode=1 | settle_us | 0 | 0 |
+| start | tt fast_mode=1 | well_mv | 0.8497 | 0.8501 |
+| follow | slow_cold | error_mv | 0.2176 | 0.2176 |
+| follow | slow_cold | mode_step_mv | 256.3 | 240.3 |
+| follow | slow_cold | mode_settle_us | 7.488 | 7.49 |
+| follow | slow_cold | well_mv | 124.3 | 124.3 |
+| follow | tt | error_mv | 0.3037 | 0.3038 |
+| follow | tt | mode_step_mv | 361.3 | 358.2 |
+| follow | tt | mode_settle_us | 6.066 | 6.07 |
+| follow | tt | well_mv | 160.7 | 160.7 |
+| supply | slow_cold fast_mode=0 | idd_ua | 56.34 | 56.39 |
+| supply | slow_cold fast_mode=1 | idd_ua | 462.7 | 462.7 |
+| supply | tt fast_mode=0 | idd_ua | 86.49 | 86.5 |
+| supply | tt fast_mode=1 | idd_ua | 764.5 | 764.5 |
+| iq_ratio | slow_cold sample 1 | error_pct | -10.45 | -10.18 |
+| iq_ratio | slow_cold sample 2 | error_pct | -9.689 | -9.924 |
+| iq_ratio | tt sample 1 | error_pct | -8.408 | -8.329 |
+| iq_ratio | tt sample 2 | error_pct | -7.327 | -7.841 |
+| offset | slow_cold sample 1 | vos_mv | -0.8974, -0.9276, -1.054, -1.031 | -0.9193, -0.9265, -1.023, -1.037 |
+| offset | slow_cold sample 2 | vos_mv | -0.5809, -0.5485, -0.144, -0.1579 | -0.5597, -0.552, -0.1743, -0.1633 |
+| offset | tt sample 1 | vos_mv | -0.8887, -0.9148, -0.9158, -0.956 | -0.9091, -0.9164, -0.9379, -0.9543 |
+| offset | tt sample 2 | vos_mv | -0.4992, -0.4594, -0.03987, 0.006458 | -0.4802, -0.4613, -0.01784, 0.004417 |
+| thd | slow_cold | thd_dbc | -84.2 | -84.2 |
+| thd | tt | thd_dbc | -84.58 | -84.58 |
+| loop_outer | slow_cold fast_mode=0 | iq_ua | 33.74 | 36.27 |
+| loop_outer | slow_cold fast_mode=0 | ugb_mhz | 0.1345, 0.1569 | 0.1345, 0.1569 |
+| loop_outer | slow_cold fast_mode=0 | pm_all_deg | 66.71, 51.54, 50.2, 56.91 | 66.71, 51.69, 50.2, 56.91 |
+| loop_outer | slow_cold fast_mode=0 | gm_db | 36.06, 19.57, 19.05, 15.79 | 36.06, 19.62, 19.05, 15.79 |
+| loop_outer | slow_cold fast_mode=1 | iq_ua | 309.6 | 305.5 |
+| loop_outer | slow_cold fast_mode=1 | ugb_mhz | 2.019, 2.532 | 2.019, 2.532 |
+| loop_outer | slow_cold fast_mode=1 | pm_all_deg | 58.48, 51.6, 51.3, 55.86 | 58.48, 51.37, 51.3, 55.86 |
+| loop_outer | slow_cold fast_mode=1 | gm_db | 21.82, 22.9, 20.47, 12.28 | 21.82, 22.93, 20.47, 12.28 |
+| loop_outer | tt fast_mode=0 | iq_ua | 57.27 | 56.12 |
+| loop_outer | tt fast_mode=0 | ugb_mhz | 0.1698, 0.1945 | 0.1698, 0.1945 |
+| loop_outer | tt fast_mode=0 | pm_all_deg | 68.05, 54.66, 53.49, 59.44 | 68.05, 54.49, 53.49, 59.44 |
+| loop_outer | tt fast_mode=0 | gm_db | 34.89, 18.48, 17.92, 15.98 | 34.89, 18.41, 17.92, 15.98 |
+| loop_outer | tt fast_mode=1 | iq_ua | 506.7 | 507.7 |
+| loop_outer | tt fast_mode=1 | ugb_mhz | 2.48, 3.005 | 2.48, 3.005 |
+| loop_outer | tt fast_mode=1 | pm_all_deg | 57.78, 52.03, 52.84, 57.43 | 57.78, 52.07, 52.84, 57.43 |
+| loop_outer | tt fast_mode=1 | gm_db | 20.61, 21.16, 17.31, 11.11 | 20.61, 21.16, 17.31, 11.11 |
+| loop_inner | slow_cold fast_mode=0 | iq_ua | 33.74 | 36.26 |
+| loop_inner | slow_cold fast_mode=0 | pm_deg | 93.64, 92.01, 64.39 | 93.64, 91.89, 64.39 |
+| loop_inner | slow_cold fast_mode=0 | gm_db | 40.62, 45.4, 22.22 | 40.62, 45.92, 22.22 |
+| loop_inner | slow_cold fast_mode=1 | iq_ua | 309.6 | 312.5 |
+| loop_inner | slow_cold fast_mode=1 | pm_deg | 99.6, 94.55, 53 | 99.6, 94.5, 53 |
+| loop_inner | slow_cold fast_mode=1 | gm_db | 20.82, 26.1, 11.21 | 20.82, 26.18, 11.21 |
+| loop_inner | slow_cold fast_mode=1 vdd=5.5 | iq_ua | 334.8 | 337.2 |
+| loop_inner | slow_cold fast_mode=1 vdd=5.5 | pm_deg | 99.93, 94.8, 47.94 | 99.93, 94.76, 47.94 |
+| loop_inner | slow_cold fast_mode=1 vdd=5.5 | gm_db | 20.27, 25.46, 10.14 | 20.27, 25.52, 10.14 |
+| loop_inner | tt fast_mode=0 | iq_ua | 57.27 | 57 |
+| loop_inner | tt fast_mode=0 | pm_deg | 94.41, 92.24, 66.53 | 94.41, 92.25, 66.53 |
+| loop_inner | tt fast_mode=0 | gm_db | 37.58, 43.05, 20.25 | 37.58, 43.01, 20.25 |
+| loop_inner | tt fast_mode=1 | iq_ua | 508.9 | 506.3 |
+| loop_inner | tt fast_mode=1 | pm_deg | 102.4, 96.01, 54.16 | 102.4, 96.04, 54.16 |
+| loop_inner | tt fast_mode=1 | gm_db | 18.28, 23.53, 10.51 | 18.28, 23.49, 10.51 |
+| loop_inner | tt fast_mode=1 vdd=5.5 | iq_ua | 529.7 | 527.2 |
+| loop_inner | tt fast_mode=1 vdd=5.5 | pm_deg | 102.8, 96.26, 51.91 | 102.8, 96.29, 51.91 |
+| loop_inner | tt fast_mode=1 vdd=5.5 | gm_db | 17.92, 23.12, 9.951 | 17.92, 23.09, 9.951 |
+| model | slow_cold | wake_error_pct | 0.5307 | 0.4017 |
+| model | slow_cold | thd_dbc | -103.5 | -103.5 |
+| model | slow_cold | fast_wake_us | 1.732 | 1.732 |
+| model | slow_cold | low_wake_us | 26.76 | 26.8 |
+| model | slow_cold | fast_ugb_mhz | 2.534 | 2.534 |
+| model | slow_cold | fast_pm_deg | 56.09 | 56.09 |
+| model | slow_cold | fast_noise_uv_rms | 38.56 | 38.61 |
+| model | slow_cold | low_noise_uv_rms | 99.72 | 99.67 |
+| model | slow_cold | fast_t_release_us | 0.5487 | 0.5493 |
+| model | slow_cold | low_t_release_us | 4.75 | 4.76 |
+| model | tt | wake_error_pct | -1.697 | -1.658 |
+| model | tt | thd_dbc | -103.7 | -103.7 |
+| model | tt | fast_wake_us | 1.246 | 1.248 |
+| model | tt | low_wake_us | 21.83 | 21.77 |
+| model | tt | fast_ugb_mhz | 3.008 | 3.008 |
+| model | tt | fast_pm_deg | 57.71 | 57.71 |
+| model | tt | fast_noise_uv_rms | 41.19 | 41.13 |
+| model | tt | low_noise_uv_rms | 126.9 | 127 |
+| model | tt | fast_t_release_us | 0.3977 | 0.3995 |
+| model | tt | low_t_release_us | 4.174 | 4.156 |
+
+Most figures move by less than the transient's own tolerance. The others:
+
+- The quiescent current that the loop testbenches read from their operating point, and with it the level where the load sinks that current, moves by up to 7 % (33.7 to 36.3 uA at slow_cold in low power). The operating point after the ramped transient depends on the step that the transient took, so this level carries that spread whatever the step. The margins at that level move by at most 0.2 degrees and 0.5 dB.
+- mode_step_mv reads 240 mV against 256 mV at slow_cold. The output falls to its lowest point in a sharp corner about 150 ns after the change to low power, and a 50 ns step cuts that corner where a 10 ns step cut it less. mode_step is an open item without a row, and its figure is read with that uncertainty.
+- wake_excursion at slow_cold in fast mode reads 78.7 mV against 76.3 mV, a peak of the same kind. The row is open in signoff/pending.
+- iq_ratio moves by up to 0.5 points, since its reference current at a single time point had rung by 0.5 % before as well.
