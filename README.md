@@ -107,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 
 ### CPU time
 
-CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. CPU_TIME_LINE
+CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The `signoff run` of both configurations on d29e637's decks took 4052 CPU-seconds (68 minutes) and 11 minutes of wall time on eight cores, against 242 CPU-minutes of user time for the whole of `.ci/run` on e22351e.
 
 The table gives the CPU time of one ngspice run of each testbench on one thread. Before is e22351e at tt, each testbench run alone by `signoff sim signoff/tsuba.toml BENCH --corner tt -j 1`, seven at a time on eight cores. After is the `signoff run` of both configurations with `-j 8` on eight cores, so each run shared the machine with seven others, which makes a run up to 1.5 times longer than alone (thd takes 57 s alone and 89 s there). Runs counts the runs of one CI run, the planted faults left out. The model is one command bench per corner, whose decks run two at a time, and its times are the sums of its decks.
 
