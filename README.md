@@ -16,39 +16,39 @@ The output stage is an all-PMOS floating current mirror (Aliahmad, High Voltage 
 
 ## Results
 
-Figures of the CI run of `make test`, which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds tsuba_core extracted by Magic (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of the CI run of `make test` on 9fa677d, which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds tsuba_core extracted by Magic (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
 |---|---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 1.267 | 1.722 | 1.28 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_lp | <= 25 | us | 20.91 | 24.82 | 0.18 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_fast | <= 3 | us | 1.269 | 1.725 | 1.27 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_lp | <= 25 | us | 20.82 | 24.91 | 0.09 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | ugb_fast | >= 2 | MHz | 2.48 | 2.019 | 0.019 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | pm_fast | >= 45 | deg | 57.43 | 54.46 | 9.46 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | idd_fast | <= 800 | uA | 764.5 | 764.5 | 35.5 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_lp | <= 100 | uA | 86.49 | 86.49 | 13.5 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_lp | <= 100 | uA | 86.5 | 86.5 | 13.5 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | idd_off | <= 200 | nA |  | 5.644 | 194 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| offset | >= -8 and <= 8 | mV | 3.163 | 3.163 | 4.84 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_tt | <= 2 | mV | 0.3037 | 0.3037 | 1.7 | tt | met | extracted, signoff run signoff/tsuba.toml |
-| follow | <= 2 | mV | 0.3037 | 0.8569 | 1.14 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer | >= 45 | deg | 52.03 | 50.2 | 5.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| offset | >= -8 and <= 8 | mV | 3.161 | 3.161 | 4.84 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_tt | <= 2 | mV | 0.3038 | 0.3038 | 1.7 | tt | met | extracted, signoff run signoff/tsuba.toml |
+| follow | <= 2 | mV | 0.3038 | 0.8569 | 1.14 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 52.07 | 50.2 | 5.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_outer_gain | >= 10 | dB | 11.11 | 10.02 | 0.02 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_inner | >= 45 | deg | 54.16 | 53 | 8 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_inner_gain | >= 10 | dB | 10.51 | 10.11 | 0.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| startup_lp | <= 25 | us | 3.096 | 4.409 | 20.6 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| model_wake | >= -15 and <= 15 | % | -1.697 | -1.697 | 13.3 | tt | met | model, signoff run signoff/tsuba.toml |
-| iq_accuracy | >= -25 and <= 25 | % | -18.28 | -23.72 | 1.28 | slow_cold sample 10 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| startup_lp | <= 25 | us | 3.113 | 4.417 | 20.6 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| model_wake | >= -15 and <= 15 | % | -1.658 | -1.658 | 13.3 | tt | met | model, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -17.94 | -23.71 | 1.29 | slow_cold sample 10 | stretch, met | extracted, signoff run signoff/tsuba.toml |
 | thd_tt | <= -60 | dBc | -84.58 | -84.58 | 24.6 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_model | <= -60 | dBc | -103.7 | -97.78 | 37.8 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
-| wake_fast_top_supply | <= 3 | us |  | 1.976 | 1.02 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| thd_model | <= -60 | dBc | -103.7 | -97.77 | 37.8 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
+| wake_fast_top_supply | <= 3 | us |  | 1.975 | 1.02 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_inner_top_supply | >= 45 | deg |  | 47.94 | 2.94 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_dip | <= 50 | mV | 18.78 | 22.18 | 27.8 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_excursion | <= 50 | mV | 79.1 | 101.5 | -51.5 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| wake_well | <= 300 | mV | 160.3 | 198.6 | 101 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_fast | <= 3 | us | 1.172 | 1.642 | 1.36 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_lp | <= 25 | us | 11.82 | 13.77 | 11.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_well | <= 300 | mV | 82.9 | 101.4 | 199 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_dip | <= 50 | mV | 18.71 | 22.2 | 27.8 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_excursion | <= 50 | mV | 78.29 | 100.4 | -50.4 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| wake_well | <= 300 | mV | 160.3 | 199 | 101 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast | <= 3 | us | 1.179 | 1.644 | 1.36 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_lp | <= 25 | us | 11.82 | 13.76 | 11.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_well | <= 300 | mV | 82.7 | 99.06 | 201 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | follow_well | <= 300 | mV | 160.7 | 199.1 | 101 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
 | core_stable | >= 45 | deg | 81.87 | 58.62 | 13.6 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
@@ -107,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 
 ### CPU time
 
-CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The `signoff run` of both configurations on d29e637's decks took 4052 CPU-seconds (68 minutes) and 11 minutes of wall time on eight cores, against 242 CPU-minutes of user time for the whole of `.ci/run` on e22351e.
+CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The final CI run, on a clean clone of 9fa677d with an empty HOME, took 4073 CPU-seconds (68 minutes, 3995 s of user and 78 s of system time) and 692 s of wall time on eight cores, against 242 CPU-minutes of user time on e22351e. On two cores that is about 34 minutes.
 
 The table gives the CPU time of one ngspice run of each testbench on one thread. Before is e22351e at tt, each testbench run alone by `signoff sim signoff/tsuba.toml BENCH --corner tt -j 1`, seven at a time on eight cores. After is the `signoff run` of both configurations with `-j 8` on eight cores, so each run shared the machine with seven others, which makes a run up to 1.5 times longer than alone (thd takes 57 s alone and 89 s there). Runs counts the runs of one CI run, the planted faults left out. The model is one command bench per corner, whose decks run two at a time, and its times are the sums of its decks.
 

@@ -231,4 +231,5 @@ Most figures move by less than the transient's own tolerance. The others:
 - The quiescent current that the loop testbenches read from their operating point, and with it the level where the load sinks that current, moves by up to 7 % (33.7 to 36.3 uA at slow_cold in low power). The operating point after the ramped transient depends on the step that the transient took, so this level carries that spread whatever the step. The margins at that level move by at most 0.2 degrees and 0.5 dB.
 - mode_step_mv reads 240 mV against 256 mV at slow_cold. The output falls to its lowest point in a sharp corner about 150 ns after the change to low power, and a 50 ns step cuts that corner where a 10 ns step cut it less. mode_step is an open item without a row, and its figure is read with that uncertainty.
 - wake_excursion at slow_cold in fast mode reads 78.7 mV against 76.3 mV, a peak of the same kind. The row is open in signoff/pending.
+- wake_lp at slow_cold reads 24.91 us against 24.82 us, with 0.09 us left to its limit, the least margin of any row. The last exit from the 1.5 mV band falls between time points up to 50 ns apart, where they were 10 ns apart before.
 - iq_ratio moves by up to 0.5 points, since its reference current at a single time point had rung by 0.5 % before as well.
