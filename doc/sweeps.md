@@ -233,3 +233,5 @@ Most figures move by less than the transient's own tolerance. The others:
 - wake_excursion at slow_cold in fast mode reads 78.7 mV against 76.3 mV, a peak of the same kind. The row is open in signoff/pending.
 - wake_lp at slow_cold reads 24.91 us against 24.82 us, with 0.09 us left to its limit, the least margin of any row. The last exit from the 1.5 mV band falls between time points up to 50 ns apart, where they were 10 ns apart before.
 - iq_ratio moves by up to 0.5 points, since its reference current at a single time point had rung by 0.5 % before as well.
+
+Testbench psrr, which CI does not run, takes its operating point in the same way. Run at tt in both modes after the change (`signoff sim signoff/tsuba.toml psrr --corner tt --at fast_mode=0,1`), it reads 70.3, 30.6 and 10.7 dB in fast mode and 45.3, 4.8 and 15.6 dB in low power at 1 kHz, 100 kHz and 1 MHz, the datasheet's figures. `make noise`, `make sweeps` and `make crossed` were not run after the change.
