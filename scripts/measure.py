@@ -133,6 +133,71 @@ def excursion(time, value, start, direction):
     raise MeasureError(f"unknown direction {direction}")
 
 
+def input_segments(time, source, start, threshold=1e-6):
+    """The input's moves after start, each as (begin, moved, end, before, after).
+
+    A move begins at the first sample where the source changes by more than
+    threshold and has moved once the source stops changing. Its segment ends at
+    the beginning of the next move or at the last sample.
+    """
+    time, source = waveform(time, source, start, "input_segments")
+    moving = np.abs(np.diff(source)) > threshold
+    edges = []
+    for index in np.nonzero(moving)[0]:
+        if time[index] < start:
+            continue
+        if edges and edges[-1][1] == index:
+            edges[-1][1] = index + 1
+        else:
+            edges.append([index, index + 1])
+    if not edges:
+        raise MeasureError("the input never moves after the start")
+    segments = []
+    for number, (first, last) in enumerate(edges):
+        end = edges[number + 1][0] if number + 1 < len(edges) else len(time) - 1
+        segments.append((time[first], time[last], time[end], source[first], source[last]))
+    return segments
+
+
+def window(time, begin, end):
+    """Samples from the last one at or before begin to end."""
+    first = max(int(np.searchsorted(time, begin, side="right")) - 1, 0)
+    inside = np.zeros(len(time), dtype=bool)
+    inside[first:] = True
+    return inside & (time <= end)
+
+
+def slew_rate(time, value, begin, end, from_level, to_level):
+    """Mean rate between 10 % and 90 % of a move from from_level to to_level, V/s."""
+    direction = "rising" if to_level > from_level else "falling"
+    low = from_level + 0.1 * (to_level - from_level)
+    high = from_level + 0.9 * (to_level - from_level)
+    inside = window(time, begin, end)
+    t10 = first_crossing(time[inside], value[inside], low, begin, direction)
+    t90 = first_crossing(time[inside], value[inside], high, begin, direction)
+    if t90 <= t10:
+        raise MeasureError("the move reaches 90 % no later than 10 %")
+    return abs(high - low) / (t90 - t10)
+
+
+def step_response(time, value, begin, end, from_level, tolerance, tail=0.05):
+    """Settling time from begin, overshoot past the final level, and that final level.
+
+    The final level is the mean of the last fraction tail of the interval. The
+    overshoot counts only moves past it in the direction of the step.
+    """
+    inside = window(time, begin, end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"too few samples between {begin:.4g} and {end:.4g}")
+    span_time = time[inside]
+    span = value[inside]
+    final = float(span[span_time >= end - tail * (end - begin)].mean())
+    settle = settle_time(span_time, span, begin, tolerance, final=final)
+    direction = 1.0 if final >= from_level else -1.0
+    overshoot = max(float(np.max(direction * (span - final))), 0.0)
+    return settle, overshoot, final
+
+
 def return_ratio_file(path):
     """Frequency and return ratio from the file of one level of a loop testbench."""
     data = read_wrdata(path)

@@ -33,6 +33,59 @@ def transient(args):
         print(f"well_mv = {max(r.max() for r in rise) * 1e3:.4g}")
 
 
+def steps(args):
+    data = measure.read_wrdata(run_folder(args.file))
+    time = measure.column(data, "time")
+    out = measure.column(data, "v(out)")
+    source = measure.column(data, "v(src)")
+    top = float(measure.column(data, "v(vdd)")[-1]) - args.top_margin
+
+    settles, overshoots, errors, slews, unsettled = [], [], [], [], []
+    for begin, moved, end, before, after in measure.input_segments(time, source, args.start):
+        where = f"{before:.4g} V to {after:.4g} V at {begin * 1e6:.4g} us"
+        if not args.bottom - 1e-3 <= after <= top + 1e-3:
+            final = float(out[(time >= begin) & (time <= end)][-1])
+            print(f"note: {where} ends {(final - after) * 1e3:.4g} mV from the input, outside the output range, not judged")
+            continue
+        try:
+            settle, overshoot, final = measure.step_response(time, out, begin, end, before, args.tolerance)
+        except measure.MeasureError as error:
+            print(f"note: {where}: {error}")
+            unsettled.append(begin)
+            continue
+        error = final - after
+        print(f"note: {where} settles in {settle * 1e6:.4g} us, overshoot {overshoot * 1e3:.4g} mV, "
+              f"error at the end {error * 1e3:.4g} mV")
+        settles.append(settle)
+        size = abs(after - before)
+        overshoots.append(100 * overshoot / size if args.percent else overshoot * 1e3)
+        errors.append(abs(error))
+
+        # slew of the output between its own levels, for steps of a volt or more with a sharp input edge
+        if args.slew and size >= 1.0 and moved - begin < 0.1e-6:
+            start_level = float(np.interp(begin, time, out))
+            rate = measure.slew_rate(time, out, begin, end, start_level, final)
+            print(f"note: {where} slews at {rate * 1e-6:.4g} V/us")
+            slews.append(rate)
+    if unsettled:
+        raise measure.MeasureError(f"{len(unsettled)} steps cannot be judged")
+    if not settles:
+        raise measure.MeasureError("no step ends inside the output range")
+
+    print(f"settle_us = {max(settles) * 1e6:.4g}")
+    print(f"{'overshoot_pct' if args.percent else 'overshoot_mv'} = {max(overshoots):.4g}")
+    print(f"error_mv = {max(errors) * 1e3:.4g}")
+    if args.slew:
+        if not slews:
+            raise measure.MeasureError("no step of a volt or more with a sharp edge")
+        print(f"slew_vus = {min(slews) * 1e-6:.4g}")
+
+    window = time >= args.start
+    rise = [measure.column(data, node)[window] - out[window] for node in args.well]
+    if rise:
+        print(f"well_mv = {max(r.max() for r in rise) * 1e3:.4g}")
+
+
 def wrong_way(args):
     data = measure.read_wrdata(run_folder(args.file))
     time = measure.column(data, "time")
@@ -103,6 +156,17 @@ def main(argv=None):
     settle.add_argument("--well", nargs="*", default=[], help="nodes held below out + 0.3 V")
     settle.add_argument("--well-start", type=float, help="start of the well window, s (default: --start)")
     settle.set_defaults(handler=transient)
+
+    stepped = commands.add_parser("steps", help="settling, overshoot and end error of v(out) after each move of v(src)")
+    stepped.add_argument("file")
+    stepped.add_argument("--start", type=float, required=True, help="moves of the input before this time are not judged, s")
+    stepped.add_argument("--tolerance", type=float, default=1.5e-3, help="settling band, V")
+    stepped.add_argument("--bottom", type=float, default=1.75, help="lowest level of the output range, V")
+    stepped.add_argument("--top-margin", type=float, default=1.0, help="top of the output range below vdd, V")
+    stepped.add_argument("--percent", action="store_true", help="overshoot as a percentage of the step")
+    stepped.add_argument("--slew", action="store_true", help="print the slowest 10 to 90 % slew of the full steps")
+    stepped.add_argument("--well", nargs="*", default=[], help="nodes held below out + 0.3 V")
+    stepped.set_defaults(handler=steps)
 
     away = commands.add_parser("excursion", help="largest wrong-way move of the outputs after the enable edge")
     away.add_argument("file")

@@ -556,3 +556,142 @@ def test_printed_value_missing_or_garbled_fails():
         measure.printed_value("noise_uv_rms = nan-ish\n", "noise_uv_rms")
     with pytest.raises(measure.MeasureError):
         measure.printed_value("noise_1k_nv = 12\n", "noise_uv_rms")
+
+
+# input moves and steps
+
+def staircase(levels, times, stop, points=40001, edge=10e-9):
+    time = np.linspace(0, stop, points)
+    knots_t, knots_v = [0.0], [levels[0]]
+    for when, level in zip(times, levels[1:]):
+        knots_t += [when, when + edge]
+        knots_v += [knots_v[-1], level]
+    return time, np.interp(time, knots_t + [stop], knots_v + [knots_v[-1]])
+
+
+def test_segments_levels_and_times():
+    time, source = staircase([1.75, 4.0, 1.75], [10e-6, 20e-6], 30e-6)
+    segments = measure.input_segments(time, source, 1e-6)
+    assert len(segments) == 2
+    (begin, moved, end, before, after), second = segments
+    assert begin == pytest.approx(10e-6, abs=2e-9)
+    assert end == pytest.approx(second[0])
+    assert (before, after) == (pytest.approx(1.75), pytest.approx(4.0))
+    assert (second[3], second[4]) == (pytest.approx(4.0), pytest.approx(1.75))
+
+
+def test_segments_ramp_moves_over_its_length():
+    time, source = staircase([1.75, 4.0], [10e-6], 30e-6, edge=2e-6)
+    begin, moved, _, _, _ = measure.input_segments(time, source, 1e-6)[0]
+    assert moved - begin == pytest.approx(2e-6, abs=2e-9)
+
+
+def test_segments_still_input_fails():
+    time = np.linspace(0, 1e-5, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.input_segments(time, np.full_like(time, 2.5), 1e-6)
+
+
+def overshooting_step(before, after, overshoot, begin=10e-6, stop=30e-6):
+    """A ramp of 1 us to overshoot past after, then a decay onto after with 0.5 us."""
+    time = np.linspace(0, stop, 60001)
+    peak = after + overshoot * (after - before)
+    t = time - begin
+    ramp = before + (peak - before) * np.clip(t / 1e-6, 0, 1)
+    decay = after + (peak - after) * np.exp(-np.clip(t - 1e-6, 0, None) / 0.5e-6)
+    return time, np.where(t < 1e-6, ramp, decay)
+
+
+@pytest.mark.parametrize("before,after", [(1.75, 4.0), (4.0, 1.75)])
+def test_step_overshoot_follows_direction(before, after):
+    time, value = overshooting_step(before, after, 0.1)
+    settle, overshoot, final = measure.step_response(time, value, 10e-6, 30e-6, before, 1.5e-3)
+    assert final == pytest.approx(after, abs=1e-6)
+    assert overshoot == pytest.approx(0.225, rel=0.01)
+    assert settle == pytest.approx(1e-6 + 0.5e-6 * math.log(0.225 / 1.5e-3), rel=0.01)
+
+
+def test_step_undershoot_is_no_overshoot():
+    time, source = staircase([1.75, 4.0], [10e-6], 30e-6)
+    value = np.where(time > 10e-6, 4.0 - 2.25 * np.exp(-np.clip(time - 10e-6, 0, None) / 0.5e-6), 1.75)
+    _, overshoot, _ = measure.step_response(time, value, 10e-6, 30e-6, 1.75, 1.5e-3)
+    assert overshoot == 0.0
+
+
+def test_slew_of_a_ramp():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.clip(1.75 + 1e6 * (time - 2e-6), 1.75, 4.0)
+    assert measure.slew_rate(time, value, 1e-6, 10e-6, 1.75, 4.0) == pytest.approx(1e6, rel=0.01)
+    falling = np.clip(4.0 - 2e6 * (time - 2e-6), 1.75, 4.0)
+    assert measure.slew_rate(time, falling, 1e-6, 10e-6, 4.0, 1.75) == pytest.approx(2e6, rel=0.01)
+
+
+def write_steps(path, time, out, source, vdd=5.0):
+    write_wrdata(path, {"time": time, "v(out)": out, "v(src)": source, "v(vdd)": np.full_like(time, vdd)})
+
+
+def lagged(time, source, tau):
+    """A first-order follower of source with time constant tau."""
+    out = np.empty_like(source)
+    out[0] = source[0]
+    for k in range(1, len(time)):
+        step = (time[k] - time[k - 1]) / tau
+        out[k] = out[k - 1] + (source[k] - out[k - 1]) * step / (1 + step)
+    return out
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_post_steps_takes_slowest(tmp_path, monkeypatch, capsys, slow_first):
+    time, source = staircase([1.75, 4.0, 1.75], [10e-6, 40e-6], 70e-6)
+    tau = np.where(time < 40e-6, 2e-6, 0.5e-6) if slow_first else np.where(time < 40e-6, 0.5e-6, 2e-6)
+    out = np.empty_like(source)
+    out[0] = source[0]
+    for k in range(1, len(time)):
+        step = (time[k] - time[k - 1]) / tau[k]
+        out[k] = out[k - 1] + (source[k] - out[k - 1]) * step / (1 + step)
+    write_steps(tmp_path / "steps.txt", time, out, source)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 0
+    printed = capsys.readouterr().out
+    settle = measure.printed_value(printed, "settle_us")
+    assert settle == pytest.approx(2.0 * math.log(2.25 / 1.5e-3), rel=0.02)
+
+
+def test_post_steps_stuck_output_reads_its_error(tmp_path, monkeypatch, capsys):
+    time, source = staircase([1.75, 4.0], [10e-6], 40e-6)
+    out = np.full_like(time, 2.5)
+    write_steps(tmp_path / "steps.txt", time, out, source)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 0
+    assert measure.printed_value(capsys.readouterr().out, "error_mv") == pytest.approx(1500, rel=1e-3)
+
+
+def test_post_steps_outside_range_not_judged(tmp_path, monkeypatch, capsys):
+    time, source = staircase([1.75, 0.0, 4.0], [10e-6, 40e-6], 70e-6)
+    out = lagged(time, np.clip(source, 1.2, None), 0.5e-6)
+    write_steps(tmp_path / "steps.txt", time, out, source)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6", "--slew"]) == 0
+    printed = capsys.readouterr().out
+    assert "not judged" in printed
+    assert measure.printed_value(printed, "error_mv") < 1.0
+
+
+def test_post_steps_slew_percent_and_unsettled(tmp_path, monkeypatch, capsys):
+    time, source = staircase([2.5, 2.8], [10e-6], 30e-6)
+    out = lagged(time, source, 0.5e-6)
+    write_steps(tmp_path / "steps.txt", time, out, source)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6", "--percent"]) == 0
+    assert measure.printed_value(capsys.readouterr().out, "overshoot_pct") == pytest.approx(0.0, abs=0.1)
+
+    # an output still moving at the end cannot be judged
+    write_steps(tmp_path / "steps.txt", time, lagged(time, source, 8e-6), source)
+    assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 1
+
+
+def test_post_steps_missing_source_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 1e-5, 101)
+    write_wrdata(tmp_path / "steps.txt", {"time": time, "v(out)": time, "v(vdd)": time})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 1
