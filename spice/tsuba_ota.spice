@@ -1,4 +1,4 @@
-.subckt tsuba_ota inp inn drive ibias en en_b vdd vss
+.subckt tsuba_ota inp inn drive ibias en en_b fast fast_b rel_b slew_up slew_dn vdd vss
 
 * bias diode and its copies
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA a unit at gm/Id near 10

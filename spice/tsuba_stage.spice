@@ -1,4 +1,4 @@
-.subckt tsuba_stage drive pu_gate mirror pd_gate out ibias en en_b fast fast_b rel_b vdd vss vss_out
+.subckt tsuba_stage drive pu_gate mirror pd_gate out ibias en en_b fast fast_b rel_b slew_up slew_dn vdd vss vss_out
 
 * output devices
 xmpu out pu_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 m=40 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W/L 4000, gm near 8 mS at the quiescent current
@@ -89,6 +89,10 @@ xmlaten late_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 
 xmlatebp late late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate
 xmlatebn late late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gate
 xmplategnd cpd_plate late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
+
+* slew boost inputs from the OTA
+xmslewupd slew_up slew_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the OTA's rising boost
+xmslewdnd slew_dn slew_dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the OTA's falling boost
 
 * held until release
 * mref is switched in its source, so no state of rel can shunt the reference

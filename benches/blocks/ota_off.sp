@@ -12,7 +12,10 @@ xmsrc ibias pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=
 vin in_src 0 {vdd/2}
 rin in_src in 1k
 vdut vdd supply 0
-xdut out in drive ibias en en_b supply 0 tsuba_ota
+* mode pins in fast mode, with the boost outputs on the rails
+vmode fast 0 {vdd}
+vmode_b fast_b 0 0
+xdut out in drive ibias en en_b fast fast_b en_b supply 0 supply 0 tsuba_ota
 
 * second stage
 vsource ls 0 {vdd - 0.2}

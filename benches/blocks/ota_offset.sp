@@ -10,7 +10,10 @@ xmsrc ibias pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=
 
 vin in_src 0 {vdd/2}
 rin in_src in 1k
-xdut out in drive ibias vdd 0 vdd 0 tsuba_ota
+* mode pins, with the boost released and its outputs on the rails
+vmode fast 0 {mode*vdd}
+vmode_b fast_b 0 {(1-mode)*vdd}
+xdut out in drive ibias vdd 0 fast fast_b 0 vdd 0 vdd 0 tsuba_ota
 
 * second stage
 vsource ls 0 {vdd - 0.2}

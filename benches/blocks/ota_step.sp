@@ -22,7 +22,10 @@ xmsrc ibias pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=
 vin in_src 0 pwl(0 {vdd/2 - 0.5} {tup} {vdd/2 - 0.5} {tup + 10n} {vdd/2 + 0.5} {tdown} {vdd/2 + 0.5} {tdown + 10n} {vdd/2 - 0.5})
 rin in_src in 1k
 vdut vdd supply 0
-xdut out in drive ibias en en_b supply 0 tsuba_ota
+* mode pins, with the boost released and its outputs on the rails
+vmode fast 0 {mode*vdd}
+vmode_b fast_b 0 {(1-mode)*vdd}
+xdut out in drive ibias en en_b fast fast_b 0 supply 0 supply 0 tsuba_ota
 
 * second stage
 vsource ls 0 {vdd - 0.2}

@@ -9,7 +9,10 @@ iref vdd ibias {ib}
 ven en 0 {vdd}
 ven_b en_b 0 0
 vcm cm 0 {vdd/2}
-xdut cm cm drive ibias en en_b vdd 0 tsuba_ota
+* mode pins, with the boost released and its outputs on the rails
+vmode fast 0 {mode*vdd}
+vmode_b fast_b 0 {(1-mode)*vdd}
+xdut cm cm drive ibias en en_b fast fast_b 0 vdd 0 vdd 0 tsuba_ota
 .ends fixture
 
 vdd vdd 0 {vdd}
