@@ -42,8 +42,21 @@ print iq_ua
 let level_sinkq = v(vdd)/2 - iq*1e3
 let level_mid = v(vdd)/2
 let level_high = v(vdd) - 1
+set iq_value = "$&iq"
 set levels = ( 1.75 "$&level_sinkq" "$&level_mid" "$&level_high" )
-set names = ( low sinkq mid high )
+
+* at 1.75 V the load sinks more than iq, so mpu carries only its floor current; the floor
+* engages near a sink of iq - imin, and both sides of that level are judged
+alterparam level = 1.75
+reset
+op
+let imin = abs(i(vsink)) - (v(vdd)/2 - v(out))/1e3
+let imin_ua = imin*1e6
+print imin_ua
+let level_floor_lo = v(vdd)/2 - ($iq_value - imin)*1e3
+let level_floor_hi = v(vdd)/2 - ($iq_value + imin)*1e3
+set levels = ( $levels "$&level_floor_lo" "$&level_floor_hi" )
+set names = ( low sinkq mid high floor_lo floor_hi )
 set k = 1
 
 foreach level $levels

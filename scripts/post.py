@@ -84,6 +84,9 @@ def steps(args):
     rise = [measure.column(data, node)[window] - out[window] for node in args.well]
     if rise:
         print(f"well_mv = {max(r.max() for r in rise) * 1e3:.4g}")
+    drop = [out[window] - measure.column(data, node)[window] for node in args.drop]
+    if drop:
+        print(f"drop_mv = {max(d.max() for d in drop) * 1e3:.4g}")
 
 
 def wrong_way(args):
@@ -166,6 +169,7 @@ def main(argv=None):
     stepped.add_argument("--percent", action="store_true", help="overshoot as a percentage of the step")
     stepped.add_argument("--slew", action="store_true", help="print the slowest 10 to 90 % slew of the full steps")
     stepped.add_argument("--well", nargs="*", default=[], help="nodes held below out + 0.3 V")
+    stepped.add_argument("--drop", nargs="*", default=[], help="nodes whose largest fall below out is printed")
     stepped.set_defaults(handler=steps)
 
     away = commands.add_parser("excursion", help="largest wrong-way move of the outputs after the enable edge")

@@ -695,3 +695,16 @@ def test_post_steps_missing_source_fails(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "steps.txt", {"time": time, "v(out)": time, "v(vdd)": time})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 1
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_post_steps_drop_takes_deepest(tmp_path, monkeypatch, capsys, deep_first):
+    time, source = staircase([1.75, 4.0], [10e-6], 40e-6)
+    out = lagged(time, source, 0.5e-6)
+    first, second = (0.3, 0.1) if deep_first else (0.1, 0.3)
+    mirror = out - np.where(time < 20e-6, first, second)
+    write_wrdata(tmp_path / "steps.txt", {"time": time, "v(out)": out, "v(src)": source,
+                                          "v(vdd)": np.full_like(time, 5.0), "v(mirror)": mirror})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6", "--drop", "v(mirror)"]) == 0
+    assert measure.printed_value(capsys.readouterr().out, "drop_mv") == pytest.approx(300, rel=1e-6)
