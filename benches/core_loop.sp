@@ -26,7 +26,7 @@ vfast_b fast_bp 0 {vdd - fast_mode*vdd}
 rfast_b fast_bp fast_b 1k
 
 vsupply vdd core_vdd 0
-xdut drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_up slew_dn core_vdd 0 vss_out tsuba_core
+xdut drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_dn core_vdd 0 vss_out tsuba_core
 * ammeter in the return of mpd, which carries the quiescent current
 vsink vss_out 0 0
 vprobe pu_gate amp_out dc 0 ac 1

@@ -16,8 +16,8 @@ rfast fastp fast 1k
 
 xbias en fast en_b fast_b ibias_ota ibias_amp ibias_bias vdd 0 tsuba_bias
 vref ibias_bias ibias_ref 0
-xota out in drive ibias_ota en en_b fast fast_b rel_b slew_up slew_dn vdd 0 tsuba_ota
-xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_up slew_dn vdd 0 vss_out tsuba_core
+xota out in drive ibias_ota en en_b fast fast_b rel_b slew_dn vdd 0 tsuba_ota
+xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_dn vdd 0 vss_out tsuba_core
 vsink vss_out 0 0
 rload out mid 1k
 cload out 0 200p

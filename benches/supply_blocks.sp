@@ -21,8 +21,8 @@ vota vdd vdd_ota 0
 vcore vdd vdd_core 0
 
 xbias en fast en_b fast_b ibias_ota ibias_amp ibias_ref vdd_bias 0 tsuba_bias
-xota out in drive ibias_ota en en_b fast fast_b rel_b slew_up slew_dn vdd_ota 0 tsuba_ota
-xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_up slew_dn vdd_core 0 0 tsuba_core
+xota out in drive ibias_ota en en_b fast fast_b rel_b slew_dn vdd_ota 0 tsuba_ota
+xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_dn vdd_core 0 0 tsuba_core
 rload out mid 1k
 cload out 0 200p
 

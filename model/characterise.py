@@ -62,8 +62,8 @@ ven enp 0 pulse(0 {{vdd}} 1u 10n 10n 1 2)
 ren enp en 1k
 xbias en fast en_b fast_b ibias_ota ibias_amp ibias_ref_bias vdd 0 tsuba_bias
 vref ibias_ref_bias ibias_ref 0
-xota fb in drive ibias_ota en en_b fast fast_b rel_b slew_up slew_dn vdd 0 tsuba_ota
-xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_up slew_dn vdd 0 0 tsuba_core
+xota fb in drive ibias_ota en en_b fast fast_b rel_b slew_dn vdd 0 tsuba_ota
+xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_dn vdd 0 0 tsuba_core
 .tran {step} {stop} 0 {largest}
 .control
 set wr_singlescale
@@ -111,7 +111,7 @@ vdiff inp inn 0
 ven enp 0 {{vdd}}
 ren enp en 1k
 xbias en fast en_b fast_b ibias_ota ibias_amp ibias_ref vdd 0 tsuba_bias
-xota inp inn drive ibias_ota en en_b fast fast_b 0 vdd 0 vdd 0 tsuba_ota
+xota inp inn drive ibias_ota en en_b fast fast_b 0 0 vdd 0 tsuba_ota
 vdrive drive 0 dc {drive} ac 0
 * the other bias outputs sink into copies of their diodes
 xamp_diode ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -153,7 +153,7 @@ MILLER = """ven enp 0 {{vdd}}
 ren enp en 1k
 xbias en fast en_b fast_b ibias_ota ibias_amp ibias_ref vdd 0 tsuba_bias
 xota_diode ibias_ota ibias_ota 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_up slew_dn vdd 0 0 tsuba_core
+xcore drive pu_gate pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_dn vdd 0 0 tsuba_core
 vdrive drive 0 dc {drive} ac 0
 vout out 0 dc {{vdd-1}} ac 0
 .control
@@ -433,6 +433,8 @@ def figures(parameters, vdd, mode):
         "systematic_offset_mv": 1e3 * parameters["offset"],
         "offset_sigma_mv": 1e3 * offset_sigma(parameters),
         "slew_v_us": slew / 1e6,
+        "slew_ota_v_us": parameters["i_slew_up"] / c_outer / 1e6,
+        "slew_stage_v_us": parameters["slew_stage"] / 1e6,
         "t_bias_us": parameters["t_bias"] * 1e6,
         "t_release_us": parameters["t_release"] * 1e6,
     }

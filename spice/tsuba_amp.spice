@@ -36,6 +36,66 @@ xwidebn wide_b wide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 xmpark park park vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one xmdrive unit
 xmparksink park ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sink unit, the level of first in fast mode
 
+* floor and boost bias
+* park is not used here, because xclow kicks it by several uA in fast mode while pu_gate swings
+xmfref fref fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one xmdrive unit (w=8 l=2)
+xmfrefsink fref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sink unit
+xofffref fref en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
+
+* late enable
+* until release first is precharged about one V_SG of mpu above its working level and pu_gate sits at vdd.
+* Floor and boost therefore wait for later, since enabled at release they drove pu_gate 1 V past its working level.
+xmlatersrc later fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 2.5 uA fast and 0.25 uA low power
+xmlaterrst later rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds later low until release and while powered down
+xclater later vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 1 V about 0.7 us after release in fast mode and 7 us in low power
+
+* floor on mpu
+* The floor also sources the full first-stage imbalance (six sink units), so at the floor the sense carries
+* I_sink - I_imbalance / 8, and mpu carries about 40 times that.
+* The sense drain is cascoded from tail, which follows out, so the sense sees the V_SD of mpu. Without it, DIBL at
+* L = 0.5 um put the floor at 0.85 of Iq.
+xmfsense fsensed out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ one mpu unit (w=50 l=0.5)
+xmfcasc fsense tail fsensed vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the sense drain near out
+xmfsink fsense ibias fsinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sink units, 5 uA fast and 0.5 uA low power
+xmfsw fsinks later vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until later rises
+xmfgate fdiode fbias fsense vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, near weak inversion
+xmfdiode fdiode fdiode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the deficit of the sense
+* above about 1 MHz the floor loop sees the nulling resistor, a gain shelf near 1.3 in fast mode, so the mirror gate is filtered
+xrfilter fdiode fgate vss sky130_fd_pr__res_high_po w=0.69 l=340 $ 177 k, with xcfilter a pole near 2 MHz
+xcfilter fgate vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, small because below the pole it loads fdiode
+xmfmirror first fgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight diodes into first
+
+* floor gate bias
+* xmfgate sits two V_GS up, because with its gate on ibias it left xmfsink in triode and the floor dead at slow_cold
+xmfbiassrc fbias fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a unit, 1.25 uA fast
+xmfbiasup fbias fbias fbiasmid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit (w=2 l=2)
+xmfbiasdn fbiasmid fbiasmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit (w=2 l=2)
+
+* pull-down boost
+* a drive replica against an eighth of its working current, so the boost needs first about 75 mV above its working level
+xmbrep bdet first vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one xmdrive unit (w=8 l=2)
+xmbref bdet ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of a sink unit, 0.31 uA fast
+xmbreflow bdetlow ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sink unit more in low power, where a drive unit still carries 2.5 uA
+xmbreflowsw bdet wide_b bdetlow vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xmblim blim fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 10 uA fast and 1 uA low power
+xmbon bgate bdet blim vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steep, bdet swings nearly rail to rail
+xmbdiode bgate bgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit (w=2 l=2)
+xmbsink out bgate bsinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 uA fast, three times xmsink
+xmbsw bsinks later vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off until later rises, a few mV at 80 uA
+
+* first-stage slew boost
+* A scaled copy of xmload1 is held against three sink units, so it trips at 0.75 of the tail current, about 40 mV
+* across the pair. Its excess becomes extra tail current, which the steered pair passes on to first and which
+* splits evenly, with no effect on first, once the pair comes back to balance.
+* With the copy at 2/3 and the tail mirror at twice the diode, the loop through the pair has a gain of 1/0.75,
+* so the boost turns off at the same steering where it turned on. A higher gain latched it and overshot by 270 mV.
+xmsrcopy sdetp mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9.35 l=8 ad=2.71 as=2.71 pd=19.28 ps=19.28 $ 2/3 of xmload1
+xmsrsw sdet later sdetp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until later rises
+xmsrref sdet ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three sink units, 7.5 uA fast and 0.75 uA low power
+xmsrdiode sdet sdet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the excess, small for a fast onset
+xmsrtail tail sdet slim vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the diode
+xmsrlim slim ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 18 sink units cap the extra tail at 45 uA fast
+
 * compensation
 * in low power both capacitors sit on first, and xrfastlow gives the fast branch the same time constant as the low branch
 * the bottom plates face first and plate_low, because their substrate capacitance behind a

@@ -1,4 +1,4 @@
-.subckt tsuba_ota inp inn drive ibias en en_b fast fast_b rel_b slew_up slew_dn vdd vss
+.subckt tsuba_ota inp inn drive ibias en en_b fast fast_b rel_b slew_dn vdd vss
 
 * bias diode and its copies
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA a unit at gm/Id near 10
@@ -47,6 +47,39 @@ xmwboost pbias kick wake vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.2
 xmwboostc pcas kick wake vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, limits the pcas undershoot
 xmwen wake en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, opens the boost in power-down
 xmoffk kick en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static clamp
+
+* slew boost
+* Both detectors compare a third of the left fold current (30 uA minus the xmin1 current) with fractions of a folding source, so they trip at a fixed share of the steered tail whatever the pair's inversion level.
+* rise trips once xmin1 carries under 15 % of the tail, fall once it carries over 85 %.
+xmrelinvp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xmrelinvn rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+
+* rise detector
+xmrisesense risesn mmid1 risesw vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a third of xmmir1 at half its length, less load on mmid1
+xmrisesw risesw rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until release, a few mV on
+xmrisecas risecmp mtop risesn vss sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ a third of xmcn1, holds the sense at the mirror V_DS
+xmriseref risecmp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=12.5 ad=4.6023 as=4.6023 pd=32.32 ps=32.32 $ 0.85 of a third of a folding source
+xmrisediode risecmp risecmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the excess
+xmrisemirror risen risecmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA fast and 0.16 uA low power at tt
+xmrisend risen risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1.6 uA at full excess in fast mode
+xmrisebleed risen ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast, cuts the weak-inversion tail of the boost after a step
+xmriseclamp risen rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release, since pbias falling at enable pulls risecmp down through the reference's C_gd
+xmriseboost drive risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=1 m=25 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 40 uA sunk from drive at tt in fast mode, L = 1 um keeps the ratio against V_DS
+
+* fall detector
+xmfallsense fallsn mmid1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a third of xmmir1 at half its length
+xmfallcas fallcmp mtop fallsn vss sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ a third of xmcn1
+xmfallref fallref pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=12.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 0.15 of a third of a folding source
+xmfallsw fallcmp rel_b fallref vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until release
+xmfalldiode fallcmp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes the excess
+xmfallmirror fallp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.6 uA fast and 0.16 uA low power at tt
+xmfallpd fallp fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 uA at full excess in fast mode
+xmfallbleedsink fallbleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast
+xmfallbleedd fallbleed fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode for the bleed
+xmfallbleed fallp fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast, cuts the weak-inversion tail of the boost after a step
+xmfallclamp fallp rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release
+xmfallboost drive fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA into drive at tt in fast mode
+xmfallport slew_dn fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA for the stage boost
 
 cwire drive vss 20f $ estimated wire load
 

@@ -1,4 +1,4 @@
-.subckt tsuba_stage drive pu_gate mirror pd_gate out ibias en en_b fast fast_b rel_b slew_up slew_dn vdd vss vss_out
+.subckt tsuba_stage drive pu_gate mirror pd_gate out ibias en en_b fast fast_b rel_b slew_dn vdd vss vss_out
 
 * output devices
 xmpu out pu_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 m=40 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W/L 4000, gm near 8 mS at the quiescent current
@@ -20,13 +20,31 @@ xmlims limg ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 p
 xmreps rep ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference
 xmclps clampref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference
 
-* drive floor
-* drive cannot fall far below its working level, where mgain and mbypass are long past the limiter, so the OTA cannot wind drive down to its rail while out is still on its way up at wake-up
-* the follower's gate is lifted one PMOS threshold above limg, because its own threshold grows with its source voltage, which let drive wind 1.7 V down at ss, 5.5 V, -40 C and made the output ring after the slew
-* a gate on lim itself left the follower about 0.15 V short of conducting at the working drive at the sf corners
+* drive upper bound
+* two pair units on their own limiter unit meet a third of their working current
+* the sense sat on lim at first, which loses its headroom once the pair limits and then holds the clamp on
+xmlimrep limrep limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xmlim unit (w=4 l=1)
+xmsensehigh high drive limrep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pair units (w=2.5 l=1)
+xmhighsink high ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=6.58 ps=6.58 $ a sixth of an xmnd unit
+xmhighd high high vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ supplies the deficit
+xmhighcopy highn high vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ xmhighd units (w=1 l=1)
+xmhighnd highn highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the clamp
+* the bleed holds the clamp gate at vss against the leakage of xmhighcopy until the deficit reaches 0.03 of the reference
+xmhighbleed highn ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of the reference
+xmhighclamp highsw highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twenty xmhighnd units, beats the OTA's full current at a third of the deficit
+* the preset leaves the pair below the threshold, so the clamp waits for late rather than rel
+xmhighsw drive late highsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off until late and while powered down
+
+* drive floor and rising boost
+* drive cannot fall far below its working level, so the OTA cannot wind it down to its rail while out is still on its way up at wake-up
+* the follower's gate is lifted one PMOS threshold above limg, because its own threshold grows with its source voltage
+* the follower's current, the part of the OTA's pull that C_outer does not carry, is copied once into pd_gate, so the rising boost stops as soon as drive leaves the floor
 xmfloorsrc floorgate limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, as xmarmg
-xmfloorshift vss limg floorgate floorgate sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, near weak inversion, in its own well
-xmdrivefloor vdd floorgate drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the OTA's full current one V_GS below floorgate
+xmfloorshift vss limg floorgate floorgate sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, lifts the floor to about 0.5 V below the working drive
+xmdrivefloor floorcopy floorgate drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the OTA's full current one V_GS below floorgate
+xmfloord floorcopy floorcopy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the floor current
+xmfloorup floorup floorcopy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ratio one, twice gave 110 mV of overshoot at tt
+xmfloorupsw pd_gate rel_b floorup vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off before release and while powered down
 xmofffloor floorgate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds floorgate at vdd while powered down, where its own well would pull it low
 
 * replica of the drive level
@@ -90,9 +108,12 @@ xmlatebp late late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 xmlatebn late late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gate
 xmplategnd cpd_plate late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
 
-* slew boost inputs from the OTA
-xmslewupd slew_up slew_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the OTA's rising boost
+* falling boost from the OTA
+* three more diode units in low power cut the gain from 32 to 8
 xmslewdnd slew_dn slew_dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the OTA's falling boost
+xmslewdndlow slew_dn slew_dn dnlow vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xmslewdnd units (w=2 l=1)
+xmslewdnlowsw dnlow fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on in low power only
+xmboostdn pd_gate slew_dn refs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xmslewdnd units (w=2 l=1), behind xmrefsw with mref
 
 * held until release
 * mref is switched in its source, so no state of rel can shunt the reference

@@ -24,7 +24,7 @@ cservo servo 0 1
 * mode pins, with the boost released and its outputs on the rails
 vmode fast 0 {mode*vdd}
 vmode_b fast_b 0 {(1-mode)*vdd}
-xdut inp inn drive ibias vdd 0 fast fast_b 0 vdd 0 vdd 0 tsuba_ota
+xdut inp inn drive ibias vdd 0 fast fast_b 0 0 vdd 0 tsuba_ota
 
 vsource ls 0 {vdd - 0.2}
 xmload load drive ls vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

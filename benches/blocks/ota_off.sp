@@ -15,7 +15,7 @@ vdut vdd supply 0
 * mode pins in fast mode, with the boost outputs on the rails
 vmode fast 0 {vdd}
 vmode_b fast_b 0 0
-xdut out in drive ibias en en_b fast fast_b en_b supply 0 supply 0 tsuba_ota
+xdut out in drive ibias en en_b fast fast_b en_b 0 supply 0 tsuba_ota
 
 * second stage
 vsource ls 0 {vdd - 0.2}

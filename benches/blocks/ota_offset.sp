@@ -13,7 +13,7 @@ rin in_src in 1k
 * mode pins, with the boost released and its outputs on the rails
 vmode fast 0 {mode*vdd}
 vmode_b fast_b 0 {(1-mode)*vdd}
-xdut out in drive ibias vdd 0 fast fast_b 0 vdd 0 vdd 0 tsuba_ota
+xdut out in drive ibias vdd 0 fast fast_b 0 0 vdd 0 tsuba_ota
 
 * second stage
 vsource ls 0 {vdd - 0.2}

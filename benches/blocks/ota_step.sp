@@ -25,7 +25,7 @@ vdut vdd supply 0
 * mode pins, with the boost released and its outputs on the rails
 vmode fast 0 {mode*vdd}
 vmode_b fast_b 0 {(1-mode)*vdd}
-xdut out in drive ibias en en_b fast fast_b 0 supply 0 supply 0 tsuba_ota
+xdut out in drive ibias en en_b fast fast_b 0 0 supply 0 tsuba_ota
 
 * second stage
 vsource ls 0 {vdd - 0.2}

@@ -12,7 +12,7 @@ vcm cm 0 {vdd/2}
 * mode pins, with the boost released and its outputs on the rails
 vmode fast 0 {mode*vdd}
 vmode_b fast_b 0 {(1-mode)*vdd}
-xdut cm cm drive ibias en en_b fast fast_b 0 vdd 0 vdd 0 tsuba_ota
+xdut cm cm drive ibias en en_b fast fast_b 0 0 vdd 0 tsuba_ota
 .ends fixture
 
 vdd vdd 0 {vdd}
