@@ -78,7 +78,7 @@ xmfallbleedsink fallbleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 a
 xmfallbleedd fallbleed fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode for the bleed
 xmfallbleed fallp fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast, cuts the weak-inversion tail of the boost after a step
 xmfallclamp fallp rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release
-xmfallboost drive fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA into drive at tt in fast mode
+xmfallboost drive fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 25 uA into drive at tt in fast mode
 xmfallport slew_dn fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA for the stage boost
 
 cwire drive vss 20f $ estimated wire load
