@@ -7,7 +7,7 @@ NOISE_RUN := build/signoff/tsuba.sim.noise/spec/noise
 PSRR_RUN := build/signoff/tsuba.sim.psrr/spec/psrr
 CROSSED := $(shell awk '/^name/ {gsub(/name = |"/, ""); printf "%s%s", sep, $$0; sep = ","}' benches/crossed/corners.toml)
 
-.PHONY: deps wake loop model noise test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table crossed clean layout layout-png
+.PHONY: deps wake loop model noise floor test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table crossed clean layout layout-png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,6 +38,10 @@ noise: deps layout
 	$(SIGNOFF) sim signoff/tsuba.toml psrr --corner tt --at fast_mode=0,1 -j 2
 	$(PYTHON) scripts/plot_noise.py noise $(NOISE_RUN)/tt_fast_mode_0.0/noise.txt $(NOISE_RUN)/tt_fast_mode_1.0/noise.txt doc/noise_tt.png
 	$(PYTHON) scripts/plot_noise.py psrr $(PSRR_RUN)/tt_fast_mode_0.0/psrr.txt $(PSRR_RUN)/tt_fast_mode_1.0/psrr.txt doc/psrr_tt.png
+
+# the floor on mpu while the stage sinks 1 mA, on the schematic, where the amp's nodes are named
+floor:
+	$(SIGNOFF) sim benches/blocks/core.toml core_floor --corner tt,slow_cold,fast_hot --at fast_mode=0,1 -j 6
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

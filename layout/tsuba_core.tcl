@@ -2,6 +2,8 @@
 # mos: name kind w l m fingers-per-unit row {drain gate source body} [centroid group]
 # res: name kind w l segments row {a b body}
 # cap: name kind w l units {top bottom}
+# bdet is charged by 0.3 uA, so the boost detector opens row 4, next to the spines, where its track is
+# shortest; with the detector mid-row its wiring delayed the boost and the fast step overshot by 0.9 V
 set devices {
     mpd        pfet 66   1   30 3 1 {vss_out pd_gate out out}    output
     mmir       pfet 66   1   1  3 1 {pd_gate pd_gate mirror out} output
@@ -11,19 +13,25 @@ set devices {
     mholdpd    pfet 20   0.5 1  1 1 {pd_gate rel out out}
     mholdm     pfet 4    0.5 1  1 1 {mirror rel out out}
 
-    mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
     mgain      pfet 2.5  1   7  1 2 {mirror drive lim vdd}
     mbypass    pfet 2.5  1   21 1 2 {pd_gate drive lim vdd}
+    msensehigh pfet 2.5  1   2  1 2 {high drive limrep vdd}
+    mpreset    pfet 10   0.5 1  1 2 {drive rel prerep vdd}
+    swlp       pfet 4    0.5 1  1 2 {cparked fast drive vdd}
+    mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
+    mfsense    pfet 50   0.5 1  2 2 {fsensed amp_out vdd vdd}
+    mfcasc     pfet 10   0.5 1  1 2 {fsense tail fsensed vdd}
     mlim       pfet 4    1   14 1 2 {lim limg vdd vdd}
+    mlimrep    pfet 4    1   1  1 2 {limrep limg vdd vdd}
     mlimd      pfet 4    1   1  1 2 {limg limg vdd vdd}
+    mhighd     pfet 1    1   1  1 2 {high high vdd vdd}
+    mhighcopy  pfet 1    1   4  1 2 {highn high vdd vdd}
     mrep       pfet 5    1   1  1 2 {rep rep vdd vdd}
     mprelim    pfet 4    1   15 1 2 {prelim limg vdd vdd}
     mpre       pfet 10   1   5  1 2 {prerep prerep prelim vdd}
-    mpreset    pfet 10   0.5 1  1 2 {drive rel prerep vdd}
     mholdpu    pfet 10   0.5 1  1 2 {pu_gate rel vdd vdd}
-    swlp       pfet 4    0.5 1  1 2 {cparked fast drive vdd}
     swpark     pfet 2    0.5 1  1 2 {cparked fast_b rep vdd}
-    marmg      pfet 1    2   1  1 2 {arm limg vdd vdd}
+    marmg      pfet 2    2   1  1 2 {arm limg vdd vdd}
     marmgfast  pfet 1    2   1  1 2 {armfast limg vdd vdd}
     marmfastsw pfet 1    0.5 1  1 2 {arm fast_b armfast vdd}
     mrelbp     pfet 1    1   1  1 2 {rel_b arm vdd vdd}
@@ -34,13 +42,15 @@ set devices {
     mplateon   pfet 4    0.5 1  1 2 {cpd_plate rel plate_src vdd}
     mplaterep  pfet 2.5  1   4  1 2 {vss vss cpd_plate cpd_plate}
     mplaterepfast pfet 66 1  2  3 2 {vss vss platefast platefast}
-    mprelimlow pfet 4    1   30 1 2 {prelimlow limg vdd vdd}
-    mprelowsw  pfet 20   0.5 1  1 2 {prelowsrc fast prelimlow vdd}
     mfloorsrc  pfet 1    2   1  1 2 {floorgate limg vdd vdd}
-    mfloorshift pfet 10  1   1  1 2 {vss limg floorgate floorgate}
+    mfloorshift pfet 1   2   1  1 2 {vss limg floorgate floorgate}
     mofffloor  pfet 1    0.5 1  1 2 {floorgate en vdd vdd}
-    mprelow    pfet 10   1   10 1 2 {prerep prerep prelowsrc vdd}
+    mfloord    pfet 4    1   1  1 2 {floorcopy floorcopy vdd vdd}
+    mfloorup   pfet 4    1   1  1 2 {floorup floorcopy vdd vdd}
+    mfloorupsw pfet 4    0.5 1  1 2 {pd_gate rel_b floorup vdd}
 
+    mdrivefloor nfet 10  1   1  1 3 {floorcopy floorgate drive vss}
+    mhighsw    nfet 4    0.5 1  1 3 {drive late highsw vss}
     mnd        nfet 8    2   1  1 3 {ibias_ref ibias_ref vss vss}
     mref       nfet 8    2   7  1 3 {pd_gate ibias_ref refs vss}
     mlims      nfet 8    2   1  1 3 {limg ibias_ref vss vss}
@@ -50,7 +60,17 @@ set devices {
     mpresw     nfet 10   0.5 1  1 3 {presw rel_b vss vss}
     mpreslow   nfet 8    2   10 1 3 {prerep ibias_ref preslowsw vss}
     mpreslowsw nfet 10   0.5 1  1 3 {preslowsw fast_b presw vss}
-    mdrivefloor nfet 10  1   1  1 3 {vdd floorgate drive vss}
+    mprelimlow pfet 4    1   30 1 3 {prelimlow limg vdd vdd}
+    mprelowsw  pfet 20   0.5 1  1 3 {prelowsrc fast prelimlow vdd}
+    mprelow    pfet 10   1   10 1 3 {prerep prerep prelowsrc vdd}
+    mhighsink  nfet 2    3   1  1 3 {high ibias_ref vss vss}
+    mhighnd    nfet 1    1   1  1 3 {highn highn vss vss}
+    mhighbleed nfet 2    4   1  1 3 {highn ibias_ref vss vss}
+    mhighclamp nfet 10   1   2  1 3 {highsw highn vss vss}
+    mslewdnd   nfet 2    1   1  1 3 {slew_dn slew_dn vss vss}
+    mslewdndlow nfet 2   1   3  1 3 {slew_dn slew_dn dnlow vss}
+    mslewdnlowsw nfet 10 0.5 1  1 3 {dnlow fast_b vss vss}
+    mboostdn   nfet 2    1   32 1 3 {pd_gate slew_dn refs vss}
     mplatefastsw nfet 4  0.5 1  1 3 {cpd_plate fast platefast vss}
     mrefsw     nfet 20   0.5 1  2 3 {refs rel vss vss}
     marmc      nfet 1    0.5 1  1 3 {arm en_b vss vss}
@@ -61,61 +81,93 @@ set devices {
     mplate     nfet 20   0.5 1  2 3 {cpd_plate rel plate_sink vss}
     mplatesink nfet 8    2   20 1 3 {plate_sink ibias_ref vss vss}
     mplategnd  nfet 20   0.5 1  2 3 {cpd_plate late vss vss}
-    mbias      nfet 2    2   4  1 3 {ibias_amp ibias_amp vss vss}
-    mtail      nfet 2    2   6  1 3 {tail ibias_amp vss vss}
-    msink      nfet 2    2   10 1 3 {amp_out ibias_amp vss vss}
-    msinklow   nfet 2    2   10 1 3 {sinklow ibias_amp vss vss}
-    swsink     nfet 4    0.5 1  1 3 {amp_out wide_b sinklow vss}
-    mtrip      nfet 2    2   3  1 3 {trip ibias_amp vss vss}
-    mparksink  nfet 2    2   1  1 3 {park ibias_amp vss vss}
-    mpresink   nfet 2    2   3  1 3 {prelevel ibias_amp presinks vss}
-    mpresinklow nfet 2   2   14 1 3 {prelevel_low ibias_amp presinks vss}
-    mpresinklowsw nfet 2 0.5 1  1 3 {prelevel wide_b prelevel_low vss}
-    mpresinksw nfet 2    0.5 1  1 3 {presinks rel_b vss vss}
-    mprefollowsw nfet 4  0.5 1  1 3 {prefollows rel_b prefollowen vss}
-    mprefollowen nfet 4  0.5 1  1 3 {prefollowen en vss vss}
-    widen      nfet 4    0.5 1  1 3 {wide trip vss vss}
-    widebn     nfet 1    0.5 1  1 3 {wide_b wide vss vss}
-    offbias    nfet 1    0.5 1  1 3 {ibias_amp en_b vss vss}
 
     min1       nfet 50   4   1  2 4 {mir mirror tail vss}        input
     min2       nfet 50   4   1  2 4 {first out tail vss}         input
+    mbref      nfet 2    16  1  1 4 {bdet ibias_amp vss vss}
+    mbreflowsw nfet 1    0.5 1  1 4 {bdet wide_b bdetlow vss}
+    mbreflow   nfet 2    2   1  1 4 {bdetlow ibias_amp vss vss}
+    mbrep      pfet 8    2   1  1 4 {bdet first vdd vdd}
+    mblim      pfet 8    2   4  1 4 {blim fref vdd vdd}
+    mbon       pfet 2    0.5 1  1 4 {bgate bdet blim vdd}
+    msrcopy    pfet 9.35 8   1  1 4 {sdetp mir vdd vdd}
     mload1     pfet 14   8   1  1 4 {mir mir vdd vdd}
     mload2     pfet 14   8   1  1 4 {first mir vdd vdd}
     mdrive     pfet 8    2   2  1 4 {amp_out first vdd vdd}
     mdrivefast pfet 8    2   8  1 4 {amp_out first boost vdd}
+    mprefollow pfet 50   0.5 1  2 4 {first prelevel prefollows first}
+    mfmirror   pfet 4    1   8  1 4 {first fgate vdd vdd}
+    swlow      pfet 2    0.5 1  1 4 {first fast plate_low vdd}
+    offfirst   pfet 1    0.5 1  1 4 {first en vdd vdd}
     swdrive    pfet 20   0.5 1  2 4 {boost wide_b vdd vdd}
     tripup     pfet 0.42 20  1  1 4 {trip fast vdd vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
     widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
     mprelevel  pfet 8    2   1  1 4 {prelevel prelevel vdd vdd}
-    mprefollow pfet 50   0.5 1  2 4 {first prelevel prefollows first}
+    mfref      pfet 8    2   1  1 4 {fref fref vdd vdd}
+    mlatersrc  pfet 8    2   1  1 4 {later fref vdd vdd}
+    mfbiassrc  pfet 4    2   1  1 4 {fbias fref vdd vdd}
+    mfdiode    pfet 4    1   1  1 4 {fdiode fdiode vdd vdd}
     swnull     pfet 4    0.5 1  1 4 {split fast_b amp_out vdd}
-    swlow      pfet 2    0.5 1  1 4 {first fast plate_low vdd}
     pklow      pfet 1    0.5 1  1 4 {plate_low fast_b park vdd}
     offout     pfet 2    0.5 1  1 4 {amp_out en vdd vdd}
-    offfirst   pfet 1    0.5 1  1 4 {first en vdd vdd}
     offmir     pfet 1    0.5 1  1 4 {mir en vdd vdd}
     offpark    pfet 1    0.5 1  1 4 {park en vdd vdd}
     offtrip    pfet 1    0.5 1  1 4 {trip en vdd vdd}
+    offfref    pfet 1    0.5 1  1 4 {fref en vdd vdd}
+    msrsw      nfet 2    0.5 1  1 4 {sdet later sdetp vss}
+    msrref     nfet 2    2   3  1 4 {sdet ibias_amp vss vss}
+    msrdiode   nfet 2    1   1  1 4 {sdet sdet vss vss}
+    msrtail    nfet 2    1   2  1 4 {tail sdet slim vss}
+    msrlim     nfet 2    2   18 1 4 {slim ibias_amp vss vss}
+
+    mbdiode    nfet 2    2   1  1 5 {bgate bgate vss vss}
+    mbsink     nfet 2    2   8  1 5 {amp_out bgate bsinks vss}
+    mbsw       nfet 8    0.5 1  1 5 {bsinks later vss vss}
+    mbias      nfet 2    2   4  1 5 {ibias_amp ibias_amp vss vss}
+    mtail      nfet 2    2   6  1 5 {tail ibias_amp vss vss}
+    msink      nfet 2    2   10 1 5 {amp_out ibias_amp vss vss}
+    msinklow   nfet 2    2   10 1 5 {sinklow ibias_amp vss vss}
+    swsink     nfet 4    0.5 1  1 5 {amp_out wide_b sinklow vss}
+    mtrip      nfet 2    2   3  1 5 {trip ibias_amp vss vss}
+    mparksink  nfet 2    2   1  1 5 {park ibias_amp vss vss}
+    mpresink   nfet 2    2   3  1 5 {prelevel ibias_amp presinks vss}
+    mpresinklow nfet 2   2   14 1 5 {prelevel_low ibias_amp presinks vss}
+    mpresinklowsw nfet 2 0.5 1  1 5 {prelevel wide_b prelevel_low vss}
+    mpresinksw nfet 2    0.5 1  1 5 {presinks rel_b vss vss}
+    mprefollowsw nfet 4  0.5 1  1 5 {prefollows rel_b prefollowen vss}
+    mprefollowen nfet 4  0.5 1  1 5 {prefollowen en vss vss}
+    widen      nfet 4    0.5 1  1 5 {wide trip vss vss}
+    widebn     nfet 1    0.5 1  1 5 {wide_b wide vss vss}
+    offbias    nfet 1    0.5 1  1 5 {ibias_amp en_b vss vss}
+    mfrefsink  nfet 2    2   1  1 5 {fref ibias_amp vss vss}
+    mlaterrst  nfet 2    0.5 1  1 5 {later rel_b vss vss}
+    mfsink     nfet 2    2   2  1 5 {fsense ibias_amp fsinks vss}
+    mfsw       nfet 2    0.5 1  1 5 {fsinks later vss vss}
+    mfgate     nfet 20   1   1  1 5 {fdiode fbias fsense vss}
+    mfbiasup   nfet 2    2   1  1 5 {fbias fbias fbiasmid vss}
+    mfbiasdn   nfet 2    2   1  1 5 {fbiasmid fbiasmid vss vss}
 
     rzero      res  1.41 40  1  2 {outer_zero drive vss}
     rpd        res  1.41 5   1  5 {pd_gate pd_damp vss}
     rfast      res  0.69 10  1  5 {null_fast split vss}
     rfastlow   res  0.69 136.5 6 5 {split amp_out vss}
     rlow       res  0.69 78.75 3  5 {null_low amp_out vss}
+    rfilter    res  0.69 340 17 5 {fdiode fgate vss}
 
     couter     cap  22.3 22.3 4  {out outer_zero}
     couterlp   cap  27.5 27.5 10 {out cparked}
     cinner     cap  12   12   1  {pu_gate out}
     cpd        cap  30   30   8  {pd_damp cpd_plate}
     carm       cap  10   10   1  {arm vss}
-    cfast      cap  30   30   16 {null_fast first}
+    cfast      cap  30   30   20 {null_fast first}
     clow       cap  30   30   28 {null_low plate_low}
+    clater     cap  30   30   1  {later vss}
+    cfilter    cap  15   15   1  {fgate vdd}
 }
-set ports {drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b vdd vss vss_out}
-set cap_row_width 420
+set ports {drive amp_out pu_gate out ibias_amp ibias_ref en en_b fast fast_b rel_b slew_dn vdd vss vss_out}
+set cap_row_width 400
 
 # grid in microns, drawn in internal units of 5 nm
 proc u {um} {return [expr {int(round($um * 200))}]}

@@ -61,10 +61,10 @@ xmrisecas risecmp mtop risesn vss sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=1 ad=0.9
 xmriseref risecmp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=12.5 ad=4.6023 as=4.6023 pd=32.32 ps=32.32 $ 0.85 of a third of a folding source
 xmrisediode risecmp risecmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the excess
 xmrisemirror risen risecmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA fast and 0.16 uA low power at tt
-xmrisend risen risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1.6 uA at full excess in fast mode
+xmrisend risen risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.6 uA at full excess in fast mode
 xmrisebleed risen ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast, cuts the weak-inversion tail of the boost after a step
 xmriseclamp risen rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release, since pbias falling at enable pulls risecmp down through the reference's C_gd
-xmriseboost drive risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=1 m=25 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 40 uA sunk from drive at tt in fast mode, L = 1 um keeps the ratio against V_DS
+xmriseboost drive risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 m=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 40 uA sunk from drive at tt in fast mode, L = 1 um keeps the ratio against V_DS
 
 * fall detector
 xmfallsense fallsn mmid1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a third of xmmir1 at half its length
@@ -73,13 +73,13 @@ xmfallref fallref pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=12.5 ad=0.8
 xmfallsw fallcmp rel_b fallref vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until release
 xmfalldiode fallcmp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes the excess
 xmfallmirror fallp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.6 uA fast and 0.16 uA low power at tt
-xmfallpd fallp fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 uA at full excess in fast mode
+xmfallpd fallp fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA at full excess in fast mode
 xmfallbleedsink fallbleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast
 xmfallbleedd fallbleed fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode for the bleed
 xmfallbleed fallp fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast, cuts the weak-inversion tail of the boost after a step
 xmfallclamp fallp rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release
-xmfallboost drive fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 25 uA into drive at tt in fast mode
-xmfallport slew_dn fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 uA for the stage boost
+xmfallboost drive fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 uA into drive at tt in fast mode
+xmfallport slew_dn fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA for the stage boost
 
 cwire drive vss 20f $ estimated wire load
 

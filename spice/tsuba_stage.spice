@@ -68,7 +68,7 @@ xrpd pd_gate pd_damp vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.4 k, damps the
 
 * start interlock
 * arm charges from a copy of the reference once en rises, so the release follows the bias start and holds until en falls
-xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, against 0.2 pF of wiring on arm beside xcarm
+xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference, against 0.26 pF of wiring on arm beside xcarm
 xmarmgfast armfast limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth more in fast mode only, since drive takes twice as long to preset in low power through 12 pF
 xmarmfastsw arm fast_b armfast vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmarmc arm en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, resets arm while powered down

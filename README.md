@@ -4,13 +4,19 @@ tsuba is a two-speed class-AB output buffer for the 5 V DAC of a microcontroller
 
 The output stage is an all-PMOS floating current mirror (Aliahmad, High Voltage Circuits for Short Loop SLICs, section 4.7). A common-source pull-up mpu and a source-follower pull-down mpd are joined by the diode-connected mirror device mmir. An internal two-stage Miller amplifier drives mpu until the mirror node equals the output, so the quiescent current is the mpd to mmir aspect ratio (30) times the current in mmir. A folded-cascode OTA closes the outer loop from the input to the output through mgain and mbypass.
 
+Large steps are held in check inside the loops. While the stage sinks, the amp keeps a minimum current in mpu (about 194 uA in fast mode and 16 uA in low power at tt, testbench core_floor on the schematic, `make floor`) by a sense of one mpu unit that holds the amp's own first stage, so no node winds up during a long sink. drive is bounded about 0.3 V above and 0.5 V below its working level. The OTA, the amp's first stage and the stage's reference get extra current only while their inputs are steered past the linear range, and the OTA passes its falling boost to the stage through slew_dn.
+
 ```
              +--------+ ibias_ota +-------+ drive  +--------------------------------+
-  en ------->|        |---------->|  OTA  |------->| tsuba_core                     |
-  fast ----->|  bias  |- ibias_amp ----------------->  stage: mgain mbypass mmir     |--> out
-             |        |- ibias_ref ----------------->         mref mpu mpd C_outer   |
-             +--------+           +-^---^-+        |  amp: inp = out, inn = mirror  |
-                                    |   |          +--------+---------------^-------+
+  en ------->|        |---------->|       |------->| tsuba_core                     |
+  fast ----->|  bias  |           |  OTA  |slew_dn |                                |
+             |        |           |       |------->|  stage: mgain mbypass mmir     |--> out
+             |        |           |       |<-------|         mref mpu mpd C_outer   |
+             |        |           |       | rel_b  |  amp: inp = out, inn = mirror  |
+             |        |- ibias_amp ----------------->        floor on mpu           |
+             |        |- ibias_ref ----------------->                               |
+             +--------+           +-^---^-+        +--------+---------------^-------+
+                                    |   |                   |               |
                             in -----+   +- fb_outer     amp_out ---------> pu_gate
 ```
 
@@ -83,7 +89,7 @@ The fast-mode wake-up at the typical corner (`make wake`, extracted core):
 |---|---|
 | spice/ | one SPICE subcircuit a block: tsuba_bias, tsuba_ota, tsuba_amp, tsuba_stage, tsuba_core, and the levels tsuba_loops and tsuba |
 | benches/ | ngspice testbenches of the whole buffer, one a figure group |
-| benches/blocks/ | testbenches of tsuba_bias, tsuba_ota and tsuba_amp alone, with their own configurations |
+| benches/blocks/ | testbenches of tsuba_bias, tsuba_ota and tsuba_amp alone, and of the floor on mpu in the whole buffer on its schematic (core.toml), with their own configurations |
 | benches/crossed/ | the crossed corners and the configurations that run the block and buffer testbenches at them |
 | layout/ | the Magic script that draws tsuba_core from the PDK's device generators |
 | model/ | the model of errors and noise (tsuba_model.py) and its testbench, which simulates the blocks, computes the figures and runs the transistor wake-up (characterise.py) |
@@ -103,7 +109,7 @@ signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a falling slew boost of the OTA with a digit too many, which makes the output overshoot and recover late when the input returns into the range (row recover_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
 
 ### CPU time
 
