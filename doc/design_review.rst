@@ -413,3 +413,282 @@ signoff/pending.
      - serious
      - The device table was changed with the schematic.
      - LVS of tsuba_core (``signoff run signoff/tsuba_core.toml``).
+
+Second revision, part 1: floor on mpu, bounded drive and slew boost
+-------------------------------------------------------------------
+
+The second revision gives mpu a minimum current, bounds drive in both directions and boosts the internal
+stages while they slew. Before any circuit was built, the proposed circuits were read against the plan,
+with hand calculations at the worst corner and the real load (1 kohm to mid-supply with 200 pF, input
+through 1 kohm). The circuit that was then built differs from the proposal where the first table says so,
+and it was read once more as built. The three tables give the findings of the plan's own review (10 to
+17), of the reading of the proposal, and of the reading of the built circuit, each with the testbench or
+row that covers it. Rows whose figures are still missed stand in signoff/pending with their best figures.
+
+Findings of the plan's review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - 10
+     - A clamp on pu_gate alone lets first wind down by about 3 V while the stage sinks, and the output
+       then waits microseconds after a step up.
+     - serious
+     - The floor acts on first: a cascoded sense of one mpu unit against two sink units, whose deficit is
+       mirrored eight times into first, so mpu keeps about 194 uA in fast mode and 16 uA in low power at
+       tt while the stage sinks 1 mA and first stays within 6 mV of its working level.
+     - core_floor (benches/blocks/core.toml, schematic) prints imin_ua and first_v; rows step_settle_fast,
+       step_settle_lp, recover_fast and recover_lp after dwells of 20 us and 200 us.
+   * - 11
+     - Where the load sinks Iq - I_min, only mpd drives out and the output pole sets the gain margin.
+     - serious
+     - Iq is kept near 500 uA at tt.
+     - loop_outer reads the gain margin at sinks of Iq - I_min and Iq + I_min, with I_min taken from the
+       operating point at 1.75 V (row stable_floor, both modes, every corner).
+   * - 12
+     - A weakly inverted pair centred at 2.5 MHz misses ugb_fast at slow_cold taken to 85 C.
+     - serious
+     - Not part of this change. The pair and C_outer are unchanged, and the tracking bias that answers
+       this finding comes later.
+     - signoff/pending crossed_ugb and crossed_loops (``make crossed``).
+   * - 13
+     - A slew boost that starts inside the pair's linear range raises the loop gain and holds itself on.
+     - serious
+     - The OTA's detectors trip on the steered fold current at 15 % and 85 % of the tail and add their
+       current beside the pair, the amp's first-stage boost trips at 0.75 of its tail, and the pull-down
+       boost on pu_gate needs first about 75 mV above its working level.
+     - small (60 mV and 300 mV steps, row small_overshoot), which still misses (table of the built circuit,
+       row 2).
+   * - 14
+     - With the boost in the OTA alone the output slews at the stage's own rate.
+     - serious
+     - The stage's falling rate is boosted from the OTA through slew_dn (32 times in fast mode, 8 in low
+       power). A rising boost from the drive floor's current was built and removed, because on the
+       extracted core it made the fast wake-up overshoot by 410 mV (doc/failures.md).
+     - settle prints slew_vus (rows slew_fast, slew_lp and their 5.5 V rows at slow_cold); the model
+       prints slew_ota_v_us and slew_stage_v_us.
+   * - 15
+     - CI exceeds what a machine of two cores finishes in two hours.
+     - minor
+     - Each new deck runs within 2 minutes on one thread.
+     - ``.ci/run`` prints its CPU time.
+   * - 16
+     - At 1.75 V and 5.5 V mpd sinks 1 mA plus the floor current, and at VDD - 1 V at fast_hot mpu sources
+       about 2.1 mA.
+     - minor
+     - Rows at slow_cold with the supply at 5.5 V.
+     - step_settle_fast_top_supply, step_settle_lp_top_supply, recover_fast_top_supply,
+       recover_lp_top_supply, slew_fast_top_supply and slew_lp_top_supply.
+   * - 17
+     - I_tail/gm1 of a weakly inverted pair is 2 n U_T.
+     - minor
+     - The detectors take their thresholds from the steered current, not from a voltage.
+     - small and settle.
+
+Reading of the proposed circuits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A floor mirror of 5 copies cannot source the first stage's imbalance of 15 uA, so first still winds
+       down, and with 10 copies the floor is 0.4 of the intended current.
+     - serious
+     - Eight copies, with the floor stated as 40 (I_sink - I_imbalance / 8), and a cascode that holds the
+       sense at mpu's V_SD.
+     - core_floor at every corner in both modes.
+   * - 2
+     - Above the nulling zero the floor loop has a flat gain near 1 to 2 and crosses near 10 to 20 MHz.
+     - serious
+     - An RC of 177 kohm and 0.45 pF on the floor mirror's gate.
+     - A Tian probe between the floor mirror and first, in a deck outside the project, read 64.6 degrees
+       and 19.5 dB at 1 mA sunk and 42.0 degrees where the floor engages (tt, fast mode). No row reads
+       this loop (table of the built circuit, row 4).
+   * - 3
+     - On at release the floor fights the precharge of first.
+     - serious
+     - The floor and both amp boosts wait for `later`, charged from one amp unit after release.
+     - wake_way and wake at every corner in both modes.
+   * - 4
+     - A pull-down boost on pu_gate with a threshold at half a unit switches on in a 60 mV step.
+     - serious
+     - Its threshold is an eighth of a unit.
+     - small.
+   * - 5
+     - The pull-down boost is on during the hold and lands pu_gate low at release.
+     - serious
+     - It waits for `later`, and its reference gains a unit in low power.
+     - wake_way and wake.
+   * - 6
+     - A floor on drive moved to 0.3 V by the follower's level conducts at the working point at one corner.
+     - serious
+     - The follower of the first design is kept, narrowed to about 0.5 V below the working drive. A
+       current-sensing floor held the pair at 95 uA in the wake-up slew and rang, and was dropped.
+     - wake and settle at every corner; ``make crossed`` was not run.
+   * - 7
+     - An upper bound on drive leaks in power-down and pulls out down at the enable edge.
+     - serious
+     - Its clamp is switched by `late`, after release, and its sense has its own limiter unit.
+     - supply_off at fast_hot and wake_dip in both modes at every corner.
+   * - 8
+     - A stage boost fed by the bounds' clamp current raises the loop's crossover at the bound.
+     - serious
+     - The falling boost comes from the OTA's detector through slew_dn. No rising boost is fed from the
+       bounds.
+     - settle (row step_overshoot) and small.
+   * - 9
+     - A rising boost beyond what out can follow only pumps the well clamps.
+     - serious
+     - No rising boost remains in the stage, so nothing is added beyond what mgain and mbypass carry.
+     - well_mv of settle and recover (rows step_well, recover_well).
+   * - 10
+     - The mirror clamp from out is a current source, not a clamp.
+     - minor
+     - Not built. With the upper bound on drive, mgain keeps a third of its share and out - mirror stays
+       below 0.3 V.
+     - recover prints drop_mv (row recover_mirror).
+   * - 11
+     - A 170 mV threshold assumes a weakly inverted pair, and the OTA's pair is not.
+     - serious
+     - Thresholds on the steered current.
+     - small.
+   * - 12
+     - The proposed boosts cannot reach 5 V/us and 1 V/us at slow_cold.
+     - serious
+     - Not met. The rising slew is the amp's own (table of the built circuit, row 1).
+     - slew_fast, slew_lp and their 5.5 V rows.
+   * - 13
+     - The OTA detectors are on during the hold and overpower the low-power preset.
+     - serious
+     - Switched and clamped on rel and rel_b.
+     - wake, wake_low and wake_way.
+   * - 14
+     - The low-power additions exceed 5 % of the quiescent supply.
+     - serious
+     - Bias of the additions from single units and bleeds of 0.17 uA.
+     - supply at tt in both modes: the rise over the first design is given in the datasheet.
+   * - 15
+     - At a sink of exactly Iq - I_min the floor is idle.
+     - serious
+     - Both sides of that level are read.
+     - loop_outer gm_floor_db.
+   * - 16
+     - A 25 % overshoot limit at mid-supply only does not catch ringing.
+     - serious
+     - The row is kept as set, with settling printed.
+     - small prints settle_us beside overshoot_pct.
+   * - 17
+     - The new rows name no corners and no supply crossing.
+     - minor
+     - Every row runs at the three locked corners, and the step, slew and recovery rows also at slow_cold
+       with 5.5 V; recover prints how far mirror falls below out.
+     - the rows of signoff/tsuba.toml.
+   * - 18
+     - Long low-power decks and the rows of the next part.
+     - minor
+     - Each deck runs once per corner and mode, the slowest in about a minute on one thread. The mode
+       step and the wake-up after a conversion are the next part's rows.
+     - ``.ci/run`` CPU time; signoff/pending mode_step.
+
+Reading of the built circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The rising slew is the amp's first stage through its Miller capacitor, (15 + 45) uA into 29 pF in
+       fast mode and (1.5 + 4.5) uA into 80 pF in low power, about half the output's rate, so slew_fast
+       misses at slow_cold and slew_lp everywhere.
+     - serious
+     - Open. Twice the boost's cap changed the fast slew by under 2 % and a boost cap that does not scale
+       with the mode is proposed (doc/failures.md).
+     - slew_fast, slew_lp and their 5.5 V rows, pending.
+   * - 2
+     - Both boosts trip inside the linear range of their pairs, so 300 mV steps overshoot on the way up.
+     - serious
+     - Open. Trip points at full steering with hysteresis, or a weakly inverted OTA pair with the tracking
+       bias.
+     - small_overshoot, pending.
+   * - 3
+     - Low-power full-range steps overshoot and settle late at slow_cold and fast_hot.
+     - serious
+     - Open, follows from rows 1 and 2.
+     - step_settle_lp, step_overshoot, recover_lp, pending.
+   * - 4
+     - Where the floor engages, its diode carries almost nothing and its pole falls below the floor loop's
+       crossover (42.0 degrees, private probe, tt, fast mode).
+     - serious
+     - Open. A standing current in the floor diode with its copy cancelled on first was proposed, and it
+       trades the floor loop's margin against the quiescent current's accuracy.
+     - No row reads this loop. The mismatch samples of iq_ratio and loop_inner at half the quiescent
+       current sunk stand nearest.
+   * - 5
+     - Mismatch of the small floor diode moves the floor by about 18 % per sigma.
+     - serious
+     - Open. Floor diode and mirror as equal unit devices.
+     - iq_ratio (row iq_accuracy, 10 samples at every corner).
+   * - 6
+     - The floor steps from 16 to 194 uA on a mode change at 1.75 V.
+     - serious
+     - Left to the next part, which orders the mode change.
+     - follow (mode_step, pending).
+   * - 7
+     - The floor diode keeps charge from the previous conversion, and the boosts wait for `later` after
+       every release.
+     - serious
+     - Left to the next part, which resets every node that can carry history. Clamping the floor diode and
+       its gate to vdd in power-down raised wake_excursion in low power at fast_hot from 82.3 mV to
+       99.4 mV (wake_way, schematic), so it was not kept.
+     - wake_way (wake_excursion, pending); the next part's wake-up after a conversion.
+   * - 8
+     - The first-stage boost's loop gain is near one, so mismatch decides whether it latches.
+     - minor
+     - Open, with row 2.
+     - small.
+   * - 9
+     - mirror falls to 293 mV below out in low power at tt with the input at 0 V.
+     - minor
+     - The mirror clamp was not built. On the extracted core the fall reaches 359 mV in low power at
+       fast_hot, so the row is missed.
+     - recover_mirror, pending.
+   * - 10
+     - The rising copy of the drive floor feeds the well clamps.
+     - minor
+     - The copy was removed for the wake-up (doc/failures.md).
+     - step_well and recover_well at fast_hot.
+   * - 11
+     - The falling boost shares xmrefsw with mref.
+     - minor
+     - Open. The falling slew at slow_cold is set elsewhere.
+     - settle at slow_cold with 5.5 V.
+   * - 12
+     - The drive floor sits closer to the working level at the sf corners.
+     - minor
+     - Not run at those corners.
+     - ``make crossed``, not run for this change.
+   * - 13
+     - The fast-mode supply at tt is 13 uA from its limit.
+     - minor
+     - None needed now. Later fixes must take current from an existing branch.
+     - supply (row idd_fast).

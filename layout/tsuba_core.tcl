@@ -45,11 +45,8 @@ set devices {
     mfloorsrc  pfet 1    2   1  1 2 {floorgate limg vdd vdd}
     mfloorshift pfet 1   2   1  1 2 {vss limg floorgate floorgate}
     mofffloor  pfet 1    0.5 1  1 2 {floorgate en vdd vdd}
-    mfloord    pfet 4    1   1  1 2 {floorcopy floorcopy vdd vdd}
-    mfloorup   pfet 4    1   1  1 2 {floorup floorcopy vdd vdd}
-    mfloorupsw pfet 4    0.5 1  1 2 {pd_gate rel_b floorup vdd}
 
-    mdrivefloor nfet 10  1   1  1 3 {floorcopy floorgate drive vss}
+    mdrivefloor nfet 10  1   1  1 3 {vdd floorgate drive vss}
     mhighsw    nfet 4    0.5 1  1 3 {drive late highsw vss}
     mnd        nfet 8    2   1  1 3 {ibias_ref ibias_ref vss vss}
     mref       nfet 8    2   7  1 3 {pd_gate ibias_ref refs vss}

@@ -35,16 +35,12 @@ xmhighclamp highsw highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 ad=2.
 * the preset leaves the pair below the threshold, so the clamp waits for late rather than rel
 xmhighsw drive late highsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off until late and while powered down
 
-* drive floor and rising boost
+* drive floor
 * drive cannot fall far below its working level, so the OTA cannot wind it down to its rail while out is still on its way up at wake-up
 * the follower's gate is lifted one PMOS threshold above limg, because its own threshold grows with its source voltage
-* the follower's current, the part of the OTA's pull that C_outer does not carry, is copied once into pd_gate, so the rising boost stops as soon as drive leaves the floor
 xmfloorsrc floorgate limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, as xmarmg
 xmfloorshift vss limg floorgate floorgate sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, lifts the floor to about 0.5 V below the working drive
-xmdrivefloor floorcopy floorgate drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the OTA's full current one V_GS below floorgate
-xmfloord floorcopy floorcopy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the floor current
-xmfloorup floorup floorcopy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ratio one, twice gave 110 mV of overshoot at tt
-xmfloorupsw pd_gate rel_b floorup vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off before release and while powered down
+xmdrivefloor vdd floorgate drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the OTA's full current one V_GS below floorgate
 xmofffloor floorgate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds floorgate at vdd while powered down, where its own well would pull it low
 
 * replica of the drive level

@@ -109,7 +109,7 @@ signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a falling slew boost of the OTA with a digit too many, which makes the output overshoot and recover late when the input returns into the range (row recover_fast), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a fall detector of the OTA that was given the rise detector's reference, so its slew boost runs at the working point and the pair takes an offset of over 100 mV to cancel it (row step_error), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
 
 ### CPU time
 
