@@ -2,7 +2,7 @@
 
 tsuba buffers the 5 V DAC of a microcontroller onto a pin loaded with 1 kohm to mid-supply in parallel with 200 pF. It is a unity-gain class-AB follower with an all-PMOS floating-current-mirror output stage, built on the SKY130 5 V devices. The fast mode wakes within 3 us for conversions at a high rate, and the low-power mode runs at a tenth of the current for slow ones. Powered down, it draws leakage only and leaves the pin to the load.
 
-Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. Unless a row names a make target, a figure comes from the CI run of `make test` on 56779af. The testbenches were shortened after that run, and doc/sweeps.md compares every figure of a changed testbench before and after at tt and slow_cold. The README's table of results comes from the later CI run on 9fa677d, where the low-power wake-up at slow_cold reads 24.91 us. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
+Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. Unless a row names a make target, a figure comes from the CI run of `make test` on 56779af. The testbenches were shortened after that run, and doc/sweeps.md compares every figure of a changed testbench before and after at tt and slow_cold. The README's table of results comes from the later CI run on 9fa677d, where the low-power wake-up at slow_cold reads 24.91 us. The second revision (the floor on mpu, the bounds on drive and the slew boosts, drawn and extracted on 75252be) changes the circuit under most rows. The section Large-signal behaviour and the README's table of results come from that commit. The other sections still give the first design's figures from the runs they name, and they have not been run again on the second revision. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
 
 ## Operating conditions
 
@@ -87,6 +87,31 @@ Both tables come from `make supply-table` before the changes at the crossed corn
 ## Mode changes
 
 A change from fast to low power with the output at VDD - 1 V, or back with the output at 1.75 V, moves the output by up to 361 mV at tt and takes 6.1 us to return within 1.5 mV (256 mV and 7.5 us at slow_cold, 442 mV and 5.1 us at fast_hot, CI run on 56779af). Testbench follow, extracted core, figures mode_step_mv and mode_settle_us. The part after the edge comes from drive moving to its low-power level, and it stands open in signoff/pending as mode_step.
+
+## Large-signal behaviour
+
+While the stage sinks, the amp holds mpu at a minimum current, so pu_gate stays a few hundred millivolts from where mpu sources and no node of the amp winds up. drive is bounded about 0.3 V above its working level by a current-sensing clamp and about 0.5 V below it by the floor follower. The OTA adds about 40 uA into drive, and passes a falling boost through slew_dn into pd_gate, once its pair is steered past 85 % of its tail, and the amp adds up to 45 uA (4.5 uA in low power) to its first stage's tail once its pair is steered past 0.75. None of these acts at the working point.
+
+The floor on mpu with the load sinking 1 mA at 1.75 V for 20 us (fast) or 200 us (low power), testbench core_floor (`make floor`, schematic). first stays within 6 mV of its level at mid-supply in every case.
+
+| Corner | Fast, mpu (uA) | Low power, mpu (uA) |
+|---|---|---|
+| tt | 194 | 15.9 |
+| slow_cold | 113 | 10.8 |
+| fast_hot | 321 | 23.2 |
+
+Full-range steps while enabled, each after a dwell of 20 us (fast) or 200 us (low power) at its starting end, testbench settle (extracted core, `signoff sim signoff/tsuba.toml settle` on 75252be). Slew is the rate from 10 % to 90 % of the output's own move, and settling is to 1.5 mV from the input's edge. The ramped step rises from 1.75 V to VDD - 1 V in 2 us and settles 2.2 us to 2.8 us after the ramp starts in fast mode.
+
+| Corner | Mode | Slew rising (V/us) | Slew falling (V/us) | Settling rising (us) | Settling falling (us) | Overshoot rising (mV) |
+|---|---|---|---|---|---|---|
+| tt | fast | 3.08 | 7.54 | 1.12 | 0.58 | 100.6 |
+| slow_cold | fast | 1.56 | 4.69 | 1.51 | 0.86 | 34.6 |
+| fast_hot | fast | 5.90 | 11.9 | 0.82 | 1.18 | 71.4 |
+| tt | low power | 0.147 | 0.382 | 20.0 | 8.29 | 158.5 |
+| slow_cold | low power | 0.081 | 0.243 | 27.5 | 11.4 | 9.2 |
+| fast_hot | low power | 0.288 | 0.563 | 14.1 | 6.87 | 468 |
+
+The rising output moves at the amp's own rate, the first stage's current into its Miller capacitor, so the specification's slew of 5 V/us and 1 V/us at slow_cold is missed and stands open in signoff/pending with the low-power settling, the overshoot and the small steps (doc/failures.md lists the attempts). After the input has sat at 0 V or at vdd for 20 us (200 us in low power), the output is back within 1.5 mV of the input in at most 2.1 us in fast mode and 33.5 us in low power (testbench recover, same run), and mirror falls at most 359 mV below out meanwhile.
 
 ## Wake-up
 
