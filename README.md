@@ -133,7 +133,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 
 ### CPU time
 
-CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The final CI run, on a clean clone of 9fa677d with an empty HOME, took 4073 CPU-seconds (68 minutes, 3995 s of user and 78 s of system time) and 692 s of wall time on eight cores, against 242 CPU-minutes of user time on e22351e. On two cores that is about 34 minutes.
+CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The CI run on 75252be, with the rows of the second revision, took 136 CPU-minutes (8109 s of user and 106 s of system time, 1632 s on eight cores), over that limit, and it stands open in signoff/pending as ci_time. The figures below were taken on 9fa677d, before those rows. The final CI run, on a clean clone of 9fa677d with an empty HOME, took 4073 CPU-seconds (68 minutes, 3995 s of user and 78 s of system time) and 692 s of wall time on eight cores, against 242 CPU-minutes of user time on e22351e. On two cores that is about 34 minutes.
 
 The table gives the CPU time of one ngspice run of each testbench on one thread. Before is e22351e at tt, each testbench run alone by `signoff sim signoff/tsuba.toml BENCH --corner tt -j 1`, seven at a time on eight cores. After is the `signoff run` of both configurations with `-j 8` on eight cores, so each run shared the machine with seven others, which makes a run up to 1.5 times longer than alone (thd takes 57 s alone and 89 s there). Runs counts the runs of one CI run, the planted faults left out. The model is one command bench per corner, whose decks run two at a time, and its times are the sums of its decks.
 
