@@ -444,7 +444,7 @@ Findings of the plan's review
      - The floor acts on first: a cascoded sense of one mpu unit against two sink units, whose deficit is
        mirrored eight times into first, so mpu keeps about 194 uA in fast mode and 16 uA in low power at
        tt while the stage sinks 1 mA and first stays within 6 mV of its working level.
-     - core_floor (benches/blocks/core.toml, schematic) prints imin_ua and first_v; rows step_settle_fast,
+     - core_floor (benches/blocks/core.toml, schematic) prints imin_ua and first_avg; rows step_settle_fast,
        step_settle_lp, recover_fast and recover_lp after dwells of 20 us and 200 us.
    * - 11
      - Where the load sinks Iq - I_min, only mpd drives out and the output pole sets the gain margin.

@@ -38,7 +38,7 @@ xmhighsw drive late highsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 * drive floor
 * drive cannot fall far below its working level, so the OTA cannot wind it down to its rail while out is still on its way up at wake-up
 * the follower's gate is lifted one PMOS threshold above limg, because its own threshold grows with its source voltage
-xmfloorsrc floorgate limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, as xmarmg
+xmfloorsrc floorgate limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, as xmarmgfast
 xmfloorshift vss limg floorgate floorgate sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, lifts the floor to about 0.5 V below the working drive
 xmdrivefloor vdd floorgate drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the OTA's full current one V_GS below floorgate
 xmofffloor floorgate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds floorgate at vdd while powered down, where its own well would pull it low

@@ -42,9 +42,7 @@ vstop window_stop 0 {tback}
 
 .tran {tstep} {tstop} 0 {10*tstep}
 .control
-set wr_singlescale
-set wr_vecnames
-save v(out) v(src) v(mid) i(vsink) i(vextra) v(xdut.xloops.xcore.xamp.fsense) v(xdut.xloops.xcore.xamp.fsensed) v(xdut.xloops.xcore.xamp.fdiode) v(xdut.xloops.xcore.xamp.first) v(xdut.pu_gate) v(quiet) v(quiet_end) v(window_start) v(window_stop)
+save v(out) v(mid) i(vsink) i(vextra) v(xdut.xloops.xcore.xamp.first) v(xdut.pu_gate) v(quiet) v(quiet_end) v(window_start) v(window_stop)
 run
 let quiet = v(quiet)[0]
 let quiet_end = v(quiet_end)[0]
@@ -57,10 +55,6 @@ meas tran first_avg avg v(xdut.xloops.xcore.xamp.first) from=$&window_start to=$
 meas tran first_mid avg v(xdut.xloops.xcore.xamp.first) from=$&quiet to=$&quiet_end
 meas tran pu_gate_avg avg v(xdut.pu_gate) from=$&window_start to=$&window_stop
 let imin_ua = mpu_avg*1e6
-let first_v = first_avg
-let first_mid_v = first_mid
-let pu_gate_v = pu_gate_avg
-print imin_ua first_v first_mid_v pu_gate_v
-wrdata floor.txt v(out) v(src) v(xdut.xloops.xcore.xamp.first) v(xdut.pu_gate) mpu v(xdut.xloops.xcore.xamp.fsense) v(xdut.xloops.xcore.xamp.fsensed) v(xdut.xloops.xcore.xamp.fdiode)
+print imin_ua
 .endc
 .end
