@@ -111,7 +111,7 @@ clean:
 # tsuba_core drawn from its script, into build/layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/tsuba_core.gds
+layout: build/layout/tsuba_core.gds build/layout/tsuba_core.spice
 
 # picture of the drawn core for the documents
 layout-png: layout
@@ -121,3 +121,8 @@ build/layout/tsuba_core.gds: layout/tsuba_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/tsuba_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the netlist that the rows simulate, extracted with parallel devices merged
+build/layout/tsuba_core.spice: build/layout/tsuba_core.gds layout/extract.tcl
+	cd build/layout && rm -f tsuba_core.spice && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@grep -q '^.subckt tsuba_core drive amp_out pu_gate out' $@ || { echo "error: $@ lacks the schematic's port order"; tail -20 build/layout/extract.log; exit 1; }

@@ -6,41 +6,38 @@ tsuba wake-up from power-down with the input below, at and above the output's st
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
+* the input level is set for each of the three runs below
+vsrc src 0 1.75
+rsrc src in 1k
 ven enp 0 pulse(0 {vdd} 1u 10n 10n 1 2)
+ren enp en 1k
 vfast fastp 0 {fast_mode*vdd}
+rfast fastp fast 1k
 
-* three buffers woken by the same edge, each with its own source and load
-vsrclow srclow 0 1.75
-rsrclow srclow inlow 1k
-renlow enp enlow 1k
-rfastlow fastp fastlow 1k
-xlow inlow outlow enlow fastlow vdd 0 tsuba
-rloadlow outlow mid 1k
-cloadlow outlow 0 200p
+xdut in out en fast vdd 0 tsuba
+rload out mid 1k
+cload out 0 200p
 
-vsrcmid srcmid 0 {vdd/2}
-rsrcmid srcmid inmid 1k
-renmid enp enmid 1k
-rfastmid fastp fastmid 1k
-xmid inmid outmid enmid fastmid vdd 0 tsuba
-rloadmid outmid mid 1k
-cloadmid outmid 0 200p
-
-vsrchigh srchigh 0 {vdd-1}
-rsrchigh srchigh inhigh 1k
-renhigh enp enhigh 1k
-rfasthigh fastp fasthigh 1k
-xhigh inhigh outhigh enhigh fasthigh vdd 0 tsuba
-rloadhigh outhigh mid 1k
-cloadhigh outhigh 0 200p
-
-* the step may grow to five print steps once the outputs have settled
+* the step may grow to five print steps once the output has settled
 .tran {tstep} {tstop} 0 {5*tstep}
 .control
+* one buffer woken three times, once for each input level, so each run takes its own time steps;
+* three buffers in one run took about five times as long as one
 set wr_singlescale
 set wr_vecnames
-save v(outlow) v(outmid) v(outhigh)
-run
-wrdata wake_way.txt v(outlow) v(outmid) v(outhigh)
+save v(out)
+let half = @vdd[dc]/2
+let top = @vdd[dc] - 1
+set levels = ( 1.75 "$&half" "$&top" )
+set names = ( low mid high )
+set k = 1
+foreach level $levels
+  alter vsrc dc = $level
+  run
+  set file = wake_way_{$names[$k]}.txt
+  wrdata $file v(out)
+  let next = $k + 1
+  set k = "$&next"
+end
 .endc
 .end

@@ -490,7 +490,8 @@ dict for {net levels} $spans {
     paint_box metal2 [expr {$sx - [u 0.14]}] [expr {$low - [u 0.16]}] [expr {$sx + [u 0.14]}] [expr {$high + [u 0.16]}]
     box values [expr {$sx - [u 0.14]}] $low [expr {$sx + [u 0.14]}] $low
     label $net c metal2
-    if {$net in $ports} {port make}
+    # ports numbered in the schematic's order, which the extracted netlist's subcircuit line keeps
+    if {$net in $ports} {port make [expr {[lsearch -exact $ports $net] + 1}]}
 }
 
 save tsuba_core

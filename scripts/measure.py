@@ -10,6 +10,17 @@ class MeasureError(Exception):
     """A figure that cannot be decided from the data."""
 
 
+class UnsettledError(MeasureError):
+    """A waveform still outside its band late in its window.
+
+    bound is the least settling time, from the start, that the waveform can have.
+    """
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -78,14 +89,14 @@ def settle_time(time, value, start, tolerance, final=None):
         return 0.0
     last = outside_after[-1]
     if last == len(time) - 1:
-        raise MeasureError("the waveform ends outside the band")
+        raise UnsettledError("the waveform ends outside the band", time[-1] - start)
 
     # interpolate the exit between the last outside sample and the next one
     bound = final + math.copysign(tolerance, value[last] - final)
     fraction = (bound - value[last]) / (value[last + 1] - value[last])
     exit_time = time[last] + fraction * (time[last + 1] - time[last])
     if exit_time > start + 0.8 * (time[-1] - start):
-        raise MeasureError("the waveform settles too late in the window to be judged")
+        raise UnsettledError("the waveform settles too late in the window to be judged", exit_time - start)
     return exit_time - start
 
 
@@ -181,21 +192,29 @@ def slew_rate(time, value, begin, end, from_level, to_level):
 
 
 def step_response(time, value, begin, end, from_level, tolerance, tail=0.05):
-    """Settling time from begin, overshoot past the final level, and that final level.
+    """Settling time from begin, overshoot past the final level, that final level, and the tail.
 
-    The final level is the mean of the last fraction tail of the interval. The
-    overshoot counts only moves past it in the direction of the step.
+    The final level is the mean of the last fraction tail of the interval, and the
+    tail is the span of the waveform over that fraction, as (lowest, highest). The
+    overshoot counts only moves past the final level in the direction of the step.
+    A waveform that has not settled gives the least settling time it can have, and
+    settled is False.
     """
     inside = window(time, begin, end)
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"too few samples between {begin:.4g} and {end:.4g}")
     span_time = time[inside]
     span = value[inside]
-    final = float(span[span_time >= end - tail * (end - begin)].mean())
-    settle = settle_time(span_time, span, begin, tolerance, final=final)
+    last = span[span_time >= end - tail * (end - begin)]
+    final = float(last.mean())
+    settled = True
+    try:
+        settle = settle_time(span_time, span, begin, tolerance, final=final)
+    except UnsettledError as error:
+        settle, settled = error.bound, False
     direction = 1.0 if final >= from_level else -1.0
     overshoot = max(float(np.max(direction * (span - final))), 0.0)
-    return settle, overshoot, final
+    return settle, overshoot, final, (float(last.min()), float(last.max())), settled
 
 
 def return_ratio_file(path):

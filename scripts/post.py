@@ -47,15 +47,19 @@ def steps(args):
             final = float(out[(time >= begin) & (time <= end)][-1])
             print(f"note: {where} ends {(final - after) * 1e3:.4g} mV from the input, outside the output range, not judged")
             continue
-        try:
-            settle, overshoot, final = measure.step_response(time, out, begin, end, before, args.tolerance)
-        except measure.MeasureError as error:
-            print(f"note: {where}: {error}")
+        settle, overshoot, final, (lowest, highest), settled = measure.step_response(
+            time, out, begin, end, before, args.tolerance)
+        if settled:
+            error = final - after
+            print(f"note: {where} settles in {settle * 1e6:.4g} us, overshoot {overshoot * 1e3:.4g} mV, "
+                  f"error at the end {error * 1e3:.4g} mV")
+        else:
+            # an output still moving or ringing at the end of its segment reads as settling no sooner
+            # than it was seen to, and with its furthest point from the input over the segment's tail
+            error = max(lowest - after, highest - after, key=abs)
+            print(f"note: {where} has not settled by the end of its segment: settling counted as at least "
+                  f"{settle * 1e6:.4g} us, error over the last part {error * 1e3:.4g} mV")
             unsettled.append(begin)
-            continue
-        error = final - after
-        print(f"note: {where} settles in {settle * 1e6:.4g} us, overshoot {overshoot * 1e3:.4g} mV, "
-              f"error at the end {error * 1e3:.4g} mV")
         settles.append(settle)
         size = abs(after - before)
         overshoots.append(100 * overshoot / size if args.percent else overshoot * 1e3)
@@ -64,21 +68,31 @@ def steps(args):
         # slew of the output between its own levels, for steps of a volt or more with a sharp input edge
         if args.slew and size >= 1.0 and moved - begin < 0.1e-6:
             start_level = float(np.interp(begin, time, out))
-            rate = measure.slew_rate(time, out, begin, end, start_level, final)
+            try:
+                rate = measure.slew_rate(time, out, begin, end, start_level, final)
+            except measure.MeasureError as error:
+                if settled:
+                    raise
+                print(f"note: {where}: no slew read, {error}")
+                continue
             print(f"note: {where} slews at {rate * 1e-6:.4g} V/us")
             slews.append(rate)
-    if unsettled:
-        raise measure.MeasureError(f"{len(unsettled)} steps cannot be judged")
     if not settles:
         raise measure.MeasureError("no step ends inside the output range")
+    if unsettled:
+        print(f"note: {len(unsettled)} steps had not settled, so settle_us is a lower bound and error_mv "
+              "the furthest point of their tails")
 
     print(f"settle_us = {max(settles) * 1e6:.4g}")
     print(f"{'overshoot_pct' if args.percent else 'overshoot_mv'} = {max(overshoots):.4g}")
     print(f"error_mv = {max(errors) * 1e3:.4g}")
     if args.slew:
-        if not slews:
+        if slews:
+            print(f"slew_vus = {min(slews) * 1e-6:.4g}")
+        elif unsettled:
+            print("note: no slew was read, so slew_vus is not printed")
+        else:
             raise measure.MeasureError("no step of a volt or more with a sharp edge")
-        print(f"slew_vus = {min(slews) * 1e-6:.4g}")
 
     window = time >= args.start
     rise = [measure.column(data, node)[window] - out[window] for node in args.well]
@@ -90,16 +104,16 @@ def steps(args):
 
 
 def wrong_way(args):
-    data = measure.read_wrdata(run_folder(args.file))
-    time = measure.column(data, "time")
     moves = []
     for direction in ("falling", "steady", "rising"):
-        for node in getattr(args, direction):
-            move = measure.excursion(time, measure.column(data, node), args.start, direction)
-            print(f"note: {node} ({direction}) moves {move * 1e3:.4g} mV the wrong way")
+        for path in getattr(args, direction):
+            data = measure.read_wrdata(run_folder(path))
+            value = measure.column(data, args.node)
+            move = measure.excursion(measure.column(data, "time"), value, args.start, direction)
+            print(f"note: {args.node} of {path} ({direction}) moves {move * 1e3:.4g} mV the wrong way")
             moves.append(move)
     if not moves:
-        raise measure.MeasureError("no waveform named")
+        raise measure.MeasureError("no waveform file named")
     print(f"excursion_mv = {max(moves) * 1e3:.4g}")
 
 
@@ -172,12 +186,12 @@ def main(argv=None):
     stepped.add_argument("--drop", nargs="*", default=[], help="nodes whose largest fall below out is printed")
     stepped.set_defaults(handler=steps)
 
-    away = commands.add_parser("excursion", help="largest wrong-way move of the outputs after the enable edge")
-    away.add_argument("file")
+    away = commands.add_parser("excursion", help="largest wrong-way move of the output after the enable edge, one file a run")
     away.add_argument("--start", type=float, required=True, help="enable edge, s")
-    away.add_argument("--falling", nargs="*", default=[], help="outputs that must end below their start level")
-    away.add_argument("--steady", nargs="*", default=[], help="outputs that must end at their start level")
-    away.add_argument("--rising", nargs="*", default=[], help="outputs that must end above their start level")
+    away.add_argument("--node", default="v(out)", help="the output's column in each file")
+    away.add_argument("--falling", nargs="*", default=[], help="runs whose output must end below its start level")
+    away.add_argument("--steady", nargs="*", default=[], help="runs whose output must end at its start level")
+    away.add_argument("--rising", nargs="*", default=[], help="runs whose output must end above its start level")
     away.set_defaults(handler=wrong_way)
 
     margins = commands.add_parser("loop", help="margins from Tian probe data, one file per level")

@@ -371,44 +371,55 @@ def test_excursion_start_outside_fails():
         measure.excursion(time, value, 7e-6, "falling")
 
 
-def wake_way_file(path, low_bump, mid_bump, high_dip):
+def wake_way_files(folder, low_bump, mid_bump, high_dip):
     time, low = wake(1.75, [(1.3e-6, low_bump)])
     mid = wake(2.5, [(1.3e-6, mid_bump)])[1]
     high = wake(4.0, [(1.3e-6, -high_dip)])[1]
-    write_wrdata(path, {"time": time, "v(outlow)": low, "v(outmid)": mid, "v(outhigh)": high})
+    for name, value in (("low", low), ("mid", mid), ("high", high)):
+        write_wrdata(folder / f"wake_way_{name}.txt", {"time": time, "v(out)": value})
 
 
-WAKE_WAY = ["excursion", "wake_way.txt", "--start", "1e-6", "--falling", "v(outlow)", "--steady", "v(outmid)",
-            "--rising", "v(outhigh)"]
+WAKE_WAY = ["excursion", "--start", "1e-6", "--falling", "wake_way_low.txt", "--steady", "wake_way_mid.txt",
+            "--rising", "wake_way_high.txt"]
 
 
 @pytest.mark.parametrize("mid, high, worst", [(0.12, 0.03, 120), (0.03, 0.09, 90)])
 def test_post_excursion_takes_worst(tmp_path, monkeypatch, capsys, mid, high, worst):
-    wake_way_file(tmp_path / "wake_way.txt", 0.0, mid, high)
+    wake_way_files(tmp_path, 0.0, mid, high)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(WAKE_WAY) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(lines["excursion_mv"]) == pytest.approx(worst, rel=0.08)
 
 
-def test_post_excursion_missing_vector_fails(tmp_path, monkeypatch):
-    time, low = wake(1.75, [])
-    write_wrdata(tmp_path / "wake_way.txt", {"time": time, "v(outlow)": low})
+def test_post_excursion_files_keep_their_direction(tmp_path, monkeypatch):
+    # the rising run named as falling ends above its start, which must fail rather than read zero
+    wake_way_files(tmp_path, 0.0, 0.0, 0.05)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["excursion", "--start", "1e-6", "--falling", "wake_way_high.txt"]) == 1
+
+
+def test_post_excursion_missing_file_or_vector_fails(tmp_path, monkeypatch):
+    wake_way_files(tmp_path, 0.0, 0.0, 0.0)
+    (tmp_path / "wake_way_mid.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(WAKE_WAY) == 1
+    time, low = wake(1.75, [])
+    write_wrdata(tmp_path / "wake_way_mid.txt", {"time": time, "v(outmid)": low})
     assert post.main(WAKE_WAY) == 1
 
 
 def test_post_excursion_garbled_fails(tmp_path, monkeypatch):
-    (tmp_path / "wake_way.txt").write_text("time v(outlow) v(outmid) v(outhigh)\n0 2.5 2.5 2.5\n1e-6 2.5 x 2.5\n")
+    wake_way_files(tmp_path, 0.0, 0.0, 0.0)
+    (tmp_path / "wake_way_mid.txt").write_text("time v(out)\n0 2.5\n1e-6 x\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(WAKE_WAY) == 1
-    assert post.main(["excursion", "absent.txt", "--start", "1e-6", "--falling", "v(outlow)"]) == 1
 
 
-def test_post_excursion_needs_a_node(tmp_path, monkeypatch):
-    wake_way_file(tmp_path / "wake_way.txt", 0.0, 0.0, 0.0)
+def test_post_excursion_needs_a_file(tmp_path, monkeypatch):
+    wake_way_files(tmp_path, 0.0, 0.0, 0.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["excursion", "wake_way.txt", "--start", "1e-6"]) == 1
+    assert post.main(["excursion", "--start", "1e-6"]) == 1
 
 
 # noise spectra
@@ -605,7 +616,9 @@ def overshooting_step(before, after, overshoot, begin=10e-6, stop=30e-6):
 @pytest.mark.parametrize("before,after", [(1.75, 4.0), (4.0, 1.75)])
 def test_step_overshoot_follows_direction(before, after):
     time, value = overshooting_step(before, after, 0.1)
-    settle, overshoot, final = measure.step_response(time, value, 10e-6, 30e-6, before, 1.5e-3)
+    settle, overshoot, final, tail, settled = measure.step_response(time, value, 10e-6, 30e-6, before, 1.5e-3)
+    assert settled
+    assert tail == (pytest.approx(after, abs=1e-6), pytest.approx(after, abs=1e-6))
     assert final == pytest.approx(after, abs=1e-6)
     assert overshoot == pytest.approx(0.225, rel=0.01)
     assert settle == pytest.approx(1e-6 + 0.5e-6 * math.log(0.225 / 1.5e-3), rel=0.01)
@@ -614,8 +627,19 @@ def test_step_overshoot_follows_direction(before, after):
 def test_step_undershoot_is_no_overshoot():
     time, source = staircase([1.75, 4.0], [10e-6], 30e-6)
     value = np.where(time > 10e-6, 4.0 - 2.25 * np.exp(-np.clip(time - 10e-6, 0, None) / 0.5e-6), 1.75)
-    _, overshoot, _ = measure.step_response(time, value, 10e-6, 30e-6, 1.75, 1.5e-3)
+    _, overshoot, _, _, _ = measure.step_response(time, value, 10e-6, 30e-6, 1.75, 1.5e-3)
     assert overshoot == 0.0
+
+
+def test_step_ringing_reads_its_bound_and_tail():
+    # a step onto 4.0 V that rings by +-0.1 V at 1 MHz to the end of its window
+    time = np.linspace(0, 30e-6, 60001)
+    value = np.where(time < 10e-6, 1.75, 4.0 + 0.1 * np.sin(2 * np.pi * 1e6 * (time - 10e-6)))
+    settle, _, final, (lowest, highest), settled = measure.step_response(time, value, 10e-6, 30e-6, 1.75, 1.5e-3)
+    assert not settled
+    assert settle >= 0.8 * 20e-6
+    assert final == pytest.approx(4.0, abs=5e-3)
+    assert (lowest, highest) == (pytest.approx(3.9, abs=1e-3), pytest.approx(4.1, abs=1e-3))
 
 
 def test_slew_of_a_ramp():
@@ -685,9 +709,30 @@ def test_post_steps_slew_percent_and_unsettled(tmp_path, monkeypatch, capsys):
     assert post.main(["steps", "steps.txt", "--start", "1e-6", "--percent"]) == 0
     assert measure.printed_value(capsys.readouterr().out, "overshoot_pct") == pytest.approx(0.0, abs=0.1)
 
-    # an output still moving at the end cannot be judged
+    # an output still moving at the end reads as settling no sooner than the end of its segment,
+    # with its furthest point from the input over the segment's tail
     write_steps(tmp_path / "steps.txt", time, lagged(time, source, 8e-6), source)
-    assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 1
+    assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert "lower bound" in printed
+    assert measure.printed_value(printed, "settle_us") == pytest.approx(20.0, rel=0.01)
+    expected = 300 * math.exp(-19e-6 / 8e-6)
+    assert measure.printed_value(printed, "error_mv") == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("ringing_first", [True, False])
+def test_post_steps_ringing_step_sets_the_error(tmp_path, monkeypatch, capsys, ringing_first):
+    # one step settles cleanly and the other rings by 50 mV to the end; the ringing one sets both figures
+    time, source = staircase([1.75, 4.0, 1.75], [10e-6, 40e-6], 70e-6)
+    out = lagged(time, source, 0.3e-6)
+    ringing = (time > 40e-6) if ringing_first is False else ((time > 10e-6) & (time < 40e-6))
+    out = out + np.where(ringing, 0.05 * np.sin(2 * np.pi * 1e6 * time), 0.0)
+    write_steps(tmp_path / "steps.txt", time, out, source)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6", "--slew"]) == 0
+    printed = capsys.readouterr().out
+    assert measure.printed_value(printed, "error_mv") == pytest.approx(50, rel=0.05)
+    assert measure.printed_value(printed, "settle_us") >= 0.8 * 30
 
 
 def test_post_steps_missing_source_fails(tmp_path, monkeypatch):
