@@ -122,7 +122,8 @@ build/layout/tsuba_core.gds: layout/tsuba_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/tsuba_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-# the netlist that the rows simulate, extracted with parallel devices merged
-build/layout/tsuba_core.spice: build/layout/tsuba_core.gds layout/extract.tcl
-	cd build/layout && rm -f tsuba_core.spice && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
-	@grep -q '^.subckt tsuba_core drive amp_out pu_gate out' $@ || { echo "error: $@ lacks the schematic's port order"; tail -20 build/layout/extract.log; exit 1; }
+# the netlist that the rows simulate, extracted and with its parallel units merged
+build/layout/tsuba_core.spice: build/layout/tsuba_core.gds layout/extract.tcl scripts/merge_devices.py
+	cd build/layout && rm -f tsuba_core_units.spice tsuba_core.spice && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/extract.tcl > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@grep -q '^.subckt tsuba_core drive amp_out pu_gate out' build/layout/tsuba_core_units.spice || { echo "error: the extracted core lacks the schematic's port order"; tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) scripts/merge_devices.py build/layout/tsuba_core_units.spice $@

@@ -1,11 +1,14 @@
-# Extracts the drawn core for simulation: capacitance to every net, no wire resistance, and
-# parallel devices of one size merged into one instance with m, as Magic's ext2spice merges them.
-# The rows of signoff/tsuba.toml simulate this netlist; signoff matches it against the schematic.
+# capacitance on every net and no wire resistance; every unit stays its own device, and
+# scripts/merge_devices.py merges the parallel ones afterwards
 crashbackups stop
 drc off
 load tsuba_core
+cellname rename tsuba_core tsuba_core_drawn
+
+# flattened first, so units that share a diffusion count it once, as in one piece of silicon
+flatten tsuba_core
+load tsuba_core
 select top cell
-expand
 extract do local
 extract no resistance
 extract do aliases
@@ -14,6 +17,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge conservative
-ext2spice -o tsuba_core.spice
+ext2spice -o tsuba_core_units.spice
 quit -noprompt
