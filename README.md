@@ -111,9 +111,9 @@ The fast-mode wake-up at the typical corner (`make wake`, extracted core):
 | benches/ | ngspice testbenches of the whole buffer, one a figure group |
 | benches/blocks/ | testbenches of tsuba_bias, tsuba_ota and tsuba_amp alone, and of the floor on mpu in the whole buffer on its schematic (core.toml), with their own configurations |
 | benches/crossed/ | the crossed corners and the configurations that run the block and buffer testbenches at them |
-| layout/ | the Magic script that draws tsuba_core from the PDK's device generators |
+| layout/ | the Magic scripts that draw tsuba_core from the PDK's device generators and extract it |
 | model/ | the model of errors and noise (tsuba_model.py) and its testbench, which simulates the blocks, computes the figures and runs the transistor wake-up (characterise.py) |
-| scripts/ | settling, loop-margin, distortion and noise measurements read from the testbench data, and the plots |
+| scripts/ | settling, loop-margin, distortion and noise measurements read from the testbench data, the merge of the extracted netlist, and the plots |
 | signoff/ | the sign-off configuration, the locked limits and the list of open rows |
 | doc/ | the datasheet, the design review, the failure log, the recorded sweeps and the plots |
 
@@ -127,9 +127,11 @@ mpd and mmir share one n-well tied to out with the other PMOS whose body is out.
 
 signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's full rules, LVS, and core_stable, the inner-loop phase margin of the extracted core alone (benches/core_loop.sp). signoff/tsuba.toml gives tsuba_core its layout, so every row of the whole buffer runs on the extraction. `make layout-png` redraws the picture.
 
+The netlist that the rows simulate is build/layout/tsuba_core.spice, which `make layout` also writes. layout/extract.tcl flattens the core and extracts it with Magic, capacitance only, and scripts/merge_devices.py merges the parallel units of one size into one instance with m. Each net keeps its junction areas and wiring capacitance, so the rows read as on signoff's own extraction, and ngspice reads 153 instances instead of 681, which makes each run of the whole buffer three to four times faster. signoff matches this netlist against the schematic before it simulates it.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a fall detector of the OTA that was given the rise detector's reference, so its slew boost runs at the working point and the pair takes an offset of over 100 mV to cancel it (row step_error), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a fall detector of the OTA that was given the rise detector's reference, so its slew boost runs at the working point and the fast-mode loop rings after every step (row step_settle_fast_top_supply), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
 
 ### CPU time
 

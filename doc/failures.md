@@ -276,7 +276,22 @@ The floor copy was kept at one, and later removed for the wake-up on the extract
 
 **The rising copy of the drive floor made the extracted wake-up overshoot.** With the floor's current copied once into pd_gate, the fast wake-up on the extracted core overshot by 410 mV at tt and 462 mV at fast_hot and settled at 1.355 us and 0.919 us, and the model, whose phases carry no such overshoot, read 26.2 % and 26.8 % short of the transistors (row model_wake, limit 15 %). The copy was removed. The wake-up then overshoots by 79 mV at tt and 85 mV at fast_hot, settles at 1.11 us and 0.75 us, and the model reads -12.2 %, +1.0 % and -13.1 % at tt, slow_cold and fast_hot (signoff sim of wake and model, extracted). The rising slew of the full-range step falls from 3.9 V/us to 3.1 V/us at tt, and it stays in signoff/pending.
 
-**The first planted fault in the boost was no longer caught.** A falling boost of 250 units instead of 25 made recover_fast read 3.75 us at tt while the stage still copied the floor's current. Without the copy it reads 1.68 us, 2.68 us and 1.60 us at the three corners, with overshoots above 0.8 V that no row limits. The planted fault is now a fall detector given the rise detector's reference, which row step_error catches with errors of 138 mV to 145 mV in low power and steps that cannot be judged in fast mode.
+**The first planted fault in the boost was no longer caught.** A falling boost of 250 units instead of 25 made recover_fast read 3.75 us at tt while the stage still copied the floor's current. Without the copy it reads 1.68 us, 2.68 us and 1.60 us at the three corners, with overshoots above 0.8 V that no row limits. The planted fault is now a fall detector given the rise detector's reference, which row step_error catches with errors of 138 mV to 145 mV in low power and steps that cannot be judged in fast mode. In the CI run on 75252be four of its six runs gave no value, because in fast mode the loop rang by 120 mV to 200 mV to the end of each step, so signoff did not count the fault as caught (see below).
+
+### CI time and the planted fault
+
+**CI took 136 CPU-minutes with the rows of the second revision.** The CI run on 75252be took 136 CPU-minutes on eight cores and 164 on the CI machine, against 120. The extracted core listed every drawn unit as its own device, 681 transistors and capacitors, and ngspice spent about 14 s reading them at the start of every run and about 30 ms on each time step. Four cuts were tried first, each on a run folder of the CI run at tt, one thread:
+
+| Attempt | Effect | Kept |
+|---|---|---|
+| `.options klu` | recover 5 % faster; loop_outer ran over 5 minutes against 172 s | no |
+| largest step 1 us instead of 200 ns in the low-power recover | 50 s against 97 s, but the overshoot read 84 mV against 153 mV | no |
+| loop levels set by altering the input source instead of a reset, which parses the deck again | 39 s against 172 s, but gmin stepping then landed in a state with mpu off (imin 0) and the return ratio below one | no |
+| the same with a ramped-supply transient for every level | slower than the reset | no |
+
+`make layout` now extracts the flattened core with Magic, as signoff does, and scripts/merge_devices.py merges parallel units of one size into one instance with m, keeping each net's junction areas, which gives 153 instances with the same wiring capacitance (17.99 pF). Magic's own merge was tried first and put the summed areas of mirrored units on the wrong net (pd_gate carried 139 um2 of junction against 63 um2), so stable_outer_gain read 9.94 dB at fast_hot. With the script every row reads as on signoff's own extraction within the last printed digit (stable_outer_gain 10.12 dB, ugb_fast 2.023 MHz, model_wake -12.92 %), and the settle run at tt in fast mode takes 12 s against 43 s. wake_way now wakes one buffer three times instead of three buffers once, which took five times as long as one. Both configurations then took 53 CPU-minutes (`signoff run` of both configurations on ab9ba4b, six at a time on eight cores).
+
+**The planted fault could not be judged.** With the fall detector given the rise detector's reference, the fast-mode loop rings to the end of each step, and the testbench settle exited with an error instead of a value. A step that has not settled by the end of its segment now reads as settling in at least the time it was watched, with its furthest point from the input over the segment's tail as its error, so the figure fails its row instead of giving none. The fault is aimed at step_settle_fast_top_supply, one settle run at slow_cold with 5.5 V, which reads at least 23 us against 3 us.
 
 ## Model
 
