@@ -63,7 +63,9 @@ set devices {
     mhighsink  nfet 2    3   1  1 3 {high ibias_ref vss vss}
     mhighnd    nfet 1    1   1  1 3 {highn highn vss vss}
     mhighbleed nfet 2    4   1  1 3 {highn ibias_ref vss vss}
-    mhighclamp nfet 10   1   2  1 3 {highsw highn vss vss}
+    mhighclamp nfet 3    1   2  1 3 {highsw highn vss vss}
+    mhighclamplow nfet 7 1   2  1 3 {highsw highn clamplow vss}
+    mhighclamplowsw nfet 4 0.5 1 1 3 {clamplow fast_b vss vss}
     mslewdnd   nfet 2    1   1  1 3 {slew_dn slew_dn vss vss}
     mslewdndlow nfet 2   1   3  1 3 {slew_dn slew_dn dnlow vss}
     mslewdnlowsw nfet 10 0.5 1  1 3 {dnlow fast_b vss vss}

@@ -191,6 +191,14 @@ def slew_rate(time, value, begin, end, from_level, to_level):
     return abs(high - low) / (t90 - t10)
 
 
+def peak_to_peak(time, value, begin, end):
+    """Span of a waveform between begin and end."""
+    inside = window(time, begin, end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"too few samples between {begin:.4g} and {end:.4g}")
+    return float(np.ptp(value[inside]))
+
+
 def step_response(time, value, begin, end, from_level, tolerance, tail=0.05):
     """Settling time from begin, overshoot past the final level, that final level, and the tail.
 

@@ -40,12 +40,17 @@ def steps(args):
     source = measure.column(data, "v(src)")
     top = float(measure.column(data, "v(vdd)")[-1]) - args.top_margin
 
-    settles, overshoots, errors, slews, unsettled = [], [], [], [], []
+    settles, overshoots, errors, slews, unsettled, ripples = [], [], [], [], [], []
     for begin, moved, end, before, after in measure.input_segments(time, source, args.start):
         where = f"{before:.4g} V to {after:.4g} V at {begin * 1e6:.4g} us"
         if not args.bottom - 1e-3 <= after <= top + 1e-3:
             final = float(out[(time >= begin) & (time <= end)][-1])
             print(f"note: {where} ends {(final - after) * 1e3:.4g} mV from the input, outside the output range, not judged")
+            if args.ripple:
+                # the last quarter of the segment, long after the output reached its limit
+                ripple = measure.peak_to_peak(time, out, end - 0.25 * (end - begin), end)
+                print(f"note: {where} holds the output within {ripple * 1e3:.4g} mV peak to peak at the end")
+                ripples.append(ripple)
             continue
         settle, overshoot, final, (lowest, highest), settled = measure.step_response(
             time, out, begin, end, before, args.tolerance)
@@ -93,6 +98,11 @@ def steps(args):
             print("note: no slew was read, so slew_vus is not printed")
         else:
             raise measure.MeasureError("no step of a volt or more with a sharp edge")
+
+    if args.ripple:
+        if not ripples:
+            raise measure.MeasureError("no input segment lies outside the output range")
+        print(f"ripple_mv = {max(ripples) * 1e3:.4g}")
 
     window = time >= args.start
     rise = [measure.column(data, node)[window] - out[window] for node in args.well]
@@ -184,6 +194,8 @@ def main(argv=None):
     stepped.add_argument("--slew", action="store_true", help="print the slowest 10 to 90 % slew of the full steps")
     stepped.add_argument("--well", nargs="*", default=[], help="nodes held below out + 0.3 V")
     stepped.add_argument("--drop", nargs="*", default=[], help="nodes whose largest fall below out is printed")
+    stepped.add_argument("--ripple", action="store_true",
+                         help="print the largest peak-to-peak of v(out) at the end of the segments outside the range")
     stepped.set_defaults(handler=steps)
 
     away = commands.add_parser("excursion", help="largest wrong-way move of the output after the enable edge, one file a run")

@@ -31,7 +31,11 @@ xmhighcopy highn high vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=4 ad=0.29 a
 xmhighnd highn highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the clamp
 * the bleed holds the clamp gate at vss against the leakage of xmhighcopy until the deficit reaches 0.03 of the reference
 xmhighbleed highn ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of the reference
-xmhighclamp highsw highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twenty xmhighnd units, beats the OTA's full current at a third of the deficit
+* with twenty units in fast mode the bound's own loop rang near 16 MHz while the input sat below the range,
+* where mpd holds out and drive is only xrzero above 4 MHz; fast mode keeps six, low power adds fourteen
+xmhighclamp highsw highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ six xmhighnd units, hold the OTA's current at the lower output limit in fast mode
+xmhighclamplow highsw highn clamplow vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fourteen more, since the bound's currents fall tenfold in low power and the OTA's only 2.5 times
+xmhighclamplowsw clamplow fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xmhighsw size, on in low power only
 * the preset leaves the pair below the threshold, so the clamp waits for late rather than rel
 xmhighsw drive late highsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off until late and while powered down
 

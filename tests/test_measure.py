@@ -753,3 +753,27 @@ def test_post_steps_drop_takes_deepest(tmp_path, monkeypatch, capsys, deep_first
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["steps", "steps.txt", "--start", "1e-6", "--drop", "v(mirror)"]) == 0
     assert measure.printed_value(capsys.readouterr().out, "drop_mv") == pytest.approx(300, rel=1e-6)
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_post_steps_ripple_outside_range_takes_largest(tmp_path, monkeypatch, capsys, larger_first):
+    # the input sits at 0 V and then at vdd; out rests at its limits with 12 mV and 4 mV of 16 MHz ripple
+    time, source = staircase([1.75, 0.0, 1.75, 5.0, 4.0], [10e-6, 30e-6, 40e-6, 60e-6], 70e-6, points=140001)
+    out = lagged(time, np.clip(source, 1.2, 4.5), 0.3e-6)
+    low_ripple, high_ripple = (0.012, 0.004) if larger_first else (0.004, 0.012)
+    ringing = np.sin(2 * np.pi * 16e6 * time) / 2
+    out = out + np.where((time > 12e-6) & (time < 30e-6), low_ripple * ringing, 0.0)
+    out = out + np.where((time > 42e-6) & (time < 60e-6), high_ripple * ringing, 0.0)
+    write_steps(tmp_path / "steps.txt", time, out, source)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6", "--ripple"]) == 0
+    assert measure.printed_value(capsys.readouterr().out, "ripple_mv") == pytest.approx(12, rel=0.03)
+
+
+def test_post_steps_ripple_needs_a_segment_outside_range(tmp_path, monkeypatch, capsys):
+    time, source = staircase([1.75, 4.0], [10e-6], 40e-6)
+    write_steps(tmp_path / "steps.txt", time, lagged(time, source, 0.5e-6), source)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["steps", "steps.txt", "--start", "1e-6"]) == 0
+    assert "ripple_mv" not in capsys.readouterr().out
+    assert post.main(["steps", "steps.txt", "--start", "1e-6", "--ripple"]) == 1
