@@ -7,7 +7,7 @@ NOISE_RUN := build/signoff/tsuba.sim.noise/spec/noise
 PSRR_RUN := build/signoff/tsuba.sim.psrr/spec/psrr
 CROSSED := $(shell awk '/^name/ {gsub(/name = |"/, ""); printf "%s%s", sep, $$0; sep = ","}' benches/crossed/corners.toml)
 
-.PHONY: deps wake loop model noise floor test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch overload supply-table crossed clean layout layout-png
+.PHONY: deps wake loop model noise floor test unit signoff pending blocks sweeps crosscheck offset300 wake-mismatch recover-mismatch overload supply-table crossed clean layout layout-png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -68,7 +68,7 @@ blocks:
 	done
 
 # longer runs, recorded in doc/sweeps.md
-sweeps: crosscheck offset300 wake-mismatch overload supply-table crossed
+sweeps: crosscheck offset300 wake-mismatch recover-mismatch overload supply-table crossed
 
 crosscheck: layout
 	$(SIGNOFF) sim signoff/tsuba.toml step --corner tt --at fast_mode=0,1
@@ -80,6 +80,10 @@ offset300: deps layout
 # fast mode only: signoff sim judges every row of a bench at the mode that --at forces
 wake-mismatch: layout
 	$(SIGNOFF) sim signoff/tsuba.toml wake wake_low --corner tt --samples 20
+
+# the drive bound's hold with the input at 0 V, where the clamp has the least to spare
+recover-mismatch: layout
+	$(SIGNOFF) sim signoff/tsuba.toml recover --corner slow_cold --samples 10 --at fast_mode=1 --at vdd=4.5,5.5 -j 4
 
 overload: layout
 	$(SIGNOFF) sim signoff/tsuba.toml overload --corner tt,slow_cold,fast_hot --at fast_mode=0,1
