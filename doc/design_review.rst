@@ -692,3 +692,77 @@ Reading of the built circuit
      - minor
      - None needed now. Later fixes must take current from an existing branch.
      - supply (row idd_fast).
+
+Split clamp of the drive bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the input below the output range the bound's own loop rang in fast mode, near 16 MHz on the extracted
+core at tt (drive 171 mV and out 12.7 mV peak to peak), and on the schematic too. mpd holds out in that
+state, so above the zero of xrzero and xcouter at 4.2 MHz drive is only 9.5 kohm with about 0.33 pF, and a
+loop break at the gate of xmsensehigh gave 23 dB of gain there with poles near 6 MHz (high) and 8 MHz
+(highn) and -3 degrees of margin. The fix splits the clamp: six units in fast mode and fourteen more
+switched in by fast_b in low power, where the bound's currents fall tenfold and the OTA's only 2.5 times.
+It was reviewed by reading before it was built, with short runs on the extracted core where a figure had
+to be confirmed. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The split's fast-mode loop has 52, 84 and 44.5 degrees at tt, slow_cold and fast_hot (loop break,
+       input at 0 V); seven or eight units give less.
+     - minor
+     - Six units kept. The loop acts only out of range, and no ringing remains in any transient.
+     - recover, row recover_ripple (new) at every corner in both modes.
+   * - 2
+     - A mode change while the bound clamps: from low power to fast the six units start at the low-power
+       bias, and drive runs up to 0.87 V above its bound at slow_cold for 0.7 us. out does not move.
+     - minor
+     - None. A change from fast to low power with the input at 0 V lifts out by 0.33 V in the first
+       design as well, which is the open mode step.
+     - follow (mode_step, pending).
+   * - 3
+     - clamplow floats at 0.4 V to 0.7 V while fast and dumps at most 85 fC when the switch closes, about
+       3 fC of it into drive.
+     - minor
+     - None needed, under 1 mV on drive.
+     - recover in low power.
+   * - 4
+     - Six units hold the OTA's current at the lower output limit with about 1.3 times to spare at
+       slow_cold, and xmhighd and xmhighnd are single small devices.
+     - serious
+     - Open. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.24 V while the input
+       sat at 0 V, and the return to VDD - 1 V settled in 3.04 us against 2.41 us with twenty units.
+       More holding current raises the loop gain in proportion, and larger devices lower the internal
+       poles, so no change of sizes met both (doc/failures.md). The high, highn and highsw tracks lie side
+       by side, and their 45 fF of coupling sets the pole at high.
+     - ``make recover-mismatch`` (doc/sweeps.md); signoff/pending recover_mismatch.
+   * - 5
+     - On the return from vdd to VDD - 1 V the six units saturate, so out dips 303 mV below its level at
+       tt in fast mode (217 mV with twenty), 277 mV at slow_cold and 353 mV at fast_hot.
+     - minor
+     - Recorded in the datasheet. No row limits it, and the well rule holds (mirror at most 82 mV above
+       out).
+     - recover, fast mode, every corner.
+   * - 6
+     - The bound is off at the working point, and the clamp's total width is unchanged.
+     - minor
+     - Every row was run again on the new extraction.
+     - ``signoff run`` of both configurations.
+   * - 7
+     - A follower ceiling like the drive floor, or cutting the OTA's fall boost while the bound clamps,
+       would hold more without the loop gain.
+     - minor
+     - Not built. The ceiling leaks into drive at the working point and the cut needs a new port.
+     - None yet.
+   * - 8
+     - Layout: the two new devices join row 3 beside the clamp, clamplow gets a track and a spine.
+     - minor
+     - Drawn.
+     - tsuba_core: DRC, LVS.

@@ -168,4 +168,4 @@ make wake
 make test
 ```
 
-`make layout` draws the core, and `make loop` plots the outer-loop return ratio at the typical corner. `make model` runs the model at every corner and plots its THD over the corners, and `make noise` plots the output noise and the supply rejection at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, overload at every corner, the 10 mV step cross-check of the loop margins, and the supply current of each block and at every corner (`make supply-table`), which the datasheet gives. `make crossed` runs the shortest testbench of each block at eight crossings of process, supply, temperature and passives that the locked corners do not pair (benches/crossed/corners.toml), and doc/sweeps.md keeps its results, misses included. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.
+`make layout` draws the core, and `make loop` plots the outer-loop return ratio at the typical corner. `make model` runs the model at every corner and plots its THD over the corners, and `make noise` plots the output noise and the supply rejection at the typical corner. `make blocks` runs every block testbench at the typical corner. `make sweeps` runs the longer records kept in doc/sweeps.md: 300 offset samples, wake-up with mismatch, the drive bound's hold with mismatch at slow_cold (`make recover-mismatch`), overload at every corner, the 10 mV step cross-check of the loop margins, and the supply current of each block and at every corner (`make supply-table`), which the datasheet gives. `make crossed` runs the shortest testbench of each block at eight crossings of process, supply, temperature and passives that the locked corners do not pair (benches/crossed/corners.toml), and doc/sweeps.md keeps its results, misses included. A single testbench of the whole buffer runs with `signoff sim signoff/tsuba.toml BENCH --corner tt`.

@@ -278,6 +278,31 @@ The floor copy was kept at one, and later removed for the wake-up on the extract
 
 **The first planted fault in the boost was no longer caught.** A falling boost of 250 units instead of 25 made recover_fast read 3.75 us at tt while the stage still copied the floor's current. Without the copy it reads 1.68 us, 2.68 us and 1.60 us at the three corners, with overshoots above 0.8 V that no row limits. The planted fault is now a fall detector given the rise detector's reference, which row step_error catches with errors of 138 mV to 145 mV in low power and steps that cannot be judged in fast mode. In the CI run on 75252be four of its six runs gave no value, because in fast mode the loop rang by 120 mV to 200 mV to the end of each step, so signoff did not count the fault as caught (see below).
 
+### Input outside the range
+
+**The drive bound rang while the input sat below the output range.** In fast mode, with the input at 0 V, drive swung 171 mV and out 12.7 mV peak to peak near 16 MHz at tt on the extracted core (5.3 mV at slow_cold, 9.3 mV at fast_hot), and the schematic rang at 49 MHz. It was found from the time steps of the recover runs, which were three times as dense while the input sat at 0 V. mpd holds out there, so above the zero of xrzero and xcouter at 4.2 MHz drive is only 9.5 kohm with about 0.33 pF, and the bound's loop kept 23 dB of gain past its internal poles near 6 MHz (high) and 8 MHz (highn). The attempts, each a loop break at the gate of xmsensehigh on the extraction at tt in fast mode unless stated:
+
+| Attempt | Effect | Kept |
+|---|---|---|
+| five or four clamp units instead of twenty | 66 or 83 degrees, but in low power drive ran to 4.94 V, since the bound's currents fall tenfold with the mode and the OTA's only 2.5 times | no |
+| more copies into a larger diode (8 into 2, 12 into 3, 16 into 4) | 5, 14 and 22 degrees, the gain unchanged and the poles moved against each other | no |
+| 2 pF from highn to drive | 46 degrees, and it hangs on drive at the working point through the bleed | no |
+| 1 pF to 10 pF from high to vdd or highn to vss | worse in both modes, a second low pole beside drive's | no |
+| six units in fast mode, fourteen more switched in by fast_b in low power | 52, 84 and 44.5 degrees at tt, slow_cold and fast_hot in fast mode, out flat at every corner | yes |
+
+The split holds the OTA's current at the lower output limit with only about 1.3 times to spare at slow_cold. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.24 V while the input sat at 0 V, and the return to VDD - 1 V settled in 3.04 us, against 2.41 us with twenty units (`make recover-mismatch`). Changes of size were tried against it, each a loop break at the three corners in both modes:
+
+| Attempt | Fast-mode margin at fast_hot | Kept |
+|---|---|---|
+| the bound's bias, diodes, copies and clamp all doubled | 17.6 degrees | no |
+| xmhighsink and xmhighbleed doubled alone, which also moves the threshold | 35.1 degrees | no |
+| xmhighd and xmhighnd at w=2 l=2 beside l=1 copies, whose short-channel thresholds then differ | 23.3 degrees | no |
+| every mirror device twice as wide at l=1, which leaves the current mismatch as it was | 38.7 degrees | no |
+| every mirror device at l=2 | 44.1 degrees, about half the mismatch | no |
+| the same with the bound's devices at the head of rows 2 and 3 | 42.6 degrees, 13 to 16 degrees more in low power | no |
+
+The holding current and the loop gain are tied through the gm/Id of xmsensehigh, which must run at the pair units' density to keep its threshold, so more hold needs more phase between 10 MHz and 20 MHz. The high, highn and highsw tracks lie side by side because the layout script orders tracks by name, and 45 fF between high and highn sets the pole at high. The thin hold stays open in signoff/pending, and a change beyond sizes needs its own review.
+
 ### CI time and the planted fault
 
 **CI took 136 CPU-minutes with the rows of the second revision.** The CI run on 75252be took 136 CPU-minutes on eight cores and 164 on the CI machine, against 120. The extracted core listed every drawn unit as its own device, 681 transistors and capacitors, and ngspice spent about 14 s reading them at the start of every run and about 30 ms on each time step. Four cuts were tried first, each on a run folder of the CI run at tt, one thread:
