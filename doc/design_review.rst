@@ -745,11 +745,15 @@ to be confirmed. The findings:
      - ``make recover-mismatch`` (doc/sweeps.md); signoff/pending recover_mismatch.
    * - 5
      - On the return from vdd to VDD - 1 V the six units saturate, so out dips 303 mV below its level at
-       tt in fast mode (217 mV with twenty), 277 mV at slow_cold and 353 mV at fast_hot.
-     - minor
-     - Recorded in the datasheet. No row limits it, and the well rule holds (mirror at most 82 mV above
+       tt in fast mode (217 mV with twenty), 277 mV at slow_cold and 353 mV at fast_hot. The same holds
+       for the falling full-range step at slow_cold, which now overshoots by 103.5 mV (34.6 mV with
+       twenty).
+     - serious
+     - Open. The bound answers late because high must fall about 1 V on the 1.65 uA of xmhighsink before
+       xmhighd conducts. A clamp that holds high one V_SG below vdd while idle would cut about 80 ns of
+       that for about 3 uA, and it needs its own review. The well rule holds (mirror at most 82 mV above
        out).
-     - recover, fast mode, every corner.
+     - recover, fast mode, every corner; settle, step_overshoot (pending).
    * - 6
      - The bound is off at the working point, and the clamp's total width is unchanged.
      - minor
