@@ -290,7 +290,7 @@ The floor copy was kept at one, and later removed for the wake-up on the extract
 | 1 pF to 10 pF from high to vdd or highn to vss | worse in both modes, a second low pole beside drive's | no |
 | six units in fast mode, fourteen more switched in by fast_b in low power | 52, 84 and 44.5 degrees at tt, slow_cold and fast_hot in fast mode, out flat at every corner | yes |
 
-The split costs overshoot where the bound must catch a moving drive: six units saturate, so the falling full-range step at slow_cold in fast mode overshoots by 103.5 mV against 34.6 mV with twenty (settle, signoff run on 8addfe4), and the return from vdd to VDD - 1 V dips 303 mV at tt against 217 mV. It also holds the OTA's current at the lower output limit with only about 1.3 times to spare at slow_cold. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.24 V while the input sat at 0 V, and the return to VDD - 1 V settled in 3.04 us, against 2.41 us with twenty units (`make recover-mismatch`). Changes of size were tried against it, each a loop break at the three corners in both modes:
+The split costs overshoot where the bound must catch a moving drive: six units saturate, so the falling full-range step at slow_cold in fast mode overshoots by 103.5 mV against 9.3 mV with twenty (settle, signoff run on 8addfe4, against the CI run on 75252be), and the return from vdd to VDD - 1 V dips 303 mV at tt against 217 mV. It also holds the OTA's current at the lower output limit with only about 1.3 times to spare at slow_cold. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.24 V while the input sat at 0 V, and the return to VDD - 1 V settled in 3.04 us, against 2.41 us with twenty units (`make recover-mismatch`). Changes of size were tried against it, each a loop break at the three corners in both modes:
 
 | Attempt | Fast-mode margin at fast_hot | Kept |
 |---|---|---|
