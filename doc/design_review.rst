@@ -737,8 +737,8 @@ to be confirmed. The findings:
      - Six units hold the OTA's current at the lower output limit with about 1.3 times to spare at
        slow_cold, and xmhighd and xmhighnd are single small devices.
      - serious
-     - Open. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.24 V while the input
-       sat at 0 V, and the return to VDD - 1 V settled in 3.04 us against 2.41 us with twenty units.
+     - Open. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.15 V while the input
+       sat at 0 V, and the return to VDD - 1 V settled in 2.98 us (2.41 us with twenty units).
        More holding current raises the loop gain in proportion, and larger devices lower the internal
        poles, so no change of sizes met both (doc/failures.md). The high, highn and highsw tracks lie side
        by side, and their 45 fF of coupling sets the pole at high.

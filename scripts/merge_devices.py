@@ -3,7 +3,8 @@
 Magic lists every drawn unit as its own device, and ngspice then spends most of a run reading
 and evaluating them. Units of one model and size on the same nets become one instance. A MOS
 unit may have drain and source swapped; its junction areas and perimeters are summed on the
-net that they touch and divided by m, so each net keeps its own junction capacitance. Magic's
+net that they touch and divided by m, so each net keeps its own junction capacitance, and mult
+is set to m, so that the kit's mismatch model gives the spread of m independent units. Magic's
 own merge puts the summed areas of swapped units on the wrong side. Wiring capacitors and
 every other line pass through unchanged.
 """
@@ -13,6 +14,7 @@ import re
 import sys
 
 MOS_GEOMETRY = ("ad", "as", "pd", "ps")
+MULTIPLIERS = ("m", "mult")
 
 
 class NetlistError(Exception):
@@ -56,7 +58,7 @@ def parse_instance(line):
 
 
 def merge_key(nets, model, parameters):
-    sizes = tuple(sorted((key, value) for key, value in parameters.items() if key not in MOS_GEOMETRY + ("m",)))
+    sizes = tuple(sorted((key, value) for key, value in parameters.items() if key not in MOS_GEOMETRY + MULTIPLIERS))
     if "fet" in model:
         if len(nets) != 4:
             raise NetlistError(f"a {model} with {len(nets)} nets")
@@ -83,11 +85,12 @@ def merged_mos(name, units):
         totals["pd"] += m * parameters.get(drain_side[1], 0.0)
         totals["as"] += m * parameters.get(source_side[0], 0.0)
         totals["ps"] += m * parameters.get(source_side[1], 0.0)
-    sizes = {key: value for key, value in first.items() if key not in MOS_GEOMETRY + ("m",)}
+    sizes = {key: value for key, value in first.items() if key not in MOS_GEOMETRY + MULTIPLIERS}
     words = [name, drain, gate, source, body, model]
     words += [f"{key}={value:.6g}" for key, value in sizes.items()]
     words += [f"{key}={totals[key] / count:.6g}" for key in MOS_GEOMETRY]
-    words.append(f"m={count:g}")
+    # the kit scales each device's mismatch by 1/sqrt(l*w*mult), so mult keeps the spread of m units
+    words.append(f"m={count:g} mult={count:g}")
     return " ".join(words)
 
 

@@ -34,6 +34,7 @@ def test_swapped_units_keep_areas_on_their_nets():
     assert line.split()[1:5] == ["out", "g", "vdd", "vdd"]
     values = parameters(line)
     assert values["m"] == 2
+    assert values["mult"] == 2
     # out carries 1 + 2 and vdd carries 3 + 5, each as the mean of two units
     assert values["ad"] == pytest.approx(1.5)
     assert values["as"] == pytest.approx(4.0)

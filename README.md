@@ -27,56 +27,57 @@ Figures of the CI run of `make test` on 75252be, which failed on its planted fau
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
 |---|---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 1.112 | 1.475 | 1.52 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_lp | <= 25 | us | 16.04 | 21.12 | 3.88 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| ugb_fast | >= 2 | MHz | 2.478 | 2.023 | 0.023 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| pm_fast | >= 45 | deg | 54.39 | 53.11 | 8.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_fast | <= 3 | us | 1.112 | 1.477 | 1.52 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_lp | <= 25 | us | 16.1 | 21.16 | 3.84 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| ugb_fast | >= 2 | MHz | 2.476 | 2.022 | 0.022 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| pm_fast | >= 45 | deg | 54.33 | 53.04 | 8.04 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | idd_fast | <= 800 | uA | 787.6 | 787.6 | 12.4 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | idd_lp | <= 100 | uA | 89.31 | 89.31 | 10.7 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_off | <= 200 | nA |  | 7.114 | 193 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| offset | >= -8 and <= 8 | mV | 3.175 | 3.175 | 4.83 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_tt | <= 2 | mV | 0.3105 | 0.3105 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
-| follow | <= 2 | mV | 0.3105 | 0.8789 | 1.12 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer | >= 45 | deg | 50.22 | 49.12 | 4.12 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer_gain | >= 10 | dB | 11.15 | 10.12 | 0.12 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner | >= 45 | deg | 56.51 | 55.8 | 10.8 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_gain | >= 10 | dB | 10.79 | 10.6 | 0.6 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_off | <= 200 | nA |  | 6.931 | 193 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| offset | >= -8 and <= 8 | mV | 3.168 | 3.168 | 4.83 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_tt | <= 2 | mV | 0.3108 | 0.3108 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
+| follow | <= 2 | mV | 0.3108 | 0.8797 | 1.12 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 50.16 | 49.13 | 4.13 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer_gain | >= 10 | dB | 11.15 | 10.11 | 0.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner | >= 45 | deg | 56.48 | 55.78 | 10.8 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_gain | >= 10 | dB | 10.8 | 10.6 | 0.6 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| startup_lp | <= 25 | us | 3.349 | 4.834 | 20.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| model_wake | >= -15 and <= 15 | % | -12.2 | -13.06 | 1.94 | fast_hot | met | model, signoff run signoff/tsuba.toml |
-| iq_accuracy | >= -25 and <= 25 | % | -11.91 | -15.45 | 9.55 | slow_cold sample 10 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| startup_lp | <= 25 | us | 3.347 | 4.834 | 20.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| model_wake | >= -15 and <= 15 | % | -12.09 | -13.09 | 1.91 | fast_hot | met | model, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -18.47 | -23.7 | 1.3 | slow_cold sample 5 | stretch, met | extracted, signoff run signoff/tsuba.toml |
 | thd_tt | <= -60 | dBc | -87.01 | -87.01 | 27 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_model | <= -60 | dBc | -98.23 | -96.75 | 36.8 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
-| wake_fast_top_supply | <= 3 | us |  | 1.685 | 1.31 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_top_supply | >= 45 | deg |  | 50.94 | 5.94 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_dip | <= 50 | mV | 20.99 | 23.49 | 26.5 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_excursion | <= 50 | mV | 171.7 | 302.7 | -253 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| wake_well | <= 300 | mV | 160.5 | 202.9 | 97.1 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_fast | <= 3 | us | 1.001 | 1.507 | 1.49 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_lp | <= 25 | us | 6.954 | 9.893 | 15.1 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_well | <= 300 | mV | 79.05 | 102.2 | 198 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| thd_model | <= -60 | dBc | -98.25 | -96.72 | 36.7 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
+| wake_fast_top_supply | <= 3 | us |  | 1.686 | 1.31 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_top_supply | >= 45 | deg |  | 50.91 | 5.91 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_dip | <= 50 | mV | 21.02 | 23.55 | 26.4 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_excursion | <= 50 | mV | 174.3 | 277.9 | -228 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| wake_well | <= 300 | mV | 159.9 | 201.7 | 98.3 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast | <= 3 | us | 0.9065 | 1.532 | 1.47 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_lp | <= 25 | us | 7.112 | 9.137 | 15.9 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_well | <= 300 | mV | 64.3 | 90.36 | 210 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | follow_well | <= 300 | mV | 139.2 | 166 | 134 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_fast | <= 3 | us | 2.21 | 2.338 | 0.662 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_fast | <= 3 | us | 2.21 | 2.339 | 0.661 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | step_settle_lp | <= 25 | us | 20.1 | 27.5 | -2.5 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| step_overshoot | <= 100 | mV | 158.5 | 479.6 | -380 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| step_error | <= 8 | mV | 0.3089 | 0.8777 | 7.12 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| step_overshoot | <= 100 | mV | 158.6 | 479.9 | -380 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| step_error | <= 8 | mV | 0.3092 | 0.8786 | 7.12 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | step_well | <= 300 | mV | 123.9 | 148.5 | 152 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| slew_fast | >= 5 | V/us | 3.078 | 1.559 | -3.44 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_lp | >= 1 | V/us | 0.1467 | 0.08131 | -0.919 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| small_overshoot | <= 25 | % | 90.25 | 103.1 | -78.1 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_fast | <= 3 | us | 1.414 | 2.076 | 0.924 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| slew_fast | >= 5 | V/us | 3.078 | 1.562 | -3.44 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_lp | >= 1 | V/us | 0.1467 | 0.0813 | -0.919 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| small_overshoot | <= 25 | % | 90.25 | 103.2 | -78.2 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_fast | <= 3 | us | 1.417 | 2.125 | 0.875 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | recover_lp | <= 25 | us | 23.86 | 33.49 | -8.49 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_error | <= 8 | mV | 0.31 | 0.8784 | 7.12 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_error | <= 8 | mV | 0.3104 | 0.8792 | 7.12 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | recover_well | <= 300 | mV | 123.9 | 148.5 | 152 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | step_settle_fast_top_supply | <= 3 | us |  | 2.799 | 0.201 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
 | step_settle_lp_top_supply | <= 25 | us |  | 34.55 | -9.55 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | slew_fast_top_supply | >= 5 | V/us |  | 1.859 | -3.14 | slow_cold fast_mode=1 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | slew_lp_top_supply | >= 1 | V/us |  | 0.09243 | -0.908 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_fast_top_supply | <= 3 | us |  | 2.542 | 0.458 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_fast_top_supply | <= 3 | us |  | 2.571 | 0.429 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
 | recover_lp_top_supply | <= 25 | us |  | 39.66 | -14.7 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_mirror | <= 300 | mV | 330.8 | 359.1 | -59.1 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| stable_floor | >= 10 | dB | 18.21 | 16.94 | 6.94 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| core_stable | >= 45 | deg | 83.63 | 64.71 | 19.7 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
+| recover_mirror | <= 300 | mV | 331.5 | 360.1 | -60.1 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_ripple | <= 1.5 | mV | 0.05926 | 0.4508 | 1.05 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_floor | >= 10 | dB | 18.19 | 16.94 | 6.94 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| core_stable | >= 45 | deg | 83.61 | 63.68 | 18.7 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
 wake_fast_top_supply and stable_inner_top_supply run at slow_cold with the supply at 5.5 V. They keep two faults that the crossed corners of `make crossed` found, and the misses that remain at those crossings stand in signoff/pending (doc/sweeps.md).

@@ -290,7 +290,7 @@ The floor copy was kept at one, and later removed for the wake-up on the extract
 | 1 pF to 10 pF from high to vdd or highn to vss | worse in both modes, a second low pole beside drive's | no |
 | six units in fast mode, fourteen more switched in by fast_b in low power | 52, 84 and 44.5 degrees at tt, slow_cold and fast_hot in fast mode, out flat at every corner | yes |
 
-The split costs overshoot where the bound must catch a moving drive: six units saturate, so the falling full-range step at slow_cold in fast mode overshoots by 103.5 mV against 9.3 mV with twenty (settle, signoff run on 8addfe4, against the CI run on 75252be), and the return from vdd to VDD - 1 V dips 303 mV at tt against 217 mV. It also holds the OTA's current at the lower output limit with only about 1.3 times to spare at slow_cold. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.24 V while the input sat at 0 V, and the return to VDD - 1 V settled in 3.04 us, against 2.41 us with twenty units (`make recover-mismatch`). Changes of size were tried against it, each a loop break at the three corners in both modes:
+The split costs overshoot where the bound must catch a moving drive: six units saturate, so the falling full-range step at slow_cold in fast mode overshoots by 103.5 mV against 9.3 mV with twenty (settle, signoff run on 8addfe4, against the CI run on 75252be), and the return from vdd to VDD - 1 V dips 303 mV at tt against 217 mV. It also holds the OTA's current at the lower output limit with only about 1.3 times to spare at slow_cold. In one of ten mismatch samples at slow_cold with 5.5 V drive ran to 5.15 V while the input sat at 0 V, and the return to VDD - 1 V settled in 2.98 us, against 2.41 us with twenty units (`make recover-mismatch`). Changes of size were tried against it, each a loop break at the three corners in both modes:
 
 | Attempt | Fast-mode margin at fast_hot | Kept |
 |---|---|---|
@@ -304,6 +304,8 @@ The split costs overshoot where the bound must catch a moving drive: six units s
 The holding current and the loop gain are tied through the gm/Id of xmsensehigh, which must run at the pair units' density to keep its threshold, so more hold needs more phase between 10 MHz and 20 MHz. The high, highn and highsw tracks lie side by side because the layout script orders tracks by name, and 45 fF between high and highn sets the pole at high. The thin hold stays open in signoff/pending, and a change beyond sizes needs its own review.
 
 ### CI time and the planted fault
+**The merged netlist widened the mismatch spread.** The kit scales each device's threshold mismatch by 1/sqrt(l*w*mult), and ngspice's m does not enter it, so a merged instance of m units drew one unit's mismatch for all of them. iq_accuracy spread from -23.7 % to +21.6 % at slow_cold against -15.5 % to +3.6 % on signoff's own extraction. The merge now sets mult to m, and iq_ratio reads -15.1 % to -0.4 % at slow_cold and -11.7 % to -0.8 % at tt over ten samples (`signoff sim signoff/tsuba.toml iq_ratio --corner slow_cold,tt --samples 10`). The schematics give a unit count as m alone, so their own mismatch runs still draw one unit for all.
+
 
 **CI took 136 CPU-minutes with the rows of the second revision.** The CI run on 75252be took 136 CPU-minutes on eight cores and 164 on the CI machine, against 120. The extracted core listed every drawn unit as its own device, 681 transistors and capacitors, and ngspice spent about 14 s reading them at the start of every run and about 30 ms on each time step. Four cuts were tried first, each on a run folder of the CI run at tt, one thread:
 

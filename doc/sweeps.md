@@ -26,20 +26,20 @@ Both sigmas are below the 2 mV that the plan allows, and every one of the 1,200 
 
 ## Drive bound with mismatch (`make recover-mismatch`)
 
-10 samples of testbench recover at slow_cold in fast mode, with the supply at 4.5 V and at 5.5 V, on the extracted core. The bound has the least current to spare over the OTA's there. The table gives the slowest recovery of each sample, which in every sample is the return from 0 V to VDD - 1 V, for the split clamp (62bb886, six units in fast mode) and for the twenty units of the circuit before it, run on the same samples. The nominal runs read 2.13 us and 2.57 us with the split and 2.09 us and 2.54 us before it. In sample 5 at 5.5 V drive ran to 5.24 V while the input sat at 0 V, against 4.32 V with twenty units, so the bound lost its hold there (signoff/pending, recover_mismatch).
+10 samples of testbench recover at slow_cold in fast mode, with the supply at 4.5 V and at 5.5 V, on the extracted core of 62bb886 with mult set on its merged devices. The bound has the least current to spare over the OTA's there. The table gives the slowest recovery of each sample, which in every sample is the return from 0 V to VDD - 1 V. The nominal runs read 2.13 us and 2.57 us. In sample 5 at 5.5 V drive ran to 5.15 V while the input sat at 0 V (working level 4.11 V), so the six fast-mode units of the split clamp lost their hold there (signoff/pending, recover_mismatch). The same samples on the twenty units of the circuit before, run on a netlist without mult and so with a wider spread, held drive at 4.32 V in sample 5 and read 2.08 us to 2.74 us at 5.5 V.
 
-| Sample | 4.5 V, split (us) | 4.5 V, twenty units (us) | 5.5 V, split (us) | 5.5 V, twenty units (us) |
-|---|---|---|---|---|
-| 1 | 2.11 | 1.48 | 2.28 | 2.08 |
-| 2 | 1.94 | 1.86 | 2.42 | 2.16 |
-| 3 | 2.10 | 1.99 | 2.67 | 2.58 |
-| 4 | 1.85 | 1.61 | 2.51 | 2.21 |
-| 5 | 2.35 | 2.10 | 3.04 | 2.41 |
-| 6 | 2.14 | 1.95 | 2.70 | 2.26 |
-| 7 | 1.85 | 2.03 | 2.52 | 2.69 |
-| 8 | 2.19 | 1.82 | 2.65 | 2.42 |
-| 9 | 1.74 | 2.08 | 2.41 | 2.73 |
-| 10 | 2.00 | 2.20 | 2.74 | 2.74 |
+| Sample | 4.5 V (us) | 5.5 V (us) |
+|---|---|---|
+| 1 | 1.58 | 2.23 |
+| 2 | 1.88 | 2.42 |
+| 3 | 2.25 | 2.68 |
+| 4 | 2.10 | 2.45 |
+| 5 | 2.26 | 2.98 |
+| 6 | 2.02 | 2.57 |
+| 7 | 1.80 | 2.57 |
+| 8 | 1.96 | 2.58 |
+| 9 | 1.77 | 2.42 |
+| 10 | 1.91 | 2.56 |
 
 ## Overload (`make overload`)
 
