@@ -304,8 +304,6 @@ The split costs overshoot where the bound must catch a moving drive: six units s
 The holding current and the loop gain are tied through the gm/Id of xmsensehigh, which must run at the pair units' density to keep its threshold, so more hold needs more phase between 10 MHz and 20 MHz. The high, highn and highsw tracks lie side by side because the layout script orders tracks by name, and 45 fF between high and highn sets the pole at high. The thin hold stays open in signoff/pending, and a change beyond sizes needs its own review.
 
 ### CI time and the planted fault
-**The merged netlist widened the mismatch spread.** The kit scales each device's threshold mismatch by 1/sqrt(l*w*mult), and ngspice's m does not enter it, so a merged instance of m units drew one unit's mismatch for all of them. iq_accuracy spread from -23.7 % to +21.6 % at slow_cold against -15.5 % to +3.6 % on signoff's own extraction. The merge now sets mult to m, and iq_ratio reads -15.1 % to -0.4 % at slow_cold and -11.7 % to -0.8 % at tt over ten samples (`signoff sim signoff/tsuba.toml iq_ratio --corner slow_cold,tt --samples 10`). The schematics give a unit count as m alone, so their own mismatch runs still draw one unit for all.
-
 
 **CI took 136 CPU-minutes with the rows of the second revision.** The CI run on 75252be took 136 CPU-minutes on eight cores and 164 on the CI machine, against 120. The extracted core listed every drawn unit as its own device, 681 transistors and capacitors, and ngspice spent about 14 s reading them at the start of every run and about 30 ms on each time step. Four cuts were tried first, each on a run folder of the CI run at tt, one thread:
 
@@ -317,6 +315,8 @@ The holding current and the loop gain are tied through the gm/Id of xmsensehigh,
 | the same with a ramped-supply transient for every level | slower than the reset | no |
 
 `make layout` now extracts the flattened core with Magic, as signoff does, and scripts/merge_devices.py merges parallel units of one size into one instance with m, keeping each net's junction areas, which gives 153 instances with the same wiring capacitance (17.99 pF). Magic's own merge was tried first and put the summed areas of mirrored units on the wrong net (pd_gate carried 139 um2 of junction against 63 um2), so stable_outer_gain read 9.94 dB at fast_hot. With the script every row reads as on signoff's own extraction within the last printed digit (stable_outer_gain 10.12 dB, ugb_fast 2.023 MHz, model_wake -12.92 %), and the settle run at tt in fast mode takes 12 s against 43 s. wake_way now wakes one buffer three times instead of three buffers once, which took five times as long as one. Both configurations then took 53 CPU-minutes (`signoff run` of both configurations on ab9ba4b, six at a time on eight cores).
+
+**The merged netlist widened the mismatch spread.** The kit scales each device's threshold mismatch by 1/sqrt(l*w*mult), and ngspice's m does not enter it, so a merged instance of m units drew one unit's mismatch for all of them. iq_accuracy spread from -23.7 % to +21.6 % at slow_cold against -15.5 % to +3.6 % on signoff's own extraction. The merge now sets mult to m, and iq_ratio reads -15.1 % to -0.4 % at slow_cold and -11.7 % to -0.8 % at tt over ten samples (`signoff sim signoff/tsuba.toml iq_ratio --corner slow_cold,tt --samples 10`). The schematics give a unit count as m alone, so their own mismatch runs still draw one unit for all.
 
 **The planted fault could not be judged.** With the fall detector given the rise detector's reference, the fast-mode loop rings to the end of each step, and the testbench settle exited with an error instead of a value. A step that has not settled by the end of its segment now reads as settling in at least the time it was watched, with its furthest point from the input over the segment's tail as its error, so the figure fails its row instead of giving none. The fault is aimed at step_settle_fast_top_supply, one settle run at slow_cold with 5.5 V, which reads at least 23 us against 3 us.
 
