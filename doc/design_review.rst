@@ -745,8 +745,9 @@ to be confirmed. The findings:
      - ``make recover-mismatch`` (doc/sweeps.md); signoff/pending recover_mismatch.
    * - 5
      - On the return from vdd to VDD - 1 V the six units saturate, so out dips 303 mV below its level at
-       tt in fast mode (217 mV with twenty), 277 mV at slow_cold and 353 mV at fast_hot. The same holds
-       for the falling full-range step at slow_cold, which now overshoots by 103.5 mV (9.3 mV with
+       tt in fast mode (217 mV with twenty), 277 mV at slow_cold and 353 mV at fast_hot on the
+       hand-edited netlist, and 308, 279 and 355 mV in the signoff run on 8addfe4. The same holds for
+       the falling full-range step at slow_cold, which now overshoots by 103.5 mV (9.3 mV with
        twenty).
      - serious
      - Open. The bound answers late because high must fall about 1 V on the 1.65 uA of xmhighsink before

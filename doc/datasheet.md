@@ -100,18 +100,22 @@ The floor on mpu with the load sinking 1 mA at 1.75 V for 20 us (fast) or 200 us
 | slow_cold | 113 | 10.8 |
 | fast_hot | 321 | 23.2 |
 
-Full-range steps while enabled, each after a dwell of 20 us (fast) or 200 us (low power) at its starting end, testbench settle (extracted core, `signoff sim signoff/tsuba.toml settle` on 75252be). Slew is the rate from 10 % to 90 % of the output's own move, and settling is to 1.5 mV from the input's edge. The ramped step rises from 1.75 V to VDD - 1 V in 2 us and settles 2.2 us to 2.8 us after the ramp starts in fast mode.
+Full-range steps while enabled, each after a dwell of 20 us (fast) or 200 us (low power) at its starting end, testbench settle (extracted core, `signoff run signoff/tsuba.toml` on 8addfe4). Slew is the rate from 10 % to 90 % of the output's own move, and settling is to 1.5 mV from the input's edge. The ramped step rises from 1.75 V to VDD - 1 V in 2 us and settles 2.2 us to 2.3 us after the ramp starts in fast mode.
 
-| Corner | Mode | Slew rising (V/us) | Slew falling (V/us) | Settling rising (us) | Settling falling (us) | Overshoot rising (mV) |
-|---|---|---|---|---|---|---|
-| tt | fast | 3.08 | 7.54 | 1.12 | 0.58 | 100.6 |
-| slow_cold | fast | 1.56 | 4.69 | 1.51 | 0.86 | 34.6 |
-| fast_hot | fast | 5.90 | 11.9 | 0.82 | 1.18 | 71.4 |
-| tt | low power | 0.147 | 0.382 | 20.0 | 8.29 | 158.5 |
-| slow_cold | low power | 0.081 | 0.243 | 27.5 | 11.4 | 9.2 |
-| fast_hot | low power | 0.288 | 0.563 | 14.1 | 6.87 | 468 |
+| Corner | Mode | Slew rising (V/us) | Slew falling (V/us) | Settling rising (us) | Settling falling (us) | Overshoot rising (mV) | Overshoot falling (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | fast | 3.08 | 7.84 | 1.12 | 0.79 | 106.1 | 11.2 |
+| slow_cold | fast | 1.56 | 4.70 | 1.52 | 1.04 | 34.1 | 103.5 |
+| fast_hot | fast | 5.90 | 12.7 | 0.82 | 1.17 | 72.0 | 1.3 |
+| tt | low power | 0.147 | 0.382 | 20.0 | 8.30 | 158.6 | 0.03 |
+| slow_cold | low power | 0.081 | 0.243 | 27.5 | 11.4 | 9.2 | 11.7 |
+| fast_hot | low power | 0.288 | 0.563 | 14.1 | 6.87 | 468.7 | 0.05 |
 
-The rising output moves at the amp's own rate, the first stage's current into its Miller capacitor, so the specification's slew of 5 V/us and 1 V/us at slow_cold is missed and stands open in signoff/pending with the low-power settling, the overshoot and the small steps (doc/failures.md lists the attempts). After the input has sat at 0 V or at vdd for 20 us (200 us in low power), the output is back within 1.5 mV of the input in at most 2.1 us in fast mode and 33.5 us in low power (testbench recover, same run), and mirror falls at most 359 mV below out meanwhile.
+The rising output moves at the amp's own rate, the first stage's current into its Miller capacitor, so the specification's slew of 5 V/us and 1 V/us at slow_cold is missed and stands open in signoff/pending with the low-power settling, the overshoot and the small steps (doc/failures.md lists the attempts). The falling overshoot at slow_cold in fast mode comes from the drive bound, whose six fast-mode clamp units saturate while drive rises.
+
+### Input outside the range
+
+With the input at 0 V or at vdd for 20 us (200 us in low power), the output rests at its limit within 0.45 mV peak to peak (row recover_ripple, worst at slow_cold in low power). After the input returns to VDD - 1 V or 1.75 V the output is back within 1.5 mV of it in at most 2.13 us in fast mode and 33.5 us in low power (testbench recover, same run), and mirror falls at most 360 mV below out meanwhile. On the return from vdd to VDD - 1 V in fast mode the output first dips below its level by 308 mV at tt, 279 mV at slow_cold and 355 mV at fast_hot, because drive starts from its floor and the bound's six units saturate. With mismatch at slow_cold and 5.5 V, the bound lost its hold in one of ten samples while the input sat at 0 V, and the return then took 2.98 us (`make recover-mismatch`, doc/sweeps.md).
 
 ## Wake-up
 
