@@ -22,7 +22,7 @@ Large steps are held in check inside the loops. While the stage sinks, the amp k
 
 ## Results
 
-Figures of the CI run of `make test` on 75252be, which failed on its planted fault ota_fall_reference and took 136 CPU-minutes (signoff/pending), which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout, with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds tsuba_core extracted by Magic (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of the CI run of `make test` on b99a603, which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
@@ -34,17 +34,17 @@ Figures of the CI run of `make test` on 75252be, which failed on its planted fau
 | idd_fast | <= 800 | uA | 787.6 | 787.6 | 12.4 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | idd_lp | <= 100 | uA | 89.31 | 89.31 | 10.7 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | idd_off | <= 200 | nA |  | 6.931 | 193 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| offset | >= -8 and <= 8 | mV | 3.168 | 3.168 | 4.83 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
+| offset | >= -8 and <= 8 | mV | 3.171 | 3.171 | 4.83 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
 | follow_tt | <= 2 | mV | 0.3108 | 0.3108 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
 | follow | <= 2 | mV | 0.3108 | 0.8797 | 1.12 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer | >= 45 | deg | 50.16 | 49.13 | 4.13 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 50.16 | 49.2 | 4.2 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_outer_gain | >= 10 | dB | 11.15 | 10.11 | 0.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_inner | >= 45 | deg | 56.48 | 55.78 | 10.8 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_inner_gain | >= 10 | dB | 10.8 | 10.6 | 0.6 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_lp | <= 25 | us | 3.347 | 4.834 | 20.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | model_wake | >= -15 and <= 15 | % | -12.09 | -13.09 | 1.91 | fast_hot | met | model, signoff run signoff/tsuba.toml |
-| iq_accuracy | >= -25 and <= 25 | % | -18.47 | -23.7 | 1.3 | slow_cold sample 5 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -11.71 | -15.1 | 9.9 | slow_cold sample 5 | stretch, met | extracted, signoff run signoff/tsuba.toml |
 | thd_tt | <= -60 | dBc | -87.01 | -87.01 | 27 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
 | thd_model | <= -60 | dBc | -98.25 | -96.72 | 36.7 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
 | wake_fast_top_supply | <= 3 | us |  | 1.686 | 1.31 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
@@ -136,29 +136,30 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 
 ### CPU time
 
-CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The CI run on 75252be, with the rows of the second revision, took 136 CPU-minutes (8109 s of user and 106 s of system time, 1632 s on eight cores), over that limit, and it stands open in signoff/pending as ci_time. The figures below were taken on 9fa677d, before those rows. The final CI run, on a clean clone of 9fa677d with an empty HOME, took 4073 CPU-seconds (68 minutes, 3995 s of user and 78 s of system time) and 692 s of wall time on eight cores, against 242 CPU-minutes of user time on e22351e. On two cores that is about 34 minutes.
+CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The CI run on a clean clone of b99a603 with an empty HOME took 59 CPU-minutes (3487 s of user and 61 s of system time) and 724 s of wall time on eight cores. The CI run on 75252be, with the rows of the second revision on signoff's own extraction, took 136 CPU-minutes here and 164 on the CI machine. Most of the cut comes from the extracted netlist with its parallel units merged (section Layout), which ngspice reads and evaluates three to four times faster, and the rest from wake_way, which now wakes one buffer three times, and the planted fault ota_fall_reference, which now needs one settle run instead of six. doc/failures.md lists the cuts that were tried and not kept.
 
-The table gives the CPU time of one ngspice run of each testbench on one thread. Before is e22351e at tt, each testbench run alone by `signoff sim signoff/tsuba.toml BENCH --corner tt -j 1`, seven at a time on eight cores. After is the `signoff run` of both configurations with `-j 8` on eight cores, so each run shared the machine with seven others, which makes a run up to 1.5 times longer than alone (thd takes 57 s alone and 89 s there). Runs counts the runs of one CI run, the planted faults left out. The model is one command bench per corner, whose decks run two at a time, and its times are the sums of its decks.
+The table gives the time of each testbench's runs in that CI run, taken from its run folders, with up to eight runs sharing the machine. Each ngspice run uses one thread. The model is one command bench per corner, whose decks run two at a time, so its CPU time is up to twice the time given.
 
-| Testbench | Runs | Before, tt (s) | After, tt (s) | After, slowest run (s) | After, all runs (s) |
-|---|---|---|---|---|---|
-| offset | 20 | 97 to 125 | 12 to 18 | 18 (tt) | 320 |
-| wake_way | 6 | 238 to 260 | 79 to 88 | 88 (tt) | 473 |
-| start | 6 | 135 to 175 | 23 to 29 | 30 (fast_hot) | 158 |
-| iq_ratio | 30 | 35 to 41 | 8 to 11 | 12 (fast_hot) | 303 |
-| follow | 3 | 311 | 89 | 89 (tt) | 264 |
-| loop_outer | 6 | 94 to 130 | 34 to 68 | 93 (slow_cold, low power) | 329 |
-| loop_inner | 7 | 82 to 117 | 41 to 53 | 76 (slow_cold, low power) | 358 |
-| supply | 2 | 45 to 232 | 10 to 11 | 11 (tt) | 20 |
-| supply_off | 1 | 18 (fast_hot), deck unchanged | | 27 (fast_hot) | 27 |
-| wake | 7 | 59 to 86 | 16 to 19 | 28 (slow_cold, 5.5 V) | 141 |
-| wake_low | 6 | 66 to 88 | 24 to 27 | 27 (fast_hot) | 145 |
-| thd | 1 | 291 | 89 | 89 (tt) | 89 |
-| model | 3 | 493 | 286 | 286 (tt) | 752 |
-| core_loop | 6 | 22 to 45, deck unchanged | 38 to 53 | 59 (slow_cold) | 265 |
-| planted faults | 2 | | | 115 (ota_tail_units, three runs of loop_outer) | 124 |
+| Testbench | Runs | All runs (s) | Slowest run (s) |
+|---|---|---|---|
+| model | 3 | 403 | 154 (fast_hot) |
+| loop_outer | 6 | 283 | 67 (slow_cold, fast) |
+| recover | 8 | 270 | 45 (fast_hot, low power) |
+| settle | 8 | 215 | 38 (tt, low power) |
+| iq_ratio | 30 | 212 | 9 |
+| wake_way | 6 | 187 | 35 (slow_cold, fast) |
+| offset | 20 | 186 | 12 |
+| loop_inner | 7 | 142 | 27 (slow_cold, fast, 5.5 V) |
+| small | 6 | 129 | 28 (fast_hot, low power) |
+| follow | 3 | 122 | 42 (tt) |
+| wake_low | 6 | 109 | 21 (slow_cold, low power) |
+| wake | 7 | 92 | 19 (slow_cold, fast, 5.5 V) |
+| start | 6 | 88 | 17 (fast_hot, low power) |
+| thd | 1 | 57 | 57 (tt) |
+| supply, supply_off | 3 | 22 | 11 (fast_hot) |
+| planted faults | 11 | 476 | 102 (ota_tail_units, loop_outer at slow_cold) |
 
-Every deck runs within 2 minutes on one thread at its slowest corner, the longest being loop_outer in low power at slow_cold (93 s), and the longest single deck of the model is its OTA deck in low power at tt (82 s). ngspice takes 3770 s of the run, and extraction, DRC, LVS, the layout and the unit tests the rest. The cuts, and every figure of a changed testbench before and after at tt and slow_cold, are in doc/sweeps.md. ngspice's KLU solver (`.options klu`) ran the fast wake-up 21 % and a low-power loop testbench 12 % faster in a trial on the same figures, and it is not used yet.
+ngspice's KLU solver (`.options klu`) ran a recover run 5 % faster and a loop_outer run several times slower in a trial, and it is not used.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 tsuba buffers the 5 V DAC of a microcontroller onto a pin loaded with 1 kohm to mid-supply in parallel with 200 pF. It is a unity-gain class-AB follower with an all-PMOS floating-current-mirror output stage, built on the SKY130 5 V devices. The fast mode wakes within 3 us for conversions at a high rate, and the low-power mode runs at a tenth of the current for slow ones. Powered down, it draws leakage only and leaves the pin to the load.
 
-Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. Unless a row names a make target, a figure comes from the CI run of `make test` on 56779af. The testbenches were shortened after that run, and doc/sweeps.md compares every figure of a changed testbench before and after at tt and slow_cold. The README's table of results comes from the later CI run on 9fa677d, where the low-power wake-up at slow_cold reads 24.91 us. The second revision (the floor on mpu, the bounds on drive and the slew boosts, drawn and extracted on 75252be) changes the circuit under most rows. The section Large-signal behaviour and the README's table of results come from that commit. The other sections still give the first design's figures from the runs they name, and they have not been run again on the second revision. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
+Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. Unless a row names a make target, a figure comes from the CI run of `make test` on 56779af. The testbenches were shortened after that run, and doc/sweeps.md compares every figure of a changed testbench before and after at tt and slow_cold. The second revision (the floor on mpu, the bounds on drive and the slew boosts, drawn and extracted on 75252be, with the split clamp of the drive bound on 62bb886) changes the circuit under most rows. The section Large-signal behaviour comes from the signoff run on 8addfe4 and the README's table of results from the CI run on b99a603, both on the same circuit. The other sections still give the first design's figures from the runs they name, and they have not been run again on the second revision. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
 
 ## Operating conditions
 
