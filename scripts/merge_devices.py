@@ -97,7 +97,7 @@ def merged_mos(name, units):
 def merged_other(name, units):
     _, nets, model, first = units[0]
     count = sum(parameters.get("m", 1.0) for _, _, _, parameters in units)
-    sizes = {key: value for key, value in first.items() if key != "m"}
+    sizes = {key: value for key, value in first.items() if key not in MULTIPLIERS}
     words = [name, *nets, model] + [f"{key}={value:.6g}" for key, value in sizes.items()] + [f"m={count:g}"]
     return " ".join(words)
 
@@ -106,7 +106,10 @@ def merge(text):
     """The netlist with parallel units merged, and the counts before and after."""
     out, groups, order = [], {}, []
     before = 0
+    subcircuit = 0
     for line in logical_lines(text):
+        if line.lower().startswith(".subckt"):
+            subcircuit += 1
         if not line[:1].upper() == "X":
             out.append(line)
             continue
@@ -116,6 +119,8 @@ def merge(text):
         if key is None:
             out.append(line)
             continue
+        # net names are local to their subcircuit, so units never merge across two
+        key = (subcircuit, *key)
         if key not in groups:
             groups[key] = []
             order.append((len(out), key))
@@ -125,7 +130,7 @@ def merge(text):
     for position, key in order:
         units = groups[key]
         name = units[0][0]
-        out[position] = merged_mos(name, units) if "fet" in key[0] else merged_other(name, units)
+        out[position] = merged_mos(name, units) if "fet" in key[1] else merged_other(name, units)
     after = before - sum(len(units) - 1 for units in groups.values())
     return "\n".join(out) + "\n", before, after
 

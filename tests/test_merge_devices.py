@@ -80,6 +80,14 @@ def test_capacitors_merge_and_other_lines_pass():
     assert "C0 out vdd 1.5f" in merged
 
 
+def test_units_of_two_subcircuits_stay_apart():
+    unit = f"out g vdd vdd {PFET} ad=1 pd=4 as=1 ps=4 w=2 l=1"
+    text = netlist(f"X1 {unit}") + netlist(f"X2 {unit}").replace(".subckt core", ".subckt other")
+    merged, before, after = merge_devices.merge(text)
+    assert (before, after) == (2, 2)
+    assert merged.index("X1") < merged.index(".subckt other") < merged.index("X2")
+
+
 def test_continuation_lines_are_joined():
     text = ".subckt core out vdd\n+ mid\n" + f"X1 out g vdd vdd {PFET} ad=1 pd=4\n+ as=1 ps=4 w=2 l=1\n.ends\n"
     merged, _, _ = merge_devices.merge(text)
