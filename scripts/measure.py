@@ -419,3 +419,84 @@ def noise_generators(totals, prefix="onoise_total"):
     devices = {name: value for name, value in parts.items() if name not in owned}
     leaves = {name: value for name, value in parts.items() if name not in parents}
     return devices, leaves
+
+
+def read_raw(path):
+    """Vectors of a real ngspice raw file, binary or ascii."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        return read_ascii_raw(path)
+    header = {}
+    names = []
+    in_variables = False
+    for line in content[:marker].decode("ascii", errors="replace").splitlines():
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables:
+            fields = line.split()
+            if len(fields) < 3:
+                raise MeasureError(f"{path} has a garbled variable line: {line!r}")
+            names.append(fields[1])
+        elif ":" in line:
+            key, _, text = line.partition(":")
+            header[key.strip()] = text.strip()
+
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path} is complex, and only real raw files are read")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path} is not an ngspice raw file") from error
+    body = content[marker + len(b"Binary:\n"):]
+    if len(names) != count or points == 0 or len(body) != 8 * count * points:
+        raise MeasureError(f"{path} holds {len(body)} bytes for {count} vectors of {points} points")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds nan or inf")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def time_above(time, value, level):
+    """Total time that a piecewise-linear waveform spends above level."""
+    start, stop = value[:-1], value[1:]
+    step = np.diff(time)
+    low = np.minimum(start, stop)
+    high = np.maximum(start, stop)
+    span = high - low
+    flat = span == 0
+    share = np.where(flat, (low > level).astype(float), np.clip((high - level) / np.where(flat, 1.0, span), 0.0, 1.0))
+    return float(np.sum(step * share))
+
+
+def held_level(time, value, duration, resolution=1e-4):
+    """Highest level that a waveform stays at or above for duration in all.
+
+    The time above a level is summed over the whole record, so two spikes of
+    half the duration hold their common level. A record shorter than duration
+    cannot hold any level and raises.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise MeasureError("held_level needs matching time and value vectors")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if time[-1] - time[0] < duration:
+        raise MeasureError(f"the record is shorter than {duration:.4g} s")
+    low, high = float(value.min()), float(value.max())
+    if time_above(time, value, low) <= duration:
+        return low
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if time_above(time, value, middle) >= duration:
+            low = middle
+        else:
+            high = middle
+    return low

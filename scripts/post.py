@@ -8,6 +8,12 @@ import sys
 import numpy as np
 
 import measure
+import netlist
+
+# terminal pairs of a MOS, by the limit that holds them
+GATE_PAIRS = (("gate", "source"), ("gate", "drain"), ("gate", "body"))
+DRAIN_PAIRS = (("drain", "source"), ("drain", "body"), ("source", "body"))
+TERMINALS = ("drain", "gate", "source", "body")
 
 
 def run_folder(name):
@@ -171,6 +177,44 @@ def noise(args):
     print(f"noise_negative_pct = {100 * lost / total:.4g}")
 
 
+def stress(args):
+    vectors = measure.read_raw(run_folder(args.file))
+    time = measure.column(vectors, "time")
+    devices = netlist.mos_devices(run_folder(args.deck))
+
+    def node_voltage(node):
+        return np.zeros_like(time) if node == "0" else measure.column(vectors, f"v({node})")
+
+    # each distinct node pair once, with the devices and terminals that see it
+    pairs = {}
+    for path, model, *nodes in devices:
+        terminal = dict(zip(TERMINALS, nodes))
+        for kind, group in (("gate", GATE_PAIRS), ("drain", DRAIN_PAIRS)):
+            for first, second in group:
+                if terminal[first] == terminal[second]:
+                    continue
+                key = (kind, tuple(sorted((terminal[first], terminal[second]))))
+                pairs.setdefault(key, []).append(f"{path} {first} to {second}")
+
+    results = {"gate": [], "drain": []}
+    for (kind, (first, second)), users in pairs.items():
+        across = np.abs(node_voltage(first) - node_voltage(second))
+        peak_index = int(np.argmax(across))
+        held = measure.held_level(time, across, args.hold)
+        results[kind].append((held, float(across[peak_index]), float(time[peak_index]), first, second, users))
+
+    print(f"note: {len(devices)} devices, {len(pairs)} distinct terminal pairs, levels held {args.hold * 1e9:.4g} ns in all")
+    for kind in ("gate", "drain"):
+        ranked = sorted(results[kind], key=lambda result: result[0], reverse=True)
+        if not ranked:
+            raise measure.MeasureError(f"no {kind} pair in the deck")
+        for held, peak, when, first, second, users in ranked[:args.show]:
+            print(f"note: {kind} {first} to {second}: {held:.4g} V held, peak {peak:.4g} V at {when * 1e6:.4g} us, "
+                  f"{users[0]}" + (f" and {len(users) - 1} more" if len(users) > 1 else ""))
+        print(f"{kind}_v = {ranked[0][0]:.4g}")
+        print(f"{kind}_peak_v = {max(result[1] for result in ranked):.4g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -223,6 +267,13 @@ def main(argv=None):
     spectra.add_argument("spectrum", help="density written by wrdata, V/sqrt(Hz)")
     spectra.add_argument("parts", help="noise2 plot as an ascii raw file, written with sqrnoise set")
     spectra.set_defaults(handler=noise)
+
+    stressed = commands.add_parser("stress", help="largest voltage across each MOS terminal pair of the whole deck")
+    stressed.add_argument("file", help="ngspice raw file with every node voltage")
+    stressed.add_argument("--deck", required=True, help="the deck as run, whose netlist names the devices")
+    stressed.add_argument("--hold", type=float, default=50e-9, help="time in all that a level must be held, s")
+    stressed.add_argument("--show", type=int, default=3, help="pairs of each kind printed as notes")
+    stressed.set_defaults(handler=stress)
 
     args = parser.parse_args(argv)
     try:
