@@ -135,7 +135,7 @@ The move of the output the wrong way after the enable edge (testbench wake_way, 
 
 The row's 50 mV is missed except at tt in fast mode, and the row stands open in signoff/pending. The fall below the start with the input at VDD - 1 V (row wake_dip) is at most 22.2 mV.
 
-The model splits the fast-mode wake-up into the start up to the first move of the output (0.56 us at tt), the slew at the output stage's own rate (0.32 us), the recovery of drive from its floor (0.08 us) and the linear settling of the overshoot (0.29 us). Its sum is 1.25 us at tt against 1.27 us from the transistors, and the row model_wake holds the difference within 15 % at every corner (doc/model.md).
+The model splits the fast-mode wake-up into the start up to the first move of the output, the slew at the output stage's own rate, the recovery of drive from its floor and the linear settling of the overshoot. It reads the wake-up 12 to 13 % short of the transistors at tt and fast_hot (-12.09 % and -13.09 %, row model_wake, CI run on b99a603, extracted core), because the transistor wake-up overshoots before it settles and the model's phases carry no overshoot, so a wake-up time taken from the model is that much optimistic. The row holds the difference within 15 % at every corner (tsuba model, section Results).
 
 ## Outer loop
 
@@ -163,11 +163,12 @@ Rejection from vdd to out at tt in both modes (testbench psrr, extracted core, o
 
 ## Crossed corners
 
-The characteristics above hold over the three locked corners. At crossings of process, supply, temperature and passives that those corners do not pair (`make crossed`, extracted core, doc/sweeps.md) the buffer wakes, starts and stays stable in both modes, with the following limits of use, which stand open in signoff/pending:
+The characteristics above hold over the three locked corners. At crossings of process, supply, temperature and passives that those corners do not pair (`make crossed`, extracted core, doc/sweeps.md) the buffer wakes, starts and stays stable in both modes, with the following limits of use, which stand open in signoff/pending. The fast-mode unity-gain bandwidth misses 2 MHz at 85 C with resistors and capacitors high, at 4.5 V and at 5.5 V.
 
 | Condition | Figure | Limit | Unit |
 |---|---|---|---|
 | ss, 4.5 V, 85 C, resistors and capacitors high | unity-gain bandwidth, fast, 1.90 | at least 2 | MHz |
+| ss, 5.5 V, 85 C, resistors and capacitors high | unity-gain bandwidth, fast, below 2 (figure missing) | at least 2 | MHz |
 | ff, 5.5 V, 85 C, resistors and capacitors high | unity-gain bandwidth, fast, 1.96 | at least 2 | MHz |
 | ss, 4.5 V, -40 C, resistors and capacitors low | outer phase and gain margin at VDD - 1 V, fast, 42.4 and 8.71 | at least 45 and 10 | deg, dB |
 | ff, 5.5 V, -40 C, resistors and capacitors low | inner phase and gain margin at VDD - 1 V, fast, 40.0 and 9.83 | at least 45 and 10 | deg, dB |
