@@ -35,9 +35,11 @@ xmhighbleed highn ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=
 * where mpd holds out and drive is only xrzero above 4 MHz; fast mode keeps six, low power adds fourteen
 xmhighclamp highsw highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ six xmhighnd units, hold the OTA's current at the lower output limit in fast mode
 xmhighclamplow highsw highn clamplow vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fourteen more, since the bound's currents fall tenfold in low power and the OTA's only 2.5 times
-xmhighclamplowsw clamplow fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xmhighsw size, on in low power only
+xmhighclamplowsw clamplow fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about the on resistance of xmhighsw, on in low power only
 * the preset leaves the pair below the threshold, so the clamp waits for late rather than rel
-xmhighsw drive late highsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off until late and while powered down
+* a PMOS passes drive at its working level, where an NMOS on late left highsw floating a threshold below late
+xmhighsw drive late_b highsw vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ off until late and while powered down, a few hundred ohm like the NMOS it replaced
+xmhighhold highsw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds highsw at vss until release and while powered down, where the clamp gate kicks it
 
 * drive floor
 * drive cannot fall far below its working level, so the OTA cannot wind it down to its rail while out is still on its way up at wake-up
@@ -45,10 +47,16 @@ xmhighsw drive late highsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 xmfloorsrc floorgate limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference, as xmarmgfast
 xmfloorshift vss limg floorgate floorgate sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, lifts the floor to about 0.5 V below the working drive
 xmdrivefloor vdd floorgate drive vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sources the OTA's full current one V_GS below floorgate
-xmofffloor floorgate en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds floorgate at vdd while powered down, where its own well would pull it low
+* floorgate idles within 0.13 V of vdd, so a PMOS hold on en kicked it above vdd at every wake-up
+xmofffloor vdd en_b floorgate vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds floorgate a threshold below vdd while powered down, where its own well would pull it low
 
 * replica of the drive level
 xmrep rep rep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mgain density at half its current
+* the parked 15 pF passes the slew of out to rep, and xmrep only sources, so a clamp sinks once rep rises above its level
+xmparkref parkref parkref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ xmrep density, so parkref sits at the rep level
+xmparkshift parkgate parkgate parkref vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four clamp units, the clamp idles at a quarter of the chain
+xmparksink parkgate ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the reference
+xmparkclamp vss parkgate rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ under 0.3 uA at rest, 100 uA about 0.7 V above the rep level
 
 * well clamp
 * clampref sits one V_SG below out, so the clamps conduct only once mirror or pd_gate climbs above out
@@ -61,7 +69,7 @@ xcouter out outer_zero sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4 $ 4 pF, with
 xrzero outer_zero drive vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.5 k, zero near 4 MHz gives the phase lost to the pd_gate pole
 xcouterlp out cparked sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=10 $ 15 pF more in low power, where only mpd drives out at the crossover
 xswlp cparked fast drive vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on the high-impedance plate, a few kohm
-xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks the plate, carries no current
+xswpark cparked fast_b rep vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ parks the plate, a few hundred ohm for the clamp current on a fast rise
 xcinner pu_gate out sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF around mpu, more slows the inner loop at VDD - 1 V
 xcpd pd_damp cpd_plate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 $ 14.4 pF holds pd_gate against the C_gs of mpd
 xrpd pd_gate pd_damp vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.4 k, damps the pd_gate and out pair in fast mode
@@ -72,9 +80,12 @@ xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=
 xmarmgfast armfast limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth more in fast mode only, since drive takes twice as long to preset in low power through 12 pF
 xmarmfastsw arm fast_b armfast vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmarmc arm en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, resets arm while powered down
+* xmarmc leaves its channel charge on arm as it opens, and nothing pulls arm up until the bias has started
+xmarmcdummy arm en arm vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ dummy, takes the charge back as en rises, a little over half of xmarmc
 xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
 xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
+xmrelbhold rel_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds rel_b at vss once arm has passed the late threshold, against the kicks of the switches it drives
 xmrelp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates
 xmreln rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gates
 
@@ -113,6 +124,10 @@ xmplategnd cpd_plate late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8
 xmslewdnd slew_dn slew_dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the OTA's falling boost
 xmslewdndlow slew_dn slew_dn dnlow vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xmslewdnd units (w=2 l=1)
 xmslewdnlowsw dnlow fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on in low power only
+* pd_gate and refs kick slew_dn through xmboostdn, and the diodes cannot pull it up from below vss
+* it is held at vss until release and then rests where the follower and the diodes meet at a few nA, near half the ibias level
+xmslewdnlift vdd ibias slew_dn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of an xmnd unit at slew_dn = 0, off once the OTA drives slew_dn
+xmslewdnoff slew_dn rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmboostdn pd_gate slew_dn refs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ xmslewdnd units (w=2 l=1), behind xmrefsw with mref
 
 * held until release
