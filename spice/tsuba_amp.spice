@@ -26,7 +26,10 @@ xswdrive boost wide_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=
 * 0.05 to 0.3 us to settle and the unit density must follow it. The pull-up is off in fast mode: its current rises
 * with vdd and falls with temperature, so at ss, 5.5 V and -40 C it outran the fast ibias and left the amp narrow.
 xmtrip trip ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7.5 uA in fast mode, 0.75 uA against the pull-up in low power
-xtripup trip fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4 uA from the supply in low power only, set by its length
+* the long pull-up keeps its gate on vss and a short switch cuts it, because its own channel, switched at the gate,
+* lifted trip 0.7 V above vdd at every change to fast mode
+xtripup tripfeed vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4 uA from the supply, set by its length
+xtripupsw trip fast tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, on in low power only
 xwidep wide trip vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak against xwiden, threshold near 1.2 V for an early turn
 xwiden wide trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xwidep
 xwidebp wide_b wide vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates in a few ns
@@ -40,7 +43,8 @@ xmparksink park ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.
 * park is not used here, because xclow kicks it by several uA in fast mode while pu_gate swings
 xmfref fref fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one xmdrive unit (w=8 l=2)
 xmfrefsink fref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sink unit
-xofffref fref en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
+* fref is not clamped while powered down: it rests at the idle level of its diode below vdd, where the rise of ibias
+* at wake-up cannot lift it above vdd against later at vss
 
 * late enable
 * until release first is precharged about one V_SG of mpu above its working level and pu_gate sits at vdd.
@@ -91,7 +95,10 @@ xmbsw bsinks later vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.3
 * so the boost turns off at the same steering where it turned on. A higher gain latched it and overshot by 270 mV.
 xmsrcopy sdetp mir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9.35 l=8 ad=2.71 as=2.71 pd=19.28 ps=19.28 $ 2/3 of xmload1
 xmsrsw sdet later sdetp vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until later rises
-xmsrref sdet ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three sink units, 7.5 uA fast and 0.75 uA low power
+xmsrref sdet ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with xmsrhold three sink units, 7.5 uA fast and 0.75 uA low power
+* the third reference unit sits on sdetp, so sdetp stays below vdd while later holds xmsrsw off. Floating there, it
+* followed mir and the wake-up above vdd against later at vss.
+xmsrhold sdetp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit (w=2 l=2)
 xmsrdiode sdet sdet vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the excess, small for a fast onset
 xmsrtail tail sdet slim vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the diode
 xmsrlim slim ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 18 sink units cap the extra tail at 45 uA fast
@@ -122,10 +129,21 @@ xmprefollowen prefollowen en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1
 
 * power-down clamps
 xoffout out en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate of mpu at vdd
-xofffirst first en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
+* The Miller capacitors discharge in local loops while powered down: xofffirst shorts xcfast, and in fast mode xoffpark
+* with xpklow shorts xclow and xrlow. Parked on vdd, first and plate_low drained that charge through the clamps of out,
+* which held out and split a few mV above vdd for microseconds.
+xofffirst first en null_fast vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, about 12 k across xcfast
+xoffpark park en out vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with xpklow across xclow and xrlow in fast mode
 xoffmir mir en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
-xoffpark park en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
-xofftrip trip en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
+xofftrip trip en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, parking only
+xoffboost boost en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, xswdrive left boost 0.4 V above vdd when the amp turned narrow at power-down
+xofffsense fsense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, pu_gate lifted the idle sense 0.1 V above vdd at power-down
+xoffprelevel prelevel en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, first lifted prelevel 0.1 V above vdd through xmprefollow at power-down
+* sdetp and bdet rest where the wake-up takes them anyway, away from the rail that the wake-up kicks would cross.
+* sdetp is held until release rather than only while powered down, so that it has no path to vss through xmsrsw
+* when later is high.
+xoffsdetp vdd rel_b sdetp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a threshold below vdd
+xoffbdet bdet en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xoffbias ibias en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
 
 .ends tsuba_amp
