@@ -21,6 +21,7 @@ set devices {
     mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
     mfsense    pfet 50   0.5 1  2 2 {fsensed amp_out vdd vdd}
     mfcasc     pfet 10   0.5 1  1 2 {fsense tail fsensed vdd}
+    offfsense  pfet 0.42 0.5 1  1 2 {fsense en vdd vdd}
     mlim       pfet 4    1   14 1 2 {lim limg vdd vdd}
     mlimrep    pfet 4    1   1  1 2 {limrep limg vdd vdd}
     mlimd      pfet 4    1   1  1 2 {limg limg vdd vdd}
@@ -30,7 +31,10 @@ set devices {
     mprelim    pfet 4    1   15 1 2 {prelim limg vdd vdd}
     mpre       pfet 10   1   5  1 2 {prerep prerep prelim vdd}
     mholdpu    pfet 10   0.5 1  1 2 {pu_gate rel vdd vdd}
-    swpark     pfet 2    0.5 1  1 2 {cparked fast_b rep vdd}
+    swpark     pfet 6    0.5 1  1 2 {cparked fast_b rep vdd}
+    mparkref   pfet 1.25 1   1  1 2 {parkref parkref vdd vdd}
+    mparkshift pfet 20   1   4  1 2 {parkgate parkgate parkref vdd}
+    mparkclamp pfet 20   1   1  1 2 {vss parkgate rep vdd}
     marmg      pfet 2    2   1  1 2 {arm limg vdd vdd}
     marmgfast  pfet 1    2   1  1 2 {armfast limg vdd vdd}
     marmfastsw pfet 1    0.5 1  1 2 {arm fast_b armfast vdd}
@@ -44,10 +48,14 @@ set devices {
     mplaterepfast pfet 66 1  2  3 2 {vss vss platefast platefast}
     mfloorsrc  pfet 1    2   1  1 2 {floorgate limg vdd vdd}
     mfloorshift pfet 1   2   1  1 2 {vss limg floorgate floorgate}
-    mofffloor  pfet 1    0.5 1  1 2 {floorgate en vdd vdd}
 
     mdrivefloor nfet 10  1   1  1 3 {vdd floorgate drive vss}
-    mhighsw    nfet 4    0.5 1  1 3 {drive late highsw vss}
+    mofffloor  nfet 1    0.5 1  1 3 {vdd en_b floorgate vss}
+    mparkbias  nfet 1    2   1  1 3 {parkgate ibias_ref vss vss}
+    marmcdummy nfet 0.6  0.5 1  1 3 {arm en arm vss}
+    mrelbhold  nfet 2    0.5 1  1 3 {rel_b late vss vss}
+    mslewdnlift nfet 2   2   1  1 3 {vdd ibias_ref slew_dn vss}
+    mslewdnoff nfet 1    0.5 1  1 3 {slew_dn rel_b vss vss}
     mnd        nfet 8    2   1  1 3 {ibias_ref ibias_ref vss vss}
     mref       nfet 8    2   7  1 3 {pd_gate ibias_ref refs vss}
     mlims      nfet 8    2   1  1 3 {limg ibias_ref vss vss}
@@ -63,6 +71,8 @@ set devices {
     mhighsink  nfet 2    3   1  1 3 {high ibias_ref vss vss}
     mhighnd    nfet 1    1   1  1 3 {highn highn vss vss}
     mhighbleed nfet 2    4   1  1 3 {highn ibias_ref vss vss}
+    mhighsw    pfet 10   0.5 1  1 3 {drive late_b highsw vdd}
+    mhighhold  nfet 1    0.5 1  1 3 {highsw rel_b vss vss}
     mhighclamp nfet 3    1   2  1 3 {highsw highn vss vss}
     mhighclamplow nfet 7 1   2  1 3 {highsw highn clamplow vss}
     mhighclamplowsw nfet 4 0.5 1 1 3 {clamplow fast_b vss vss}
@@ -89,7 +99,10 @@ set devices {
     mbrep      pfet 8    2   1  1 4 {bdet first vdd vdd}
     mblim      pfet 8    2   4  1 4 {blim fref vdd vdd}
     mbon       pfet 2    0.5 1  1 4 {bgate bdet blim vdd}
+    offbdet    nfet 0.42 0.5 1  1 4 {bdet en_b vss vss}
     msrcopy    pfet 9.35 8   1  1 4 {sdetp mir vdd vdd}
+    msrhold    nfet 2    2   1  1 4 {sdetp ibias_amp vss vss}
+    offsdetp   nfet 0.42 0.5 1  1 4 {vdd rel_b sdetp vss}
     mload1     pfet 14   8   1  1 4 {mir mir vdd vdd}
     mload2     pfet 14   8   1  1 4 {first mir vdd vdd}
     mdrive     pfet 8    2   2  1 4 {amp_out first vdd vdd}
@@ -97,9 +110,10 @@ set devices {
     mprefollow pfet 50   0.5 1  2 4 {first prelevel prefollows first}
     mfmirror   pfet 4    1   8  1 4 {first fgate vdd vdd}
     swlow      pfet 2    0.5 1  1 4 {first fast plate_low vdd}
-    offfirst   pfet 1    0.5 1  1 4 {first en vdd vdd}
+    offfirst   pfet 0.42 0.5 1  1 4 {first en null_fast vdd}
     swdrive    pfet 20   0.5 1  2 4 {boost wide_b vdd vdd}
-    tripup     pfet 0.42 20  1  1 4 {trip fast vdd vdd}
+    tripup     pfet 0.42 20  1  1 4 {tripfeed vss vdd vdd}
+    tripupsw   pfet 0.42 0.5 1  1 4 {trip fast tripfeed vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
     widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
@@ -112,11 +126,12 @@ set devices {
     pklow      pfet 1    0.5 1  1 4 {plate_low fast_b park vdd}
     offout     pfet 2    0.5 1  1 4 {amp_out en vdd vdd}
     offmir     pfet 1    0.5 1  1 4 {mir en vdd vdd}
-    offpark    pfet 1    0.5 1  1 4 {park en vdd vdd}
-    offtrip    pfet 1    0.5 1  1 4 {trip en vdd vdd}
-    offfref    pfet 1    0.5 1  1 4 {fref en vdd vdd}
+    offpark    pfet 0.42 0.5 1  1 4 {park en amp_out vdd}
+    offtrip    pfet 0.42 0.5 1  1 4 {trip en vdd vdd}
+    offboost   pfet 0.42 0.5 1  1 4 {boost en vdd vdd}
+    offprelevel pfet 0.42 0.5 1 1 4 {prelevel en vdd vdd}
     msrsw      nfet 2    0.5 1  1 4 {sdet later sdetp vss}
-    msrref     nfet 2    2   3  1 4 {sdet ibias_amp vss vss}
+    msrref     nfet 2    2   2  1 4 {sdet ibias_amp vss vss}
     msrdiode   nfet 2    1   1  1 4 {sdet sdet vss vss}
     msrtail    nfet 2    1   2  1 4 {tail sdet slim vss}
     msrlim     nfet 2    2   18 1 4 {slim ibias_amp vss vss}
