@@ -3,8 +3,8 @@
 * enable and mode inverters
 xen_b_p en_b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 pF in under 20 ns
 xen_b_n en_b en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 pF in under 20 ns
-xfast_b_p fast_b fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 pF in under 20 ns
-xfast_b_n fast_b fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 pF in under 20 ns
+xfast_b_p fast_b fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ holds fast_b within 0.5 mV of its rail against the core's switch gates
+xfast_b_n fast_b fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xfast_b_p
 
 * nmos pair, ratio 4
 xdiode nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion in both modes
@@ -64,6 +64,13 @@ xclamp_n nbias en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 xclamp_p pbias en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclamp_cas pcas en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp_kick kick en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable hold
+* en_b must fall slowly at enable, because the start-up pulls pbias down while xclamp_n still holds nbias. Once kick has
+* fallen, xen_b_hold holds en_b at vss against the core's switch gates.
+xrunning_p running kick vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xrunning_n running kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xen_b_hold en_b running vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six times xen_b_n
 
 * outputs
 xota ota_mid pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the unit
