@@ -92,24 +92,24 @@ xmriseboost drive risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 m=25 ad=0
 
 * fall detector
 xmfallsense fallsn mmid1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=6.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a third of xmmir1 at half its length
-xmofffs fallsn rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrowest
 xmfallcas fallcmp mtop fallsn vss sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ a third of xmcn1
 xmfallref fallref pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=12.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 0.15 of a third of a folding source
 xmfallsw fallcmp rel_b fallref vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until release
-xmofffc fallcmp rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmfalldiode fallcmp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ takes the excess
-* drive kicks fallp above vdd through xmfallboost. xmfallmcas keeps the drain of xmfallmirror below pbias, and
-* xmfallkeep keeps a little current in it so that fallm never floats.
-xmfallmirror fallm fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.6 uA fast and 0.16 uA low power at tt
-xmfallmcas fallp pbias fallm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmfallpd
-xmfallkeep fallm ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a fifth of the bleed
-xmfallpd fallp fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA at full excess in fast mode
+xmfallmirror fallp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.6 uA fast and 0.16 uA low power at tt
+xmofffs fallsn rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrowest
+xmofffc fallcmp rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+* drive kicks fallgate above vdd through xmfallboost. xmfallmcas keeps fallp, the drain of xmfallmirror, below
+* pbias, and xmfallkeep keeps a little current in it so that fallp never floats.
+xmfallmcas fallgate pbias fallp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmfallpd
+xmfallkeep fallp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a fifth of the bleed
+xmfallpd fallgate fallgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.6 uA at full excess in fast mode
 xmfallbleedsink fallbleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.17 uA fast
 xmfallbleedd fallbleed fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode for the bleed
-xmfallbleed fallp fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.2 uA fast, 0.17 uA net of xmfallkeep, cuts the weak-inversion tail of the boost after a step
-xmfallclamp fallp rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release
-xmfallboost drive fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 uA into drive at tt in fast mode
-xmfallport slew_dn fallp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA for the stage boost
+xmfallbleed fallgate fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.2 uA fast, 0.17 uA net of xmfallkeep, cuts the weak-inversion tail of the boost after a step
+xmfallclamp fallgate rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release
+xmfallboost drive fallgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 uA into drive at tt in fast mode
+xmfallport slew_dn fallgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA for the stage boost
 
 cwire drive vss 20f $ estimated wire load
 
