@@ -47,7 +47,7 @@ xmoffm3 mmid2 en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as
 * mirror floor
 * At enable the wake boost swings pcas and fold1 by volts before the folding current arrives, which kicks mtop
 * below vss. xmtopfloor pulls it back and is off once mtop is a threshold above vss.
-xmtopfloor vdd ibias mtop vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a fifth of a bias unit
+xmtopfloor vdd ibias mtop vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two fifths of a bias unit
 
 * wake boost
 * The diode alone needs about 0.6 us to pull the folding gates off vdd. xmwrep compares a 1/37 copy of the
