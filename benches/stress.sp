@@ -33,6 +33,9 @@ rload out mid 1k
 cload out 0 200p
 
 * every node is kept, since the script compares every terminal pair of every device
+* gear, because trapezoidal integration rings by a few mV on strongly driven logic nodes, which the held level
+* sums over the whole run
+.option method=gear
 .tran {tstep} {tstop} 0 {10*tstep}
 .control
 run
