@@ -93,6 +93,7 @@ set devices {
 
     min1       nfet 50   4   1  2 4 {mir mirror tail vss}        input
     min2       nfet 50   4   1  2 4 {first out tail vss}         input
+    offfirst   pfet 0.42 0.5 1  1 4 {first en null_fast vdd}
     mbref      nfet 2    16  1  1 4 {bdet ibias_amp vss vss}
     mbreflowsw nfet 1    0.5 1  1 4 {bdet wide_b bdetlow vss}
     mbreflow   nfet 2    2   1  1 4 {bdetlow ibias_amp vss vss}
@@ -110,7 +111,6 @@ set devices {
     mprefollow pfet 50   0.5 1  2 4 {first prelevel prefollows first}
     mfmirror   pfet 4    1   8  1 4 {first fgate vdd vdd}
     swlow      pfet 2    0.5 1  1 4 {first fast plate_low vdd}
-    offfirst   pfet 0.42 0.5 1  1 4 {first en null_fast vdd}
     swdrive    pfet 20   0.5 1  2 4 {boost wide_b vdd vdd}
     tripup     pfet 0.42 20  1  1 4 {tripfeed vss vdd vdd}
     tripupsw   pfet 0.42 0.5 1  1 4 {trip fast tripfeed vdd}
