@@ -77,8 +77,9 @@ xmrisecas risecmp mtop risesn vss sky130_fd_pr__nfet_g5v0d10v5 w=3.33 l=1 ad=0.9
 xmriseref risecmp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.87 l=12.5 ad=4.6023 as=4.6023 pd=32.32 ps=32.32 $ 0.85 of a third of a folding source
 xmrisediode risecmp risecmp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the excess
 * risecmp is held at vdd until release. risesn is freed at enable, because xmrisecas would otherwise conduct
-* from risecmp into its clamp.
-xmoffrc risecmp rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+* from risecmp into its clamp. While pbias settles after the wake boost, the reference's channel charge pushes
+* about 1 uA into risecmp, so xmoffrc must be wide to hold it within a fraction of a millivolt of vdd.
+xmoffrc risecmp rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 1 kohm
 xmoffrs risesn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrowest, little charge into risesn at enable
 * risecmp idles at vdd and risen at vss, and drive kicks risen below vss through xmriseboost. xmrisemcas keeps
 * the drain of xmrisemirror near 2 V, and xmrisekeep keeps a little current in it so that risem never floats.
@@ -99,6 +100,9 @@ xmfalldiode fallcmp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.
 xmfallmirror fallp fallcmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.6 uA fast and 0.16 uA low power at tt
 xmofffs fallsn rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrowest
 xmofffc fallcmp rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+* fallref is held at vdd until release. Behind the long reference alone, the reference's channel charge lifts it
+* above vdd while pbias settles.
+xmofffr fallref rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 * drive kicks fallgate above vdd through xmfallboost. xmfallmcas keeps fallp, the drain of xmfallmirror, below
 * pbias, and xmfallkeep keeps a little current in it so that fallp never floats.
 xmfallmcas fallgate pbias fallp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmfallpd
