@@ -4,6 +4,8 @@
 # cap: name kind w l units {top bottom}
 # bdet is charged by 0.3 uA, so the boost detector opens row 4, next to the spines, where its track is
 # shortest; with the detector mid-row its wiring delayed the boost and the fast step overshot by 0.9 V
+# rzero sits beside the drive devices of row 2 rather than at its end, so drive and outer_zero keep short tracks
+# there, which the outer gain margin at fast_hot needs
 set devices {
     mpd        pfet 66   1   30 3 1 {vss_out pd_gate out out}    output
     mmir       pfet 66   1   1  3 1 {pd_gate pd_gate mirror out} output
@@ -18,6 +20,7 @@ set devices {
     msensehigh pfet 2.5  1   2  1 2 {high drive limrep vdd}
     mpreset    pfet 10   0.5 1  1 2 {drive rel prerep vdd}
     swlp       pfet 4    0.5 1  1 2 {cparked fast drive vdd}
+    rzero      res  1.41 40  1  2 {outer_zero drive vss}
     mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
     mfsense    pfet 50   0.5 1  2 2 {fsensed amp_out vdd vdd}
     mfcasc     pfet 10   0.5 1  1 2 {fsense tail fsensed vdd}
@@ -71,7 +74,7 @@ set devices {
     mhighsink  nfet 2    3   1  1 3 {high ibias_ref vss vss}
     mhighnd    nfet 1    1   1  1 3 {highn highn vss vss}
     mhighbleed nfet 2    4   1  1 3 {highn ibias_ref vss vss}
-    mhighsw    pfet 10   0.5 1  1 3 {drive late_b highsw vdd}
+    mhighsw    nfet 4    0.5 1  1 3 {drive late highsw vss}
     mhighhold  nfet 1    0.5 1  1 3 {highsw rel_b vss vss}
     mhighclamp nfet 3    1   2  1 3 {highsw highn vss vss}
     mhighclamplow nfet 7 1   2  1 3 {highsw highn clamplow vss}
@@ -163,7 +166,6 @@ set devices {
     mfbiasup   nfet 2    2   1  1 5 {fbias fbias fbiasmid vss}
     mfbiasdn   nfet 2    2   1  1 5 {fbiasmid fbiasmid vss vss}
 
-    rzero      res  1.41 40  1  2 {outer_zero drive vss}
     rpd        res  1.41 5   1  5 {pd_gate pd_damp vss}
     rfast      res  0.69 10  1  5 {null_fast split vss}
     rfastlow   res  0.69 136.5 6 5 {split amp_out vss}
@@ -175,7 +177,7 @@ set devices {
     cinner     cap  12   12   1  {pu_gate out}
     cpd        cap  30   30   8  {pd_damp cpd_plate}
     carm       cap  10   10   1  {arm vss}
-    cfast      cap  30   30   20 {null_fast first}
+    cfast      cap  30   30   22 {null_fast first}
     clow       cap  30   30   28 {null_low plate_low}
     clater     cap  30   30   1  {later vss}
     cfilter    cap  15   15   1  {fgate vdd}

@@ -107,7 +107,7 @@ xmsrlim slim ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=18 ad=0.58 as=
 * in low power both capacitors sit on first, and xrfastlow gives the fast branch the same time constant as the low branch
 * the bottom plates face first and plate_low, because their substrate capacitance behind a
 * nulling resistor costs the low-power inner loop about 10 degrees
-xcfast null_fast first sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20 $ 36 pF, inner crossover below the output pole pair, and the outer gain margin at fast_hot with the wiring of the drawn core
+xcfast null_fast first sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 $ 40 pF, inner crossover below the output pole pair, and the outer gain margin at fast_hot with the wiring of the drawn core
 xrfast null_fast split vss sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 k, with xswnull the zero a little above the crossover
 xrfastlow split out vss sky130_fd_pr__res_high_po w=0.69 l=136.5 $ 68 k, the time constant of xrlow with xclow
 xswnull split fast_b out vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1.4 k, shorts xrfastlow in fast mode
