@@ -103,7 +103,7 @@ set devices {
     mbrep      pfet 8    2   1  1 4 {bdet first vdd vdd}
     mblim      pfet 8    2   4  1 4 {blim fref vdd vdd}
     mbon       pfet 2    0.5 1  1 4 {bgate bdet blim vdd}
-    offbdet    nfet 0.42 0.5 1  1 4 {bdet en_b vss vss}
+    offbdet    nfet 0.42 0.5 1  1 4 {bdet rel_b vss vss}
     msrcopy    pfet 9.35 8   1  1 4 {sdetp mir vdd vdd}
     msrhold    nfet 2    2   1  1 4 {sdetp ibias_amp vss vss}
     offsdetp   nfet 0.42 0.5 1  1 4 {vdd rel_b sdetp vss}
@@ -115,8 +115,8 @@ set devices {
     mfmirror   pfet 4    1   8  1 4 {first fgate vdd vdd}
     swlow      pfet 2    0.5 1  1 4 {first fast plate_low vdd}
     swdrive    pfet 20   0.5 1  2 4 {boost wide_b vdd vdd}
-    tripup     pfet 0.42 20  1  1 4 {tripfeed vss vdd vdd}
-    tripupsw   pfet 0.42 0.5 1  1 4 {trip fast tripfeed vdd}
+    tripupsw   pfet 0.42 0.5 1  1 4 {tripfeed fast vdd vdd}
+    tripup     pfet 0.42 20  1  1 4 {trip vss tripfeed vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
     widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
@@ -140,6 +140,7 @@ set devices {
     msrlim     nfet 2    2   18 1 4 {slim ibias_amp vss vss}
 
     mbdiode    nfet 2    2   1  1 5 {bgate bgate vss vss}
+    mbkeep     nfet 2    16  1  1 5 {bgate ibias_amp vss vss}
     mbsink     nfet 2    2   8  1 5 {amp_out bgate bsinks vss}
     mbsw       nfet 8    0.5 1  1 5 {bsinks later vss vss}
     mbias      nfet 2    2   4  1 5 {ibias_amp ibias_amp vss vss}

@@ -26,10 +26,11 @@ xswdrive boost wide_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=
 * 0.05 to 0.3 us to settle and the unit density must follow it. The pull-up is off in fast mode: its current rises
 * with vdd and falls with temperature, so at ss, 5.5 V and -40 C it outran the fast ibias and left the amp narrow.
 xmtrip trip ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7.5 uA in fast mode, 0.75 uA against the pull-up in low power
-* the long pull-up keeps its gate on vss and a short switch cuts it, because its own channel, switched at the gate,
-* lifted trip 0.7 V above vdd at every change to fast mode
-xtripup tripfeed vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4 uA from the supply, set by its length
-xtripupsw trip fast tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, on in low power only
+* the long pull-up keeps its gate on vss and a short switch on the supply side cuts it: its own channel, switched
+* at the gate, lifted trip 0.7 V above vdd at every change to fast mode, and with the switch on the trip side the
+* node between them floated at vdd in fast mode, where the edge of wide lifted it 0.5 V above vdd
+xtripupsw tripfeed fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, on in low power only
+xtripup trip vss tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4 uA, set by its length; follows trip down in fast mode
 xwidep wide trip vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak against xwiden, threshold near 1.2 V for an early turn
 xwiden wide trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xwidep
 xwidebp wide_b wide vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates in a few ns
@@ -84,6 +85,7 @@ xmbreflowsw bdet wide_b bdetlow vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.
 xmblim blim fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 10 uA fast and 1 uA low power
 xmbon bgate bdet blim vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steep, bdet swings nearly rail to rail
 xmbdiode bgate bgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit (w=2 l=2)
+xmbkeep bgate ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of a sink unit, pulls bgate up to vss when an edge kicks it below, where the diode cannot
 xmbsink out bgate bsinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 uA fast, three times xmsink
 xmbsw bsinks later vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off until later rises, a few mV at 80 uA
 
@@ -139,11 +141,11 @@ xofftrip trip en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0
 xoffboost boost en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, xswdrive left boost 0.4 V above vdd when the amp turned narrow at power-down
 xofffsense fsense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, pu_gate lifted the idle sense 0.1 V above vdd at power-down
 xoffprelevel prelevel en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, first lifted prelevel 0.1 V above vdd through xmprefollow at power-down
-* sdetp and bdet rest where the wake-up takes them anyway, away from the rail that the wake-up kicks would cross.
-* sdetp is held until release rather than only while powered down, so that it has no path to vss through xmsrsw
-* when later is high.
+* sdetp and bdet rest where the wake-up takes them anyway, away from the rail that the wake-up kicks would cross,
+* and both are held until release rather than only while powered down: sdetp so that it has no path to vss
+* through xmsrsw when later is high, bdet against the falling edge of rel_b.
 xoffsdetp vdd rel_b sdetp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a threshold below vdd
-xoffbdet bdet en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xoffbdet bdet rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xoffbias ibias en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
 
 .ends tsuba_amp
