@@ -771,3 +771,22 @@ to be confirmed. The findings:
      - minor
      - Drawn.
      - tsuba_core: DRC, LVS.
+
+Device voltages
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A trial feed from the park clamp into drive drew tens of uA after power-down and moved the
+       offset.
+     - serious
+     - Not kept. The kept clamps and keepers read sound.
+     - stress, signoff run on 9b3faaf.

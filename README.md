@@ -128,7 +128,7 @@ mpd and mmir share one n-well tied to out with the other PMOS whose body is out.
 
 signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's full rules, LVS, and core_stable, the inner-loop phase margin of the extracted core alone (benches/core_loop.sp). signoff/tsuba.toml gives tsuba_core its layout, so every row of the whole buffer runs on the extraction. `make layout-png` redraws the picture.
 
-The netlist that the rows simulate is build/layout/tsuba_core.spice, which `make layout` also writes. layout/extract.tcl flattens the core and extracts it with Magic, capacitance only, and scripts/merge_devices.py merges the parallel units of one size into one instance with m. Each net keeps its junction areas and wiring capacitance, so the rows read as on signoff's own extraction, and ngspice reads 153 instances instead of 681, which makes each run of the whole buffer three to four times faster. signoff matches this netlist against the schematic before it simulates it.
+The netlist that the rows simulate is build/layout/tsuba_core.spice, which `make layout` also writes. layout/extract.tcl flattens the core and extracts it with Magic, capacitance only, and scripts/merge_devices.py merges the parallel units of one size into one instance with m. Each net keeps its junction areas and wiring capacitance, so the rows read as on signoff's own extraction, and ngspice reads 171 instances instead of 704, which makes each run of the whole buffer three to four times faster. signoff matches this netlist against the schematic before it simulates it.
 
 ## Sign-off
 

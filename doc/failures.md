@@ -303,6 +303,31 @@ The split costs overshoot where the bound must catch a moving drive: six units s
 
 The holding current and the loop gain are tied through the gm/Id of xmsensehigh, which must run at the pair units' density to keep its threshold, so more hold needs more phase between 10 MHz and 20 MHz. The high, highn and highsw tracks lie side by side because the layout script orders tracks by name, and 45 fF between high and highn sets the pole at high. The thin hold stays open in signoff/pending, and a change beyond sizes needs its own review.
 
+### Device voltages
+
+Testbench stress wakes the buffer in each mode at both ends of the range, steps the input over the full range both ways, changes the mode and back, and powers the buffer down. Row device_gate takes the highest level that a gate-to-source, gate-to-drain or gate-to-body voltage of any MOS device holds for 50 ns in all, against 5.5 V, and device_drain does the same for drain to source and the junctions against 11 V.
+
+**The parked low-power plate of C_outer lifted cparked and rep 0.9 V above vdd on every fast rise.** In fast mode xswpark parks the lower plate of xcouterlp on rep, which only xmrep holds, and xmrep can source but not sink. The displacement current of a 1.75 V rise in a few hundred nanoseconds carried cparked and rep up until the drain junctions clamped them, and the gate of xswpark at 0 V saw 6.38 V at fast_hot (stress on e2c475f). A PMOS clamp on rep now sinks once rep rises above its level. Its gate sits on a diode chain that copies the rep level, so it carries under 0.3 uA at rest and 100 uA about 0.7 V above it. The parked charge had also fed drive through xswlp on a fast rise and held the rising step down. Without it the rising step overshoots by 276.3 mV at tt and 186.0 mV at fast_hot in fast mode, against 106.1 mV and 45.7 mV before (signoff run of tsuba.toml on 9b3faaf). A PMOS beside the clamp that passed a third of its current into drive (w = 10 um, gate on parkgate) brought the step to 48.8 mV at tt and 1.2 mV at fast_hot with the slew unchanged, in a signoff run of tsuba.toml on that trial. It was not kept. model_wake read -22.7 % at fast_hot against its limit of 15 %, the fast wake-up at slow_cold took 1.79 us against 1.47 us, and a reading of the trial found that after power-down xmoffd holds drive at vdd, so the feed and the clamp draw tens of microamperes from drive through rep, and that the feed's rest current moves the offset by 1.2 mV to 1.6 mV at tt, several times more with mismatch.
+
+**slew_dn fell 0.39 V below vss at the low-power release.** Its loads are diode-connected NMOS devices, so nothing pulls it up from below vss, and the gates of the 32 xmboostdn units under pd_gate and refs kick it at release. slew_dn is now held at vss until release. After that a source follower from vdd with its gate on ibias lifts it, so that it rests where the follower and the diodes meet at a few nA, and the follower turns off once the OTA drives slew_dn.
+
+**Nodes of the amp and the OTA crossed the rails at power-down and mode changes.** risecmp in the OTA reached 0.57 V above vdd at power-down, boost in the amp 0.4 V, and fsense and prelevel about 0.1 V. Each floating node now has a minimum switch that holds it at the rail it rests on while powered down or before release, and the detector mirrors of the OTA have cascodes.
+
+**The PMOS switch of the drive bound cost 0.4 dB of outer gain margin.** The bound's clamp switch became a PMOS on late_b in the first attempt, so that it passed drive at its working level, and about 0.1 pF of highsw then hung on drive. stable_outer_gain read 9.671 dB at fast_hot in the CI run on d8735f3, against 10 dB. The switch is an NMOS on late again, which leaves highsw a threshold below late and the clamps' capacitance off drive, and xcfast is 40 pF instead of 36 pF. The row reads 10.13 dB (signoff run of tsuba.toml on 9b3faaf).
+
+**The node between trip's long pull-up and its switch floated above vdd.** With the switch on the trip side, the node sat at vdd in fast mode, held by the long device alone, and the edge of wide lifted it to 6.07 V at each change to fast mode. The switch now sits on the supply side, so the node follows trip down in fast mode. bgate, held by a diode alone, sat 0.13 V below vss for microseconds after the change to fast mode, and now has a keeper of an eighth of a sink unit. The falling edge of rel_b pulled bdet 0.19 V below vss at release, and bdet is now held at vss until release.
+
+Each attempt was run with `signoff sim signoff/tsuba.toml stress` at the three corners on the extracted core, and the last as part of the signoff run on 9b3faaf. The figures are device_gate in low power and in fast mode. The first row was run before the testbench integrated with gear.
+
+| Attempt | fast_hot | tt | slow_cold |
+|---|---|---|---|
+| none (e2c475f) | 6.068 V, 6.378 V | 5.64 V, 5.792 V | met |
+| clamp on rep, slew_dn held and lifted, amp and OTA nodes held at their rails (241a0b0) | 5.635 V, 5.759 V | met | met |
+| OTA references held before release, NMOS bound switch and 40 pF xcfast (2b0bacd) | 5.634 V, 5.758 V | 5.112 V, 5.306 V | 4.653 V, 4.858 V |
+| trip's switch on the supply side, keeper on bgate, bdet held until release (9b3faaf) | 5.556 V, 5.591 V | 5.047 V, 5.075 V | 4.543 V, 4.552 V |
+
+The row stays open at fast_hot, where the supply of 5.5 V equals the limit, so a gate on one rail and a node a few millivolts past the other add up to more than 5.5 V. The highest pair is the lower plate of xcpd, which the loop drags 0.09 V to 0.12 V below vss at the fast-mode wake-up at the bottom of the range, between release and late. pd_gate falls there at several hundred microamperes of displacement current through 14.4 pF, and the plate's current sink has about 1 kohm left near vss, while the gates of xmplatefastsw, xmplate and xmplategnd sit at vdd. A hard ground at release would drop the controlled preset of pd_gate. Next come bgate and bdet (5.53 V to 5.55 V), arm (5.52 V), and about thirty pairs between 5.503 V and 5.51 V, on logic and bias nodes that rest on a rail behind a current source or a long device (later, trip, rel_b, rel, late, wide), which the edges of their neighbours kick a few millivolts past the rail. The instantaneous peaks include spikes of 9 V to 17 V for about 3 ns on pull15, an inner node of the bias start-up chain, at power-down, which its neighbours on either side do not follow.
+
 ### CI time and the planted fault
 
 **CI took 136 CPU-minutes with the rows of the second revision.** The CI run on 75252be took 136 CPU-minutes on eight cores and 164 on the CI machine, against 120. The extracted core listed every drawn unit as its own device, 681 transistors and capacitors, and ngspice spent about 14 s reading them at the start of every run and about 30 ms on each time step. Four cuts were tried first, each on a run folder of the CI run at tt, one thread:
