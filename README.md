@@ -132,7 +132,7 @@ The netlist that the rows simulate is build/layout/tsuba_core.spice, which `make
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a fall detector of the OTA that was given the rise detector's reference, so its slew boost runs at the working point and the fast-mode loop rings after every step (row step_settle_fast_top_supply), the drive bound's low-power clamp units switched by fast instead of fast_b, so the bound rings while the input sits below the range (row recover_ripple), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a fall detector of the OTA that was given the rise detector's reference, so its slew boost runs at the working point and the fast-mode loop rings after every step (row step_settle_fast_top_supply), the drive bound's clamp switched by rel instead of late, so it can act from release while the preset leaves the bound's sense below its threshold (row wake_dip), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
 
 ### CPU time
 

@@ -345,6 +345,8 @@ The row stays open at fast_hot, where the supply of 5.5 V equals the limit, so a
 
 **The planted fault could not be judged.** With the fall detector given the rise detector's reference, the fast-mode loop rings to the end of each step, and the testbench settle exited with an error instead of a value. A step that has not settled by the end of its segment now reads as settling in at least the time it was watched, with its furthest point from the input over the segment's tail as its error, so the figure fails its row instead of giving none. The fault is aimed at step_settle_fast_top_supply, one settle run at slow_cold with 5.5 V, which reads at least 23 us against 3 us.
 
+**The planted fault of the split clamp was no longer caught.** With the fourteen low-power units of the drive bound switched by fast instead of fast_b, so that all twenty clamp in fast mode and six in low power, recover_ripple read 0.49 mV at tt against 0.06 mV without the fault and 1.5 mV allowed, and no row that is met without the fault failed (`signoff run signoff/tsuba.toml --only spec` on a patched copy of 223b05c). Twenty units no longer make the bound ring in fast mode on the current circuit. The fault now gives the bound's switch rel instead of late, and row wake_dip catches it (57.7 mV in low power at tt against 50 mV, `signoff sim` of wake on the patched copy). The mode split itself is guarded by no met row. Without it, recover_mirror, which stands open, reads 470 mV at tt and 548 mV at fast_hot in low power against 335 mV and 362 mV.
+
 ## Model
 
 **The stage's static curve depended on the direction of the sweep.** An open-loop DC sweep of drive with out into the load put out on a rail on either side of a window a few tens of mV wide, and the stage came out of saturation at a different drive level going up (3.69 V at tt) than coming down (3.50 V in a slow ramp). A sweep of 200 points also took 10 minutes on the extracted core. The curve is now the integral of 1/abs(A2) over nine output levels, with A2 read from the node voltages of the closed loop, where the stage never saturates.
