@@ -22,62 +22,64 @@ Large steps are held in check inside the loops. While the stage sinks, the amp k
 
 ## Results
 
-Figures of the CI run of `make test` on b99a603, which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of the CI run of `make test` on b6368c3, which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
 |---|---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 1.112 | 1.477 | 1.52 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_lp | <= 25 | us | 16.1 | 21.16 | 3.84 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| ugb_fast | >= 2 | MHz | 2.476 | 2.022 | 0.022 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| pm_fast | >= 45 | deg | 54.33 | 53.04 | 8.04 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_fast | <= 800 | uA | 787.6 | 787.6 | 12.4 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_lp | <= 100 | uA | 89.31 | 89.31 | 10.7 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_off | <= 200 | nA |  | 6.931 | 193 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| offset | >= -8 and <= 8 | mV | 3.171 | 3.171 | 4.83 | tt sample 6 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_tt | <= 2 | mV | 0.3108 | 0.3108 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
-| follow | <= 2 | mV | 0.3108 | 0.8797 | 1.12 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer | >= 45 | deg | 50.16 | 49.2 | 4.2 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer_gain | >= 10 | dB | 11.15 | 10.11 | 0.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner | >= 45 | deg | 56.48 | 55.78 | 10.8 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_gain | >= 10 | dB | 10.8 | 10.6 | 0.6 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_fast | <= 3 | us | 1.09 | 1.47 | 1.53 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_lp | <= 25 | us | 15.87 | 21.11 | 3.89 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| ugb_fast | >= 2 | MHz | 2.467 | 2.014 | 0.014 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| pm_fast | >= 45 | deg | 54.21 | 52.86 | 7.86 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_fast | <= 800 | uA | 789 | 789 | 11 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_lp | <= 100 | uA | 89.51 | 89.51 | 10.5 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_off | <= 200 | nA |  | 9.368 | 191 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| offset | >= -8 and <= 8 | mV | -2.74 | -2.74 | 5.26 | tt sample 5 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_tt | <= 2 | mV | 0.3114 | 0.3114 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
+| follow | <= 2 | mV | 0.3114 | 0.8962 | 1.1 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 50.07 | 49.04 | 4.04 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer_gain | >= 10 | dB | 11.2 | 10.13 | 0.13 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner | >= 45 | deg | 57.73 | 57.39 | 12.4 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_gain | >= 10 | dB | 10.77 | 10.57 | 0.57 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| startup_lp | <= 25 | us | 3.347 | 4.834 | 20.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| model_wake | >= -15 and <= 15 | % | -12.09 | -13.09 | 1.91 | fast_hot | met | model, signoff run signoff/tsuba.toml |
-| iq_accuracy | >= -25 and <= 25 | % | -11.71 | -15.1 | 9.9 | slow_cold sample 5 | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_tt | <= -60 | dBc | -87.01 | -87.01 | 27 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_model | <= -60 | dBc | -98.25 | -96.72 | 36.7 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
-| wake_fast_top_supply | <= 3 | us |  | 1.686 | 1.31 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_top_supply | >= 45 | deg |  | 50.91 | 5.91 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_dip | <= 50 | mV | 21.02 | 23.55 | 26.4 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_excursion | <= 50 | mV | 174.3 | 277.9 | -228 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| wake_well | <= 300 | mV | 159.9 | 201.7 | 98.3 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_fast | <= 3 | us | 0.9065 | 1.532 | 1.47 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_lp | <= 25 | us | 7.112 | 9.137 | 15.9 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_well | <= 300 | mV | 64.3 | 90.36 | 210 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_well | <= 300 | mV | 139.2 | 166 | 134 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_fast | <= 3 | us | 2.21 | 2.339 | 0.661 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_lp | <= 25 | us | 20.1 | 27.5 | -2.5 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| step_overshoot | <= 100 | mV | 158.6 | 479.9 | -380 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| step_error | <= 8 | mV | 0.3092 | 0.8786 | 7.12 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| step_well | <= 300 | mV | 123.9 | 148.5 | 152 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| slew_fast | >= 5 | V/us | 3.078 | 1.562 | -3.44 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_lp | >= 1 | V/us | 0.1467 | 0.0813 | -0.919 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| small_overshoot | <= 25 | % | 90.25 | 103.2 | -78.2 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_fast | <= 3 | us | 1.417 | 2.125 | 0.875 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_lp | <= 25 | us | 23.86 | 33.49 | -8.49 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_error | <= 8 | mV | 0.3104 | 0.8792 | 7.12 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_well | <= 300 | mV | 123.9 | 148.5 | 152 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_fast_top_supply | <= 3 | us |  | 2.799 | 0.201 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_lp_top_supply | <= 25 | us |  | 34.55 | -9.55 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_fast_top_supply | >= 5 | V/us |  | 1.859 | -3.14 | slow_cold fast_mode=1 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_lp_top_supply | >= 1 | V/us |  | 0.09243 | -0.908 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_fast_top_supply | <= 3 | us |  | 2.571 | 0.429 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_lp_top_supply | <= 25 | us |  | 39.66 | -14.7 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_mirror | <= 300 | mV | 331.5 | 360.1 | -60.1 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_ripple | <= 1.5 | mV | 0.05926 | 0.4508 | 1.05 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_floor | >= 10 | dB | 18.19 | 16.94 | 6.94 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| core_stable | >= 45 | deg | 83.61 | 63.68 | 18.7 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
+| startup_lp | <= 25 | us | 3.389 | 4.878 | 20.1 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| model_wake | >= -15 and <= 15 | % | -12.14 | -12.54 | 2.46 | fast_hot | met | model, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -17.18 | -22 | 3 | slow_cold sample 7 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_tt | <= -60 | dBc | -86.95 | -86.95 | 27 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_model | <= -60 | dBc | -98.18 | -96.69 | 36.7 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
+| wake_fast_top_supply | <= 3 | us |  | 1.657 | 1.34 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_top_supply | >= 45 | deg |  | 52.23 | 7.23 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_dip | <= 50 | mV | 20.82 | 23.53 | 26.5 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_excursion | <= 50 | mV | 177.8 | 322.8 | -273 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| wake_well | <= 300 | mV | 159.6 | 202.6 | 97.4 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast | <= 3 | us | 0.9273 | 1.576 | 1.42 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_lp | <= 25 | us | 7.033 | 9.806 | 15.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_well | <= 300 | mV | 61.76 | 94.36 | 206 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_well | <= 300 | mV | 138.7 | 164.8 | 135 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_fast | <= 3 | us | 2.282 | 2.365 | 0.635 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_lp | <= 25 | us | 20.69 | 28.21 | -3.21 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| step_overshoot | <= 100 | mV | 276.3 | 489.9 | -390 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| step_error | <= 8 | mV | 0.3096 | 0.8962 | 7.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| step_well | <= 300 | mV | 130 | 151.4 | 149 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| slew_fast | >= 5 | V/us | 2.687 | 1.487 | -3.51 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_lp | >= 1 | V/us | 0.143 | 0.07903 | -0.921 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| small_overshoot | <= 25 | % | 91.31 | 104.2 | -79.2 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_fast | <= 3 | us | 1.293 | 2.018 | 0.982 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_lp | <= 25 | us | 24.39 | 34.11 | -9.11 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_error | <= 8 | mV | 0.3108 | 0.8962 | 7.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_well | <= 300 | mV | 130.5 | 151.2 | 149 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_fast_top_supply | <= 3 | us |  | 2.505 | 0.495 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_lp_top_supply | <= 25 | us |  | 32.68 | -7.68 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_fast_top_supply | >= 5 | V/us |  | 1.798 | -3.2 | slow_cold fast_mode=1 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_lp_top_supply | >= 1 | V/us |  | 0.09192 | -0.908 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_fast_top_supply | <= 3 | us |  | 2.348 | 0.652 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_lp_top_supply | <= 25 | us |  | 37.74 | -12.7 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_mirror | <= 300 | mV | 334.8 | 362.3 | -62.3 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_ripple | <= 1.5 | mV | 0.06217 | 0.5074 | 0.993 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| device_gate | <= 5.5 | V | 5.075 | 5.591 | -0.091 | fast_hot fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| device_drain | <= 11 | V | 5.326 | 5.924 | 5.08 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_floor | >= 10 | dB | 18.17 | 16.88 | 6.88 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| core_stable | >= 45 | deg | 83.66 | 62.31 | 17.3 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
 wake_fast_top_supply and stable_inner_top_supply run at slow_cold with the supply at 5.5 V. They keep two faults that the crossed corners of `make crossed` found, and the misses that remain at those crossings stand in signoff/pending (doc/sweeps.md).
@@ -136,28 +138,29 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 
 ### CPU time
 
-CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The CI run on a clean clone of b99a603 with an empty HOME took 59 CPU-minutes (3487 s of user and 61 s of system time) and 724 s of wall time on eight cores. The CI run on 75252be, with the rows of the second revision on signoff's own extraction, took 136 CPU-minutes here and 164 on the CI machine. Most of the cut comes from the extracted netlist with its parallel units merged (section Layout), which ngspice reads and evaluates three to four times faster, and the rest from wake_way, which now wakes one buffer three times, and the planted fault ota_fall_reference, which now needs one settle run instead of six. doc/failures.md lists the cuts that were tried and not kept.
+CI must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held within 120 CPU-minutes of user and system time, which the script prints on its last line. The CI run on a clean clone of b6368c3 with an empty HOME took 71 CPU-minutes (4218 s of user and 66 s of system time) and 805 s of wall time on eight cores. The CI run on 75252be, with the rows of the second revision on signoff's own extraction, took 136 CPU-minutes here and 164 on the CI machine. Most of the cut comes from the extracted netlist with its parallel units merged (section Layout), which ngspice reads and evaluates three to four times faster, and the rest from wake_way, which now wakes one buffer three times, and the planted fault ota_fall_reference, which now needs one settle run instead of six. doc/failures.md lists the cuts that were tried and not kept.
 
 The table gives the time of each testbench's runs in that CI run, taken from its run folders, with up to eight runs sharing the machine. Each ngspice run uses one thread. The model is one command bench per corner, whose decks run two at a time, so its CPU time is up to twice the time given.
 
 | Testbench | Runs | All runs (s) | Slowest run (s) |
 |---|---|---|---|
-| model | 3 | 403 | 154 (fast_hot) |
-| loop_outer | 6 | 283 | 67 (slow_cold, fast) |
-| recover | 8 | 270 | 45 (fast_hot, low power) |
-| settle | 8 | 215 | 38 (tt, low power) |
-| iq_ratio | 30 | 212 | 9 |
-| wake_way | 6 | 187 | 35 (slow_cold, fast) |
-| offset | 20 | 186 | 12 |
-| loop_inner | 7 | 142 | 27 (slow_cold, fast, 5.5 V) |
-| small | 6 | 129 | 28 (fast_hot, low power) |
-| follow | 3 | 122 | 42 (tt) |
-| wake_low | 6 | 109 | 21 (slow_cold, low power) |
-| wake | 7 | 92 | 19 (slow_cold, fast, 5.5 V) |
-| start | 6 | 88 | 17 (fast_hot, low power) |
-| thd | 1 | 57 | 57 (tt) |
-| supply, supply_off | 3 | 22 | 11 (fast_hot) |
-| planted faults | 11 | 476 | 102 (ota_tail_units, loop_outer at slow_cold) |
+| model | 3 | 641 | 302 (tt) |
+| recover | 8 | 321 | 55 (slow_cold, low power) |
+| loop_outer | 6 | 309 | 74 (slow_cold, low power) |
+| iq_ratio | 30 | 282 | 13 |
+| settle | 8 | 244 | 44 (slow_cold, low power) |
+| stress | 6 | 221 | 38 (slow_cold, fast) |
+| offset | 20 | 218 | 13 |
+| loop_inner | 7 | 207 | 34 (slow_cold, fast, 5.5 V) |
+| wake_way | 6 | 198 | 37 (tt, low power) |
+| small | 6 | 158 | 34 (slow_cold, low power) |
+| follow | 3 | 153 | 54 (slow_cold) |
+| start | 6 | 121 | 26 (fast_hot, low power) |
+| wake_low | 6 | 106 | 20 (fast_hot, low power) |
+| wake | 7 | 98 | 18 (slow_cold, fast, 5.5 V) |
+| thd | 1 | 73 | 73 (tt) |
+| supply, supply_off | 3 | 25 | 13 (fast_hot) |
+| planted faults | 11 | 267 | 52 (ota_tail_units, loop_outer at slow_cold) |
 
 ngspice's KLU solver (`.options klu`) ran a recover run 5 % faster and a loop_outer run several times slower in a trial, and it is not used.
 
