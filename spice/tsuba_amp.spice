@@ -26,9 +26,8 @@ xswdrive boost wide_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=
 * 0.05 to 0.3 us to settle and the unit density must follow it. The pull-up is off in fast mode: its current rises
 * with vdd and falls with temperature, so at ss, 5.5 V and -40 C it outran the fast ibias and left the amp narrow.
 xmtrip trip ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7.5 uA in fast mode, 0.75 uA against the pull-up in low power
-* the long pull-up keeps its gate on vss and a short switch on the supply side cuts it: its own channel, switched
-* at the gate, lifted trip 0.7 V above vdd at every change to fast mode, and with the switch on the trip side the
-* node between them floated at vdd in fast mode, where the edge of wide lifted it 0.57 V above vdd
+* the long pull-up keeps its gate on vss, because its channel charge would lift trip above vdd if it were switched,
+* and a short switch on the supply side cuts it, so the node between them follows trip down in fast mode
 xtripupsw tripfeed fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, on in low power only
 xtripup trip vss tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4 uA, set by its length; follows trip down in fast mode
 xwidep wide trip vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak against xwiden, threshold near 1.2 V for an early turn

@@ -37,8 +37,8 @@ xmhighclamp highsw highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 m=2 ad=0.8
 xmhighclamplow highsw highn clamplow vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fourteen more, since the bound's currents fall tenfold in low power and the OTA's only 2.5 times
 xmhighclamplowsw clamplow fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about the on resistance of xmhighsw, on in low power only
 * the preset leaves the pair below the threshold, so the clamp waits for late rather than rel
-* highsw rests a threshold below late, so the capacitance of the clamps stays off drive; a PMOS on late_b hung it
-* on drive and cost the outer loop 0.2 dB of gain margin at fast_hot
+* an NMOS leaves highsw a threshold below late, so the capacitance of the clamps stays off drive and out of
+* the outer loop, whose gain margin at fast_hot is the smallest of the buffer
 xmhighsw drive late highsw vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off until late and while powered down
 xmhighhold highsw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds highsw at vss until release and while powered down, where the clamp gate kicks it
 
