@@ -45,8 +45,9 @@ set devices {
     mrelp      pfet 2    0.5 1  1 2 {rel rel_b vdd vdd}
     mlatep     pfet 4    0.5 1  1 2 {late_b arm vdd vdd}
     mlatebp    pfet 2    0.5 1  1 2 {late late_b vdd vdd}
-    mplatesrc  pfet 4    1   10 1 2 {plate_src limg vdd vdd}
-    mplateon   pfet 4    0.5 1  1 2 {cpd_plate rel plate_src vdd}
+    mplateon   pfet 4    0.5 1  1 2 {plate_src rel vdd vdd}
+    mplatesrc  pfet 4    1   10 1 2 {cpd_plate limg plate_src vdd}
+    marmhold   pfet 1    0.5 1  1 2 {arm late_b vdd vdd}
     mplaterep  pfet 2.5  1   4  1 2 {vss vss cpd_plate cpd_plate}
     mplaterepfast pfet 66 1  2  3 2 {vss vss platefast platefast}
     mfloorsrc  pfet 1    2   1  1 2 {floorgate limg vdd vdd}
@@ -55,7 +56,7 @@ set devices {
     mdrivefloor nfet 10  1   1  1 3 {vdd floorgate drive vss}
     mofffloor  nfet 1    0.5 1  1 3 {vdd en_b floorgate vss}
     mparkbias  nfet 1    2   1  1 3 {parkgate ibias_ref vss vss}
-    marmcdummy nfet 0.6  0.5 1  1 3 {arm en arm vss}
+    marmcdummy nfet 1.6  0.5 1  1 3 {arm en arm vss}
     mrelbhold  nfet 2    0.5 1  1 3 {rel_b late vss vss}
     mslewdnlift nfet 2   2   1  1 3 {vdd ibias_ref slew_dn vss}
     mslewdnoff nfet 1    0.5 1  1 3 {slew_dn rel_b vss vss}
@@ -74,6 +75,7 @@ set devices {
     mhighsink  nfet 2    3   1  1 3 {high ibias_ref vss vss}
     mhighnd    nfet 1    1   1  1 3 {highn highn vss vss}
     mhighbleed nfet 2    4   1  1 3 {highn ibias_ref vss vss}
+    mhighoff   nfet 1    0.5 1  1 3 {highn en_b vss vss}
     mhighsw    nfet 4    0.5 1  1 3 {drive late highsw vss}
     mhighhold  nfet 1    0.5 1  1 3 {highsw rel_b vss vss}
     mhighclamp nfet 3    1   2  1 3 {highsw highn vss vss}
@@ -83,16 +85,22 @@ set devices {
     mslewdndlow nfet 2   1   3  1 3 {slew_dn slew_dn dnlow vss}
     mslewdnlowsw nfet 10 0.5 1  1 3 {dnlow fast_b vss vss}
     mboostdn   nfet 2    1   32 1 3 {pd_gate slew_dn refs vss}
-    mplatefastsw nfet 4  0.5 1  1 3 {cpd_plate fast platefast vss}
+    mplatefastsw nfet 4  0.5 1  1 3 {cpd_plate fast_lo platefast vss}
+    mfastlo    nfet 1    0.5 1  1 3 {vdd fast fast_lo vss}
+    mfastlodn  nfet 1    0.5 1  1 3 {fast_lo fast_b vss vss}
     mrefsw     nfet 20   0.5 1  2 3 {refs rel vss vss}
     marmc      nfet 1    0.5 1  1 3 {arm en_b vss vss}
     mrelbn     nfet 1    1   1  1 3 {rel_b arm vss vss}
     mreln      nfet 1    0.5 1  1 3 {rel rel_b vss vss}
     mlaten     nfet 1    4   1  1 3 {late_b arm vss vss}
     mlatebn    nfet 1    0.5 1  1 3 {late late_b vss vss}
-    mplate     nfet 20   0.5 1  2 3 {cpd_plate rel plate_sink vss}
+    mplate     nfet 20   0.5 1  2 3 {cpd_plate rel_lo plate_sink vss}
+    mrello     nfet 2    0.5 1  1 3 {vdd rel rel_lo vss}
+    mrellodn   nfet 1    0.5 1  1 3 {rel_lo rel_b vss vss}
     mplatesink nfet 8    2   20 1 3 {plate_sink ibias_ref vss vss}
-    mplategnd  nfet 20   0.5 1  2 3 {cpd_plate late vss vss}
+    mplategnd  nfet 20   0.5 1  2 3 {cpd_plate late_lo vss vss}
+    mlatelo    nfet 2    0.5 1  1 3 {vdd late late_lo vss}
+    mlatelodn  nfet 1    0.5 1  1 3 {late_lo late_b vss vss}
 
     min1       nfet 50   4   1  2 4 {mir mirror tail vss}        input
     min2       nfet 50   4   1  2 4 {first out tail vss}         input
@@ -104,6 +112,7 @@ set devices {
     mblim      pfet 8    2   4  1 4 {blim fref vdd vdd}
     mbon       pfet 2    0.5 1  1 4 {bgate bdet blim vdd}
     offbdet    nfet 0.42 0.5 1  1 4 {bdet rel_b vss vss}
+    mbdetlift  nfet 2    4   1  1 4 {vdd ibias_amp bdet vss}
     msrcopy    pfet 9.35 8   1  1 4 {sdetp mir vdd vdd}
     msrhold    nfet 2    2   1  1 4 {sdetp ibias_amp vss vss}
     offsdetp   nfet 0.42 0.5 1  1 4 {vdd rel_b sdetp vss}
@@ -117,6 +126,7 @@ set devices {
     swdrive    pfet 20   0.5 1  2 4 {boost wide_b vdd vdd}
     tripupsw   pfet 0.42 0.5 1  1 4 {tripfeed fast vdd vdd}
     tripup     pfet 0.42 20  1  1 4 {trip vss tripfeed vdd}
+    tripkeep   pfet 0.42 0.5 1  1 4 {trip wide tripfeed vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
     widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
@@ -131,6 +141,7 @@ set devices {
     offmir     pfet 1    0.5 1  1 4 {mir en vdd vdd}
     offpark    pfet 0.42 0.5 1  1 4 {park en amp_out vdd}
     offtrip    pfet 0.42 0.5 1  1 4 {trip en vdd vdd}
+    offtripdummy pfet 0.42 0.5 1 1 4 {trip en_b trip vdd}
     offboost   pfet 0.42 0.5 1  1 4 {boost en vdd vdd}
     offprelevel pfet 0.42 0.5 1 1 4 {prelevel en vdd vdd}
     msrsw      nfet 2    0.5 1  1 4 {sdet later sdetp vss}
@@ -140,7 +151,8 @@ set devices {
     msrlim     nfet 2    2   18 1 4 {slim ibias_amp vss vss}
 
     mbdiode    nfet 2    2   1  1 5 {bgate bgate vss vss}
-    mbkeep     nfet 2    16  1  1 5 {bgate ibias_amp vss vss}
+    mbkeep     nfet 2    8   1  1 5 {bgate ibias_amp vss vss}
+    mbgatelift nfet 2    8   1  1 5 {vdd ibias_amp bgate vss}
     mbsink     nfet 2    2   8  1 5 {amp_out bgate bsinks vss}
     mbsw       nfet 8    0.5 1  1 5 {bsinks later vss vss}
     mbias      nfet 2    2   4  1 5 {ibias_amp ibias_amp vss vss}
@@ -403,11 +415,21 @@ foreach cell $cells {
 set shields {vdd outer_zero drive vss}
 set nets [concat [lmap net $ports {if {$net in $shields} continue; set net}] \
     [lmap net [lsort -unique $nets] {if {$net in $ports || $net in $shields} continue; set net}] $shields]
-set spine_x {}
-foreach net $nets {
-    dict set spine_x $net [expr {[llength [dict keys $spine_x]] * $track_pitch}]
+# bdet and bgate rest on a rail behind a weak hold, so their spines and tracks get an empty pitch on each side,
+# where rel_b and each other coupled 12 to 20 fF at 0.8 um pitch; spacing more nets that way lengthened every row
+# and cost the outer loop its gain margin at fast_hot
+set isolated {bdet bgate}
+proc slot {net} {
+    global isolated
+    return [expr {$net in $isolated ? 3 : 1}]
 }
-set row_x [expr {[llength $nets] * $track_pitch + $margin}]
+set spine_x {}
+set position 0
+foreach net $nets {
+    dict set spine_x $net [expr {($position + [slot $net] / 2) * $track_pitch}]
+    incr position [slot $net]
+}
+set row_x [expr {$position * $track_pitch + $margin}]
 
 load tsuba_core
 units internal
@@ -455,8 +477,10 @@ foreach row $placed_rows {
     set row_nets [lmap net $nets {if {$net ni $used} continue; set net}]
     set track_y {}
     set track_base [expr {$top + $margin}]
+    set position 0
     foreach net $row_nets {
-        dict set track_y $net [expr {$track_base + [dict size $track_y] * $track_pitch}]
+        dict set track_y $net [expr {$track_base + ($position + [slot $net] / 2) * $track_pitch}]
+        incr position [slot $net]
     }
     foreach stub $stubs {
         lassign $stub net sx sy kind
@@ -490,7 +514,7 @@ foreach row $placed_rows {
         dict lappend spans $net $ty
     }
     set reach {}
-    set y [expr {$track_base + [dict size $track_y] * $track_pitch + $margin}]
+    set y [expr {$track_base + $position * $track_pitch + $margin}]
 }
 
 # the wells tied to out become one

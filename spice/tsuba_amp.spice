@@ -30,6 +30,9 @@ xmtrip trip ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 ad=0.58 as=0.
 * and a short switch on the supply side cuts it, so the node between them follows trip down in fast mode
 xtripupsw tripfeed fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, on in low power only
 xtripup trip vss tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 4 uA, set by its length; follows trip down in fast mode
+* in low power, once wide has fallen, trip is held at vdd through the pull-up's switch, since the long pull-up alone
+* left it above vdd after every kick; the keeper is cut with that switch in fast mode, so it cannot hold trip against xmtrip
+xtripkeep trip wide tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xwidep wide trip vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak against xwiden, threshold near 1.2 V for an early turn
 xwiden wide trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xwidep
 xwidebp wide_b wide vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates in a few ns
@@ -84,7 +87,8 @@ xmbreflowsw bdet wide_b bdetlow vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.
 xmblim blim fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units, 10 uA fast and 1 uA low power
 xmbon bgate bdet blim vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steep, bdet swings nearly rail to rail
 xmbdiode bgate bgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit (w=2 l=2)
-xmbkeep bgate ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of a sink unit, pulls bgate up to vss when an edge kicks it below, where the diode cannot
+xmbkeep bgate ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of a sink unit, pulls bgate up to vss when an edge kicks it below, where the diode cannot
+xmbgatelift vdd ibias bgate vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of a sink unit, with xmbkeep bgate rests near 0.1 V and an edge cannot leave it below vss
 xmbsink out bgate bsinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 80 uA fast, three times xmsink
 xmbsw bsinks later vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off until later rises, a few mV at 80 uA
 
@@ -137,6 +141,7 @@ xofffirst first en null_fast vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.
 xoffpark park en out vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with xpklow across xclow and xrlow in fast mode
 xoffmir mir en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
 xofftrip trip en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, parking only
+xofftripdummy trip en_b trip vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, takes back the charge that xofftrip leaves on trip as en rises, which held trip above vdd until the bias started
 xoffboost boost en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, xswdrive left boost 0.4 V above vdd when the amp turned narrow at power-down
 xofffsense fsense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, pu_gate lifted the idle sense 0.1 V above vdd at power-down
 xoffprelevel prelevel en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, first lifted prelevel 0.1 V above vdd through xmprefollow at power-down
@@ -145,6 +150,9 @@ xoffprelevel prelevel en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.
 * through xmsrsw when later is high, bdet against the falling edge of rel_b.
 xoffsdetp vdd rel_b sdetp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a threshold below vdd
 xoffbdet bdet rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* a follower lifts bdet once it falls to the bottom, since the edge of rel_b at release leaves it below vss and
+* xmbref alone has some hundred kohm there; it turns off well before bdet reaches the threshold of xmbon
+xmbdetlift vdd ibias bdet vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a sink unit, bdet rests a little above vss while the boost is on
 xoffbias ibias en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
 
 .ends tsuba_amp

@@ -31,6 +31,7 @@ xmhighcopy highn high vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=4 ad=0.29 a
 xmhighnd highn highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the clamp
 * the bleed holds the clamp gate at vss against the leakage of xmhighcopy until the deficit reaches 0.03 of the reference
 xmhighbleed highn ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of the reference
+xmhighoff highn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the clamp gate at vss while powered down, where the falling bias left it floating below vss
 * with twenty units in fast mode the bound's own loop rang near 16 MHz while the input sat below the range,
 * where mpd holds out and drive is only xrzero above 4 MHz; fast mode keeps six, low power adds fourteen
 xmhighclamp highsw highn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ six xmhighnd units, hold the OTA's current at the lower output limit in fast mode
@@ -82,8 +83,10 @@ xmarmgfast armfast limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=
 xmarmfastsw arm fast_b armfast vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmarmc arm en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, resets arm while powered down
 * xmarmc leaves its channel charge on arm as it opens, and nothing pulls arm up until the bias has started
-xmarmcdummy arm en arm vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ dummy, takes the charge back as en rises, a little over half of xmarmc
+xmarmcdummy arm en arm vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ dummy, takes back the charge of xmarmc as en rises and about 4 fC more, which limg and armfast pull out of arm through the wiring while the bias starts
 xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+* once late has tripped, arm is held at vdd, since the current source alone left it above vdd after every kick
+xmarmhold arm late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, weaker than xmarmc, so en_b still resets arm
 xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
 xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
 xmrelbhold rel_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds rel_b at vss once arm has passed the late threshold, against the kicks of the switches it drives
@@ -106,19 +109,28 @@ xmpreslowsw preslowsw fast_b presw vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 a
 
 * pd_gate step at release
 * the lower plate of xcpd waits one diode drop above vss and is pulled to vss at release, so pd_gate steps to its working level at the pace of pu_gate
-xmplatesrc plate_src limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten references, charges 14.4 pF in 0.15 us
-xmplateon cpd_plate rel plate_src vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
+* the switch sits on the supply side, so no gate at vdd faces the plate once pd_gate drags it below vss
+xmplateon plate_src rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off after release
+xmplatesrc cpd_plate limg plate_src vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten references, charges 14.4 pF in 0.15 us
+* the NMOS switches on the plate take their gates from followers a threshold below vdd, since the plate sits
+* up to 0.12 V below vss while pd_gate falls and a gate at vdd would then pass the 5.5 V of the kit
+xmrello vdd rel rel_lo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, lifts the gate of xmplate in a few ns
+xmrellodn rel_lo rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds it at vss until release
+xmlatelo vdd late late_lo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower for xmplategnd
+xmlatelodn late_lo late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xmfastlo vdd fast fast_lo vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower for xmplatefastsw
+xmfastlodn fast_lo fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ four mgain units (w=2.5 l=1), the low-power level, where pu_gate lands low and pd_gate must step further
 xmplaterepfast vss vss platefast platefast sky130_fd_pr__pfet_g5v0d10v5 w=66 l=1 m=2 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ two mmir units (w=66 l=1) in their own well, the fast-mode level at five references each
-xmplatefastsw cpd_plate fast platefast vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS, since the plate sits near 1 V
-xmplate cpd_plate rel plate_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
+xmplatefastsw cpd_plate fast_lo platefast vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS, since the plate sits near 1 V
+xmplate cpd_plate rel_lo plate_sink vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
 xmplatesink plate_sink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twenty xmnd units (w=8 l=2), 80 ns for the step of 14.4 pF in fast mode like pu_gate
 * the plate is grounded hard once arm has climbed further, so xcpd damps pd_gate as before
 xmlatep late_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xmlaten, trips near 4 V
 xmlaten late_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak and long
 xmlatebp late late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate
 xmlatebn late late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gate
-xmplategnd cpd_plate late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm
+xmplategnd cpd_plate late_lo vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm with a full gate, up to twice that from the follower at slow_cold
 
 * falling boost from the OTA
 * three more diode units in low power cut the gain from 32 to 8
