@@ -24,7 +24,7 @@ set devices {
     mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
     mfsense    pfet 50   0.5 1  2 2 {fsensed amp_out vdd vdd}
     mfcasc     pfet 10   0.5 1  1 2 {fsense tail fsensed vdd}
-    offfsense  pfet 0.42 0.5 1  1 2 {fsense en vdd vdd}
+    offfsense  pfet 2    0.5 1  1 2 {fsense en vdd vdd}
     mlim       pfet 4    1   14 1 2 {lim limg vdd vdd}
     mlimrep    pfet 4    1   1  1 2 {limrep limg vdd vdd}
     mlimd      pfet 4    1   1  1 2 {limg limg vdd vdd}
@@ -41,22 +41,32 @@ set devices {
     marmg      pfet 2    2   1  1 2 {arm limg vdd vdd}
     marmgfast  pfet 1    2   1  1 2 {armfast limg vdd vdd}
     marmfastsw pfet 1    0.5 1  1 2 {arm fast_b armfast vdd}
-    mrelbp     pfet 1    1   1  1 2 {rel_b arm vdd vdd}
-    mrelp      pfet 2    0.5 1  1 2 {rel rel_b vdd vdd}
+    marmfastdummy pfet 0.5 0.5 1 1 2 {arm fast arm vdd}
+    mrelbp     pfet 6    1   1  1 2 {rel_b arm vdd vdd}
+    mrelp      pfet 8    0.5 1  1 2 {rel rel_b vdd vdd}
     mlatep     pfet 4    0.5 1  1 2 {late_b arm vdd vdd}
-    mlatebp    pfet 2    0.5 1  1 2 {late late_b vdd vdd}
+    mlatebp    pfet 4    0.5 1  1 2 {late late_b vdd vdd}
     mplateon   pfet 4    0.5 1  1 2 {plate_src rel vdd vdd}
     mplatesrc  pfet 4    1   10 1 2 {cpd_plate limg plate_src vdd}
-    marmhold   pfet 1    0.5 1  1 2 {arm late_b vdd vdd}
+    marmhold   pfet 2      0.5 1  1 2 {arm late_b vdd vdd}
     mplaterep  pfet 2.5  1   4  1 2 {vss vss cpd_plate cpd_plate}
     mplaterepfast pfet 66 1  2  3 2 {vss vss platefast platefast}
     mfloorsrc  pfet 1    2   1  1 2 {floorgate limg vdd vdd}
     mfloorshift pfet 1   2   1  1 2 {vss limg floorgate floorgate}
 
     mdrivefloor nfet 10  1   1  1 3 {vdd floorgate drive vss}
+    mhighsink  nfet 2    3   1  1 3 {high ibias_ref vss vss}
+    mhighnd    nfet 1    1   1  1 3 {highn highn vss vss}
+    mhighbleed nfet 2    4   1  1 3 {highn ibias_ref vss vss}
+    mhighoff   nfet 1    0.5 1  1 3 {highn en_b vss vss}
+    mhighsw    nfet 4    0.5 1  1 3 {drive late highsw vss}
+    mhighhold  nfet 1    0.5 1  1 3 {highsw rel_b vss vss}
+    mhighclamp nfet 3    1   2  1 3 {highsw highn vss vss}
+    mhighclamplow nfet 7 1   2  1 3 {highsw highn clamplow vss}
+    mhighclamplowsw nfet 4 0.5 1 1 3 {clamplow fast_b vss vss}
     mofffloor  nfet 1    0.5 1  1 3 {vdd en_b floorgate vss}
     mparkbias  nfet 1    2   1  1 3 {parkgate ibias_ref vss vss}
-    marmcdummy nfet 1.6  0.5 1  1 3 {arm en arm vss}
+    marmcdummy nfet 2    0.5 1  1 3 {arm en arm vss}
     mrelbhold  nfet 2    0.5 1  1 3 {rel_b late vss vss}
     mslewdnlift nfet 2   2   1  1 3 {vdd ibias_ref slew_dn vss}
     mslewdnoff nfet 1    0.5 1  1 3 {slew_dn rel_b vss vss}
@@ -69,18 +79,9 @@ set devices {
     mpresw     nfet 10   0.5 1  1 3 {presw rel_b vss vss}
     mpreslow   nfet 8    2   10 1 3 {prerep ibias_ref preslowsw vss}
     mpreslowsw nfet 10   0.5 1  1 3 {preslowsw fast_b presw vss}
-    mprelimlow pfet 4    1   30 1 3 {prelimlow limg vdd vdd}
-    mprelowsw  pfet 20   0.5 1  1 3 {prelowsrc fast prelimlow vdd}
+    mprelimlow pfet 4    1   30 1 3 {prelowsrc limg prelimlow vdd}
+    mprelowsw  pfet 20   0.5 1  1 3 {prelimlow fast vdd vdd}
     mprelow    pfet 10   1   10 1 3 {prerep prerep prelowsrc vdd}
-    mhighsink  nfet 2    3   1  1 3 {high ibias_ref vss vss}
-    mhighnd    nfet 1    1   1  1 3 {highn highn vss vss}
-    mhighbleed nfet 2    4   1  1 3 {highn ibias_ref vss vss}
-    mhighoff   nfet 1    0.5 1  1 3 {highn en_b vss vss}
-    mhighsw    nfet 4    0.5 1  1 3 {drive late highsw vss}
-    mhighhold  nfet 1    0.5 1  1 3 {highsw rel_b vss vss}
-    mhighclamp nfet 3    1   2  1 3 {highsw highn vss vss}
-    mhighclamplow nfet 7 1   2  1 3 {highsw highn clamplow vss}
-    mhighclamplowsw nfet 4 0.5 1 1 3 {clamplow fast_b vss vss}
     mslewdnd   nfet 2    1   1  1 3 {slew_dn slew_dn vss vss}
     mslewdndlow nfet 2   1   3  1 3 {slew_dn slew_dn dnlow vss}
     mslewdnlowsw nfet 10 0.5 1  1 3 {dnlow fast_b vss vss}
@@ -90,17 +91,18 @@ set devices {
     mfastlodn  nfet 1    0.5 1  1 3 {fast_lo fast_b vss vss}
     mrefsw     nfet 20   0.5 1  2 3 {refs rel vss vss}
     marmc      nfet 1    0.5 1  1 3 {arm en_b vss vss}
-    mrelbn     nfet 1    1   1  1 3 {rel_b arm vss vss}
-    mreln      nfet 1    0.5 1  1 3 {rel rel_b vss vss}
+    mrelbn     nfet 6    1   1  1 3 {rel_b arm vss vss}
+    mreln      nfet 6    0.5 1  1 3 {rel rel_b vss vss}
     mlaten     nfet 1    4   1  1 3 {late_b arm vss vss}
-    mlatebn    nfet 1    0.5 1  1 3 {late late_b vss vss}
+    mlatebn    nfet 2    0.5 1  1 3 {late late_b vss vss}
+    mlatebhold nfet 0.42 0.5 1  1 3 {late_b late vss vss}
     mplate     nfet 20   0.5 1  2 3 {cpd_plate rel_lo plate_sink vss}
     mrello     nfet 2    0.5 1  1 3 {vdd rel rel_lo vss}
-    mrellodn   nfet 1    0.5 1  1 3 {rel_lo rel_b vss vss}
+    mrellodn   nfet 2    0.5 1  1 3 {rel_lo rel_b vss vss}
     mplatesink nfet 8    2   20 1 3 {plate_sink ibias_ref vss vss}
     mplategnd  nfet 20   0.5 1  2 3 {cpd_plate late_lo vss vss}
     mlatelo    nfet 2    0.5 1  1 3 {vdd late late_lo vss}
-    mlatelodn  nfet 1    0.5 1  1 3 {late_lo late_b vss vss}
+    mlatelodn  nfet 2    0.5 1  1 3 {late_lo late_b vss vss}
 
     min1       nfet 50   4   1  2 4 {mir mirror tail vss}        input
     min2       nfet 50   4   1  2 4 {first out tail vss}         input
@@ -128,11 +130,13 @@ set devices {
     tripup     pfet 0.42 20  1  1 4 {trip vss tripfeed vdd}
     tripkeep   pfet 0.42 0.5 1  1 4 {trip wide tripfeed vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
+    widekeep   pfet 0.42 0.5 1  1 4 {wide wide_b vdd vdd}
     widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
     mprelevel  pfet 8    2   1  1 4 {prelevel prelevel vdd vdd}
     mfref      pfet 8    2   1  1 4 {fref fref vdd vdd}
-    mlatersrc  pfet 8    2   1  1 4 {later fref vdd vdd}
+    mlatersrc  pfet 8    2   1  1 4 {latersrc fref vdd vdd}
+    mlaterdiode pfet 2   1   1  1 4 {later later latersrc vdd}
     mfbiassrc  pfet 4    2   1  1 4 {fbias fref vdd vdd}
     mfdiode    pfet 4    1   1  1 4 {fdiode fdiode vdd vdd}
     swnull     pfet 4    0.5 1  1 4 {split fast_b amp_out vdd}
@@ -140,10 +144,11 @@ set devices {
     offout     pfet 2    0.5 1  1 4 {amp_out en vdd vdd}
     offmir     pfet 1    0.5 1  1 4 {mir en vdd vdd}
     offpark    pfet 0.42 0.5 1  1 4 {park en amp_out vdd}
-    offtrip    pfet 0.42 0.5 1  1 4 {trip en vdd vdd}
-    offtripdummy pfet 0.42 0.5 1 1 4 {trip en_b trip vdd}
-    offboost   pfet 0.42 0.5 1  1 4 {boost en vdd vdd}
-    offprelevel pfet 0.42 0.5 1 1 4 {prelevel en vdd vdd}
+    offtrip    pfet 1    0.5 1  1 4 {trip en vdd vdd}
+    offtripdummy pfet 1    0.5 1 1 4 {trip en_b trip vdd}
+    offboost   pfet 3    0.5 1  1 4 {boost en vdd vdd}
+    offprelevel pfet 4   0.5 1  1 4 {prelevel en vdd vdd}
+    offpreleveldummy pfet 2   0.5 1 1 4 {prelevel en_b prelevel vdd}
     msrsw      nfet 2    0.5 1  1 4 {sdet later sdetp vss}
     msrref     nfet 2    2   2  1 4 {sdet ibias_amp vss vss}
     msrdiode   nfet 2    1   1  1 4 {sdet sdet vss vss}
@@ -169,10 +174,10 @@ set devices {
     mprefollowsw nfet 4  0.5 1  1 5 {prefollows rel_b prefollowen vss}
     mprefollowen nfet 4  0.5 1  1 5 {prefollowen en vss vss}
     widen      nfet 4    0.5 1  1 5 {wide trip vss vss}
-    widebn     nfet 1    0.5 1  1 5 {wide_b wide vss vss}
+    widebn     nfet 2    0.5 1  1 5 {wide_b wide vss vss}
     offbias    nfet 1    0.5 1  1 5 {ibias_amp en_b vss vss}
     mfrefsink  nfet 2    2   1  1 5 {fref ibias_amp vss vss}
-    mlaterrst  nfet 2    0.5 1  1 5 {later rel_b vss vss}
+    mlaterrst  nfet 4    0.5 1  1 5 {later rel_b vss vss}
     mfsink     nfet 2    2   2  1 5 {fsense ibias_amp fsinks vss}
     mfsw       nfet 2    0.5 1  1 5 {fsinks later vss vss}
     mfgate     nfet 20   1   1  1 5 {fdiode fbias fsense vss}
@@ -415,10 +420,9 @@ foreach cell $cells {
 set shields {vdd outer_zero drive vss}
 set nets [concat [lmap net $ports {if {$net in $shields} continue; set net}] \
     [lmap net [lsort -unique $nets] {if {$net in $ports || $net in $shields} continue; set net}] $shields]
-# bdet and bgate rest on a rail behind a weak hold, so their spines and tracks get an empty pitch on each side,
-# where rel_b and each other coupled 12 to 20 fF at 0.8 um pitch; spacing more nets that way lengthened every row
-# and cost the outer loop its gain margin at fast_hot
-set isolated {bdet bgate}
+# nodes that rest on a rail behind a weak hold get a vss shield on each side of their spine and tracks, since
+# a neighbour at 0.8 um pitch coupled 10 to 90 fF into them and its edges left them past the rail
+set isolated {en en_b bdet bgate late late_b late_lo rel_b rel rel_lo fast_lo arm armfast trip wide wide_b floorgate prelevel}
 proc slot {net} {
     global isolated
     return [expr {$net in $isolated ? 3 : 1}]
@@ -437,6 +441,7 @@ snap internal
 set y 0
 set reach {}
 set spans {}
+set shield_spans {}
 set out_well {}
 foreach row $placed_rows {
     # place the row
@@ -475,6 +480,14 @@ foreach row $placed_rows {
     # one track a net above the row
     set used [concat vdd vss [lmap stub $stubs {lindex $stub 0}]]
     set row_nets [lmap net $nets {if {$net ni $used} continue; set net}]
+
+    # vdd, outer_zero, drive and vss on the lowest tracks, then the nets with the most stubs in the row, whose
+    # stubs then cross the fewest tracks; drive's gate stubs on mgain and mbypass set the gain margin at fast_hot
+    set stub_count {}
+    foreach stub $stubs {dict incr stub_count [lindex $stub 0]}
+    set ranked [lmap net $row_nets {if {$net in $shields} continue; list $net [dict get $stub_count $net]}]
+    set row_nets [concat [lmap net $shields {if {$net ni $row_nets} continue; set net}] \
+        [lmap entry [lsort -integer -decreasing -index 1 $ranked] {lindex $entry 0}]]
     set track_y {}
     set track_base [expr {$top + $margin}]
     set position 0
@@ -512,6 +525,20 @@ foreach row $placed_rows {
             [expr {[dict get $reach $net] + [u 0.19]}] [expr {$ty + [u 0.17]}]
         via 2 $sx $ty
         dict lappend spans $net $ty
+
+        # vss tracks on both sides, joined to the spine shields and to the vss spine
+        if {$net ni $isolated} continue
+        set ground_x [dict get $spine_x vss]
+        foreach side {-1 1} {
+            set gy [expr {$ty + $side * $track_pitch}]
+            paint_box metal3 [expr {$sx - $track_pitch - [u 0.19]}] [expr {$gy - [u 0.19]}] \
+                [expr {max([dict get $reach $net], $ground_x) + [u 0.19]}] [expr {$gy + [u 0.17]}]
+            via 2 [expr {$sx - $track_pitch}] $gy
+            via 2 [expr {$sx + $track_pitch}] $gy
+            via 2 $ground_x $gy
+            dict lappend spans vss $gy
+            dict lappend shield_spans $net $gy
+        }
     }
     set reach {}
     set y [expr {$track_base + $position * $track_pitch + $margin}]
@@ -524,6 +551,17 @@ if {$out_well ne ""} {
     set x2 [tcl::mathfunc::max {*}[lmap r $out_well {lindex $r 2}]]
     set y2 [tcl::mathfunc::max {*}[lmap r $out_well {lindex $r 3}]]
     paint_box nwell $x1 $y1 $x2 $y2
+}
+
+# vss shields beside the spines of the isolated nets
+dict for {net levels} $shield_spans {
+    set sx [dict get $spine_x $net]
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    foreach side {-1 1} {
+        set gx [expr {$sx + $side * $track_pitch}]
+        paint_box metal2 [expr {$gx - [u 0.14]}] [expr {$low - [u 0.16]}] [expr {$gx + [u 0.14]}] [expr {$high + [u 0.16]}]
+    }
 }
 
 # spines and port labels

@@ -34,9 +34,10 @@ xtripup trip vss tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 
 * left it above vdd after every kick; the keeper is cut with that switch in fast mode, so it cannot hold trip against xmtrip
 xtripkeep trip wide tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xwidep wide trip vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak against xwiden, threshold near 1.2 V for an early turn
+xwidekeep wide wide_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds wide at vdd once wide_b has fallen, since weak xwidep alone left it above vdd after each kick
 xwiden wide trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xwidep
 xwidebp wide_b wide vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates in a few ns
-xwidebn wide_b wide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gates in a few ns
+xwidebn wide_b wide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates in a few ns
 
 * parking replica
 xmpark park park vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one xmdrive unit
@@ -52,8 +53,11 @@ xmfrefsink fref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.
 * late enable
 * until release first is precharged about one V_SG of mpu above its working level and pu_gate sits at vdd.
 * Floor and boost therefore wait for later, since enabled at release they drove pu_gate 1 V past its working level.
-xmlatersrc later fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 2.5 uA fast and 0.25 uA low power
-xmlaterrst later rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds later low until release and while powered down
+xmlatersrc latersrc fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 2.5 uA fast and 0.25 uA low power
+* later stops a diode drop below vdd, because held at vdd by the source alone it took the step of fref at every
+* mode change past the rail
+xmlaterdiode later later latersrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, for little charge on later
+xmlaterrst later rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds later low until release and while powered down
 xclater later vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 1 V about 0.7 us after release in fast mode and 7 us in low power
 
 * floor on mpu
@@ -140,11 +144,12 @@ xoffout out en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xofffirst first en null_fast vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, about 12 k across xcfast
 xoffpark park en out vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with xpklow across xclow and xrlow in fast mode
 xoffmir mir en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, parking only
-xofftrip trip en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, parking only
-xofftripdummy trip en_b trip vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, takes back the charge that xofftrip leaves on trip as en rises, which held trip above vdd until the bias started
-xoffboost boost en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, xswdrive left boost 0.4 V above vdd when the amp turned narrow at power-down
-xofffsense fsense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, pu_gate lifted the idle sense 0.1 V above vdd at power-down
-xoffprelevel prelevel en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, first lifted prelevel 0.1 V above vdd through xmprefollow at power-down
+xofftrip trip en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks trip at vdd while powered down
+xofftripdummy trip en_b trip vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, takes back the charge that xofftrip leaves on trip as en rises and a little more, since the rise of ibias lifts trip through xmtrip before xmtrip pulls it down
+xoffboost boost en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ xswdrive left boost 0.4 V above vdd when the amp turned narrow at power-down
+xofffsense fsense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pu_gate lifts the idle sense above vdd at power-down
+xoffprelevel prelevel en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first lifts prelevel above vdd through the gate of xmprefollow at power-down
+xoffpreleveldummy prelevel en_b prelevel vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, takes back the charge that xoffprelevel leaves on prelevel as en rises
 * sdetp and bdet rest where the wake-up takes them anyway, away from the rail that the wake-up kicks would cross,
 * and both are held until release rather than only while powered down: sdetp so that it has no path to vss
 * through xmsrsw when later is high, bdet against the falling edge of rel_b.

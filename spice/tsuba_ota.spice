@@ -88,7 +88,7 @@ xmrisemcas risen ibias risem vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as
 xmrisekeep risem fallbleed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a fifth of the bleed
 xmrisend risen risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.6 uA at full excess in fast mode
 xmrisebleed risen ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=3 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.2 uA fast, 0.17 uA net of xmrisekeep, cuts the weak-inversion tail of the boost after a step
-xmriseclamp risen rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the boost off until release, since pbias falling at enable pulls risecmp down through the reference's C_gd
+xmriseclamp risen rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the boost off until release, since pbias falling at enable pulls risecmp down through the reference's C_gd
 xmriseboost drive risen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 m=25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 40 uA sunk from drive at tt in fast mode, L = 1 um keeps the ratio against V_DS
 
 * fall detector

@@ -81,17 +81,18 @@ xrpd pd_gate pd_damp vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.4 k, damps the
 xmarmg arm limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the reference, against 0.26 pF of wiring on arm beside xcarm
 xmarmgfast armfast limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth more in fast mode only, since drive takes twice as long to preset in low power through 12 pF
 xmarmfastsw arm fast_b armfast vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xmarmfastdummy arm fast arm vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, takes back the charge that xmarmfastsw leaves on arm as fast falls
 xmarmc arm en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, resets arm while powered down
 * xmarmc leaves its channel charge on arm as it opens, and nothing pulls arm up until the bias has started
-xmarmcdummy arm en arm vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ dummy, takes back the charge of xmarmc as en rises and about 4 fC more, which limg and armfast pull out of arm through the wiring while the bias starts
+xmarmcdummy arm en arm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, takes back the charge of xmarmc as en rises and more, because limg and armfast pull charge out of arm while the bias starts
 xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 * once late has tripped, arm is held at vdd, since the current source alone left it above vdd after every kick
-xmarmhold arm late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, weaker than xmarmc, so en_b still resets arm
-xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
-xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little current while arm ramps
+xmarmhold arm late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weaker than xmarmc, so en_b still resets arm
+xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, since rel_b drives 27 gates whose channels kick it; about 0.1 nC crosses while arm passes the threshold
+xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, since rel_b drives 27 gates whose channels kick it; about 0.1 nC crosses while arm passes the threshold
 xmrelbhold rel_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds rel_b at vss once arm has passed the late threshold, against the kicks of the switches it drives
-xmrelp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates
-xmreln rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gates
+xmrelp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the switch gates, whose channels kick rel
+xmreln rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the switch gates, whose channels kick rel
 
 * drive preset
 * a replica of mgain and mbypass at the full reference pulls drive to its working level before release
@@ -101,8 +102,9 @@ xmpres prerep ibias presw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=5 ad=2.32 a
 xmpresw presw rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ off after release, a few mV on
 xmpreset drive rel prerep vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ joins drive to the replica
 * in low power three times the preset units join, so drive and its 19 pF reach the working level before the release
-xmprelimlow prelimlow limg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xmlim units (w=4 l=1), the ratio of xmprelim to xmpre
-xmprelowsw prelowsrc fast prelimlow vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on in low power only, a few mV
+* the switch sits on the supply side, where the wake-up cannot kick its drain past vdd
+xmprelowsw prelimlow fast vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on in low power only, a few mV
+xmprelimlow prelowsrc limg prelimlow vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xmlim units (w=4 l=1), the ratio of xmprelim to xmpre
 xmprelow prerep prerep prelowsrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ xmpre units (w=10 l=1), same density
 xmpreslow prerep ibias preslowsw vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mref units (w=8 l=2), 10 uA in low power
 xmpreslowsw preslowsw fast_b presw vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on in low power only, cut with xmpres at release
@@ -115,9 +117,9 @@ xmplatesrc cpd_plate limg plate_src vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1
 * the NMOS switches on the plate take their gates from followers a threshold below vdd, since the plate sits
 * up to 0.12 V below vss while pd_gate falls and a gate at vdd would then pass the 5.5 V of the kit
 xmrello vdd rel rel_lo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, lifts the gate of xmplate in a few ns
-xmrellodn rel_lo rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds it at vss until release
+xmrellodn rel_lo rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds rel_lo at vss until release
 xmlatelo vdd late late_lo vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower for xmplategnd
-xmlatelodn late_lo late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xmlatelodn late_lo late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds late_lo at vss until late
 xmfastlo vdd fast fast_lo vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower for xmplatefastsw
 xmfastlodn fast_lo fast_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmplaterep vss vss cpd_plate cpd_plate sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ four mgain units (w=2.5 l=1), the low-power level, where pu_gate lands low and pd_gate must step further
@@ -128,8 +130,9 @@ xmplatesink plate_sink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=20 a
 * the plate is grounded hard once arm has climbed further, so xcpd damps pd_gate as before
 xmlatep late_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xmlaten, trips near 4 V
 xmlaten late_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak and long
-xmlatebp late late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate
-xmlatebn late late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the switch gate
+xmlatebp late late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the switch gates, whose channels kick late
+xmlatebn late late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates, whose channels kick late
+xmlatebhold late_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds late_b at vss once late is high, since the edge of late pulled it below vss past weak xmlaten
 xmplategnd cpd_plate late_lo vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 100 ohm with a full gate, up to twice that from the follower at slow_cold
 
 * falling boost from the OTA
