@@ -48,7 +48,7 @@ set devices {
     mlatebp    pfet 4    0.5 1  1 2 {late late_b vdd vdd}
     mplateon   pfet 4    0.5 1  1 2 {plate_src rel vdd vdd}
     mplatesrc  pfet 4    1   10 1 2 {cpd_plate limg plate_src vdd}
-    marmhold   pfet 2      0.5 1  1 2 {arm late_b vdd vdd}
+    marmhold   pfet 2    0.5 1  1 2 {arm late_b vdd vdd}
     mplaterep  pfet 2.5  1   4  1 2 {vss vss cpd_plate cpd_plate}
     mplaterepfast pfet 66 1  2  3 2 {vss vss platefast platefast}
     mfloorsrc  pfet 1    2   1  1 2 {floorgate limg vdd vdd}
@@ -136,6 +136,7 @@ set devices {
     mprelevel  pfet 8    2   1  1 4 {prelevel prelevel vdd vdd}
     mfref      pfet 8    2   1  1 4 {fref fref vdd vdd}
     mlatersrc  pfet 8    2   1  1 4 {latersrc fref vdd vdd}
+    mlaterbleed nfet 2   16  1  1 5 {later ibias_amp vss vss}
     mlaterdiode pfet 2   1   1  1 4 {later later latersrc vdd}
     mfbiassrc  pfet 4    2   1  1 4 {fbias fref vdd vdd}
     mfdiode    pfet 4    1   1  1 4 {fdiode fdiode vdd vdd}
@@ -422,7 +423,7 @@ set nets [concat [lmap net $ports {if {$net in $shields} continue; set net}] \
     [lmap net [lsort -unique $nets] {if {$net in $ports || $net in $shields} continue; set net}] $shields]
 # nodes that rest on a rail behind a weak hold get a vss shield on each side of their spine and tracks, since
 # a neighbour at 0.8 um pitch coupled 10 to 90 fF into them and its edges left them past the rail
-set isolated {en en_b bdet bgate late late_b late_lo rel_b rel rel_lo fast_lo arm armfast trip wide wide_b floorgate prelevel}
+set isolated {en en_b bgate late late_b late_lo rel_b rel rel_lo fast_lo arm armfast trip wide wide_b floorgate prelevel}
 proc slot {net} {
     global isolated
     return [expr {$net in $isolated ? 3 : 1}]

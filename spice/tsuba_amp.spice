@@ -57,6 +57,7 @@ xmlatersrc latersrc fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as
 * later stops a diode drop below vdd, because held at vdd by the source alone it took the step of fref at every
 * mode change past the rail
 xmlaterdiode later later latersrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, for little charge on later
+xmlaterbleed later ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of a sink unit, keeps the diode conducting so that later has a defined level
 xmlaterrst later rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds later low until release and while powered down
 xclater later vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 1 V about 0.7 us after release in fast mode and 7 us in low power
 

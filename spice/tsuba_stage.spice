@@ -88,8 +88,8 @@ xmarmcdummy arm en arm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 xcarm arm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 * once late has tripped, arm is held at vdd, since the current source alone left it above vdd after every kick
 xmarmhold arm late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weaker than xmarmc, so en_b still resets arm
-xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, since rel_b drives 27 gates whose channels kick it; about 0.1 nC crosses while arm passes the threshold
-xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, since rel_b drives 27 gates whose channels kick it; about 0.1 nC crosses while arm passes the threshold
+xmrelbp rel_b arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, since rel_b drives 27 gates whose channels kick it; about 0.2 nC crosses while arm passes the threshold
+xmrelbn rel_b arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, since rel_b drives 27 gates whose channels kick it; about 0.2 nC crosses while arm passes the threshold
 xmrelbhold rel_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds rel_b at vss once arm has passed the late threshold, against the kicks of the switches it drives
 xmrelp rel rel_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the switch gates, whose channels kick rel
 xmreln rel rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the switch gates, whose channels kick rel
