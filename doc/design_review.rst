@@ -785,8 +785,8 @@ Device voltages
      - Fix
      - Test or run
    * - 1
-     - A trial feed from the park clamp into drive drew tens of uA after power-down and moved the
-       offset.
+     - A bgate switch driven by bdet delayed the boost at slow_cold, and a later left floating voided
+       the inner-loop reading at 5.5 V.
      - serious
-     - Not kept. The kept clamps and keepers read sound.
-     - stress, signoff run on 9b3faaf.
+     - Switch dropped, later bled. The holds read sound.
+     - settle, loop_inner; signoff run on 48ebfea.

@@ -22,64 +22,64 @@ Large steps are held in check inside the loops. While the stage sinks, the amp k
 
 ## Results
 
-Figures of the CI run of `make test` on b6368c3, which runs `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml`. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml` on 48ebfea, the two runs that `make test` makes. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
 |---|---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 1.09 | 1.47 | 1.53 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_lp | <= 25 | us | 15.87 | 21.11 | 3.89 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| ugb_fast | >= 2 | MHz | 2.467 | 2.014 | 0.014 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| pm_fast | >= 45 | deg | 54.21 | 52.86 | 7.86 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_fast | <= 800 | uA | 789 | 789 | 11 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_lp | <= 100 | uA | 89.51 | 89.51 | 10.5 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_off | <= 200 | nA |  | 9.368 | 191 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| wake_fast | <= 3 | us | 0.9237 | 1.456 | 1.54 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_lp | <= 25 | us | 14.58 | 23.01 | 1.99 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| ugb_fast | >= 2 | MHz | 2.493 | 2.033 | 0.033 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| pm_fast | >= 45 | deg | 55.22 | 53.92 | 8.92 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_fast | <= 800 | uA | 789.5 | 789.5 | 10.5 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_lp | <= 100 | uA | 89.65 | 89.65 | 10.3 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_off | <= 200 | nA |  | 11.71 | 188 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
 | offset | >= -8 and <= 8 | mV | -2.74 | -2.74 | 5.26 | tt sample 5 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_tt | <= 2 | mV | 0.3114 | 0.3114 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
-| follow | <= 2 | mV | 0.3114 | 0.8962 | 1.1 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer | >= 45 | deg | 50.07 | 49.04 | 4.04 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer_gain | >= 10 | dB | 11.2 | 10.13 | 0.13 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner | >= 45 | deg | 57.73 | 57.39 | 12.4 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_gain | >= 10 | dB | 10.77 | 10.57 | 0.57 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_tt | <= 2 | mV | 0.3111 | 0.3111 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
+| follow | <= 2 | mV | 0.3111 | 0.8961 | 1.1 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 51.16 | 49.96 | 4.96 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer_gain | >= 10 | dB | 12.01 | 10.83 | 0.83 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner | >= 45 | deg | 60.43 | 59.99 | 15 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_gain | >= 10 | dB | 11.45 | 11.11 | 1.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| startup_lp | <= 25 | us | 3.389 | 4.878 | 20.1 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| model_wake | >= -15 and <= 15 | % | -12.14 | -12.54 | 2.46 | fast_hot | met | model, signoff run signoff/tsuba.toml |
-| iq_accuracy | >= -25 and <= 25 | % | -17.18 | -22 | 3 | slow_cold sample 7 | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_tt | <= -60 | dBc | -86.95 | -86.95 | 27 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_model | <= -60 | dBc | -98.18 | -96.69 | 36.7 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
-| wake_fast_top_supply | <= 3 | us |  | 1.657 | 1.34 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_top_supply | >= 45 | deg |  | 52.23 | 7.23 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_dip | <= 50 | mV | 20.82 | 23.53 | 26.5 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_excursion | <= 50 | mV | 177.8 | 322.8 | -273 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| wake_well | <= 300 | mV | 159.6 | 202.6 | 97.4 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_fast | <= 3 | us | 0.9273 | 1.576 | 1.42 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_lp | <= 25 | us | 7.033 | 9.806 | 15.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_well | <= 300 | mV | 61.76 | 94.36 | 206 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_well | <= 300 | mV | 138.7 | 164.8 | 135 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_fast | <= 3 | us | 2.282 | 2.365 | 0.635 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_lp | <= 25 | us | 20.69 | 28.21 | -3.21 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| step_overshoot | <= 100 | mV | 276.3 | 489.9 | -390 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| startup_lp | <= 25 | us | 3.309 | 4.73 | 20.3 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| model_wake | >= -15 and <= 15 | % | 1.818 | -10.94 | 4.06 | fast_hot | met | model, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -12.74 | -15.94 | 9.06 | slow_cold sample 10 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_tt | <= -60 | dBc | -87.8 | -87.8 | 27.8 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| thd_model | <= -60 | dBc | -99.18 | -96.52 | 36.5 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
+| wake_fast_top_supply | <= 3 | us |  | 1.65 | 1.35 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_top_supply | >= 45 | deg |  | 55.09 | 10.1 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_dip | <= 50 | mV | 20.39 | 24.72 | 25.3 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_excursion | <= 50 | mV | 203.3 | 327.5 | -278 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| wake_well | <= 300 | mV | 162 | 205 | 95 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast | <= 3 | us | 0.8959 | 1.547 | 1.45 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_lp | <= 25 | us | 5.615 | 10.24 | 14.8 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_well | <= 300 | mV | 51.23 | 74.8 | 225 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_well | <= 300 | mV | 147.8 | 177.2 | 123 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_fast | <= 3 | us | 2.267 | 2.362 | 0.638 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_lp | <= 25 | us | 21.04 | 28.83 | -3.83 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| step_overshoot | <= 100 | mV | 216.1 | 494.6 | -395 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | step_error | <= 8 | mV | 0.3096 | 0.8962 | 7.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| step_well | <= 300 | mV | 130 | 151.4 | 149 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| slew_fast | >= 5 | V/us | 2.687 | 1.487 | -3.51 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_lp | >= 1 | V/us | 0.143 | 0.07903 | -0.921 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| small_overshoot | <= 25 | % | 91.31 | 104.2 | -79.2 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_fast | <= 3 | us | 1.293 | 2.018 | 0.982 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_lp | <= 25 | us | 24.39 | 34.11 | -9.11 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_error | <= 8 | mV | 0.3108 | 0.8962 | 7.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_well | <= 300 | mV | 130.5 | 151.2 | 149 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_fast_top_supply | <= 3 | us |  | 2.505 | 0.495 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_lp_top_supply | <= 25 | us |  | 32.68 | -7.68 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_fast_top_supply | >= 5 | V/us |  | 1.798 | -3.2 | slow_cold fast_mode=1 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_lp_top_supply | >= 1 | V/us |  | 0.09192 | -0.908 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_fast_top_supply | <= 3 | us |  | 2.348 | 0.652 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_lp_top_supply | <= 25 | us |  | 37.74 | -12.7 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_mirror | <= 300 | mV | 334.8 | 362.3 | -62.3 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_ripple | <= 1.5 | mV | 0.06217 | 0.5074 | 0.993 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| device_gate | <= 5.5 | V | 5.075 | 5.591 | -0.091 | fast_hot fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| device_drain | <= 11 | V | 5.326 | 5.924 | 5.08 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_floor | >= 10 | dB | 18.17 | 16.88 | 6.88 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| core_stable | >= 45 | deg | 83.66 | 62.31 | 17.3 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
+| step_well | <= 300 | mV | 128.1 | 152.8 | 147 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| slew_fast | >= 5 | V/us | 2.691 | 1.336 | -3.66 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_lp | >= 1 | V/us | 0.1405 | 0.07759 | -0.922 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| small_overshoot | <= 25 | % | 91.6 | 105.5 | -80.5 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_fast | <= 3 | us | 1.308 | 2.257 | 0.743 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_lp | <= 25 | us | 24.86 | 34.98 | -9.98 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_error | <= 8 | mV | 0.3107 | 0.8963 | 7.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_well | <= 300 | mV | 128.5 | 152.1 | 148 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_fast_top_supply | <= 3 | us |  | 2.528 | 0.472 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_lp_top_supply | <= 25 | us |  | 32.6 | -7.6 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_fast_top_supply | >= 5 | V/us |  | 1.752 | -3.25 | slow_cold fast_mode=1 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_lp_top_supply | >= 1 | V/us |  | 0.09165 | -0.908 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_fast_top_supply | <= 3 | us |  | 2.396 | 0.604 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_lp_top_supply | <= 25 | us |  | 37.9 | -12.9 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_mirror | <= 300 | mV | 316.4 | 364.1 | -64.1 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_ripple | <= 1.5 | mV | 0.05889 | 0.5241 | 0.976 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| device_gate | <= 5.5 | V | 5.003 | 5.501 | -0.001 | fast_hot fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| device_drain | <= 11 | V | 5.305 | 5.932 | 5.07 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_floor | >= 10 | dB | 18.01 | 16.92 | 6.92 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| core_stable | >= 45 | deg | 89.03 | 50.19 | 5.19 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
 wake_fast_top_supply and stable_inner_top_supply run at slow_cold with the supply at 5.5 V. They keep two faults that the crossed corners of `make crossed` found, and the misses that remain at those crossings stand in signoff/pending (doc/sweeps.md).
@@ -122,7 +122,7 @@ The fast-mode wake-up at the typical corner (`make wake`, extracted core):
 
 ## Layout
 
-tsuba_core is drawn by layout/tsuba_core.tcl, which Magic runs in batch (`make layout`) into build/layout/tsuba_core.gds. Every device comes from the PDK's own generators, and the sizes come from the table at the top of the script, which follows spice/tsuba_amp.spice and spice/tsuba_stage.spice. A resize is an edit of that table, and the placement follows from the sizes. The devices stand in four rows with the resistors in a fifth, and the 68 MIM units of at most 30 um fill the rows above. Each row has a channel of metal3 tracks above it, one a net, and every net has a metal2 spine on the left that joins its tracks and carries its label. Drive and outer_zero run between vdd and vss on every channel, because the OTA drives them through about 70 Mohm. vss_out, the drain of mpd, is a net and port of its own, joined to vss in tsuba, so that the testbenches measure the quiescent current through it.
+tsuba_core is drawn by layout/tsuba_core.tcl, which Magic runs in batch (`make layout`) into build/layout/tsuba_core.gds. Every device comes from the PDK's own generators, and the sizes come from the table at the top of the script, which follows spice/tsuba_amp.spice and spice/tsuba_stage.spice. A resize is an edit of that table, and the placement follows from the sizes. The devices stand in four rows with the resistors in a fifth, and the 68 MIM units of at most 30 um fill the rows above. Each row has a channel of metal3 tracks above it, one a net, and every net has a metal2 spine on the left that joins its tracks and carries its label. Drive and outer_zero run between vdd and vss on every channel, because the OTA drives them through about 70 Mohm. In each channel vdd, outer_zero, drive and vss take the lowest tracks, and the other nets follow in the order of their number of stubs in the row, so that the nets with the most gates and drains, drive among them, have the shortest stubs. Nodes that rest on a rail behind a weak hold, listed in the script, have a vss line on each side of their spine and of their tracks. vss_out, the drain of mpd, is a net and port of its own, joined to vss in tsuba, so that the testbenches measure the quiescent current through it.
 
 mpd and mmir share one n-well tied to out with the other PMOS whose body is out. mmir sits at the centre of the mpd units, with a dummy at each end, and the amp's input pair is drawn ABBA with dummies, every finger on its own diffusion.
 
@@ -130,11 +130,11 @@ mpd and mmir share one n-well tied to out with the other PMOS whose body is out.
 
 signoff/tsuba_core.toml judges the drawn core: DRC in KLayout's deck and Magic's full rules, LVS, and core_stable, the inner-loop phase margin of the extracted core alone (benches/core_loop.sp). signoff/tsuba.toml gives tsuba_core its layout, so every row of the whole buffer runs on the extraction. `make layout-png` redraws the picture.
 
-The netlist that the rows simulate is build/layout/tsuba_core.spice, which `make layout` also writes. layout/extract.tcl flattens the core and extracts it with Magic, capacitance only, and scripts/merge_devices.py merges the parallel units of one size into one instance with m. Each net keeps its junction areas and wiring capacitance, so the rows read as on signoff's own extraction, and ngspice reads 171 instances instead of 704, which makes each run of the whole buffer three to four times faster. signoff matches this netlist against the schematic before it simulates it.
+The netlist that the rows simulate is build/layout/tsuba_core.spice, which `make layout` also writes. layout/extract.tcl flattens the core and extracts it with Magic, capacitance only, and scripts/merge_devices.py merges the parallel units of one size into one instance with m. Each net keeps its junction areas and wiring capacitance, so the rows read as on signoff's own extraction, and ngspice reads 189 instances instead of 722, which makes each run of the whole buffer three to four times faster. signoff matches this netlist against the schematic before it simulates it.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a fall detector of the OTA that was given the rise detector's reference, so its slew boost runs at the working point and the fast-mode loop rings after every step (row step_settle_fast_top_supply), the drive bound's clamp switched by rel instead of late, so it can act from release while the preset leaves the bound's sense below its threshold (row wake_dip), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Planted faults (tests/faults/) check that the sign-off catches a ratio slip in the bias (row idd_fast), a halved tail of the OTA, which moves the model's gm1, slew and bandwidth (row ugb_fast), a fall detector of the OTA that was given the rise detector's reference, so its slew boost runs at the working point and the fast-mode loop rings after every step (row step_settle_fast_top_supply), the hold on arm given late instead of late_b, so that the buffer is released at the enable edge before the bias has started (row wake_dip), and a contact left out of the layout script (LVS). Every row that is not met yet, and every part not built yet, stands in signoff/pending with its reason, and `make test` prints the list.
 
 ### CPU time
 

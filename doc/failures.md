@@ -317,7 +317,23 @@ Testbench stress wakes the buffer in each mode at both ends of the range, steps 
 
 **The node between trip's long pull-up and its switch floated above vdd.** With the switch on the trip side, the node sat at vdd in fast mode, held by the long device alone, and the edge of wide lifted it to 6.07 V at each change to fast mode. The switch now sits on the supply side, so the node follows trip down in fast mode. bgate, held by a diode alone, sat 0.13 V below vss for microseconds after the change to fast mode, and now has a keeper of an eighth of a sink unit. The falling edge of rel_b pulled bdet 0.19 V below vss at release, and bdet is now held at vss until release.
 
-Each attempt was run with `signoff sim signoff/tsuba.toml stress` at the three corners on the extracted core, and the last as part of the signoff run on 9b3faaf. The figures are device_gate in low power and in fast mode. The first row was run before the testbench integrated with gear.
+**The lower plate of xcpd sat below vss while the gates of its switches sat at vdd.** At the fast-mode wake-up at the bottom of the range, between release and late, pd_gate falls at several hundred microamperes of displacement current through 14.4 pF and drags the plate 0.09 V to 0.12 V below vss, where its current sink has about 1 kohm left. Even the 100 ohm ground switch leaves it 18 mV below vss on a falling step, so no switch on the plate can hold it at vss. The three NMOS switches on the plate now take their gates from source followers on fast, rel and late, which sit about a threshold below vdd, and the precharge switch sits on the supply side of its current source, so no gate at vdd faces the plate.
+
+**Nodes that rest on a rail behind a weak hold were kicked a few millivolts past it for hundreds of nanoseconds.** Most of the kicks came through the layout, where a neighbouring spine or track at 0.8 um pitch coupled 10 fF to 90 fF (late to late_b 82 fF, rel_b to fast_b 92 fF, trip to tail 42 fF, bdet to rel_b 21 fF). These nets now have a vss line on each side of their spine and tracks. The rest came from the devices: the channel charge of the power-down parks at enable, the step of fref at a mode change through the source of later, and the edges of the switches that the release chain drives. arm, trip, wide and late_b got keepers, highn a park at vss while powered down, bdet and bgate followers on ibias that lift them when an edge leaves them below vss, the parks of trip and prelevel dummies, and rel_b, rel and late stronger drivers. later now stops a diode drop below vdd, with a bleed of an eighth of a sink unit that keeps the diode conducting. The switch of the low-power preset moved to the supply side. Ordering each row's tracks with vdd, outer_zero, drive and vss lowest and then by stub count took drive from 245 fF to 121 fF of wiring, which paid for the shields in outer gain margin.
+
+Tried and not kept:
+
+| Trial | Result |
+|---|---|
+| NMOS switch on bgate, gate on bdet | the pull-down boost came late at slow_cold: step_settle_fast 4.559 us, recover_fast 4.982 us, fast-mode step overshoot 937 mV (signoff run of tsuba.toml on the trial) |
+| twenty nets spaced by two empty pitches each side | stable_outer_gain 9.756 dB at fast_hot in the same run, 9.946 dB with one pitch (`signoff sim` of loop_outer) |
+| spacing alone on bdet and bgate, without the followers | bgate 5.521 V against bdet (stress at fast_hot) |
+| source of later at w = 2 um, l = 0.5 um | in low power later rose about fifteen times faster at fast_hot, because the short device's threshold falls in weak inversion |
+| later ending behind its diode with no bleed | its level was set by leakage, and the inner loop at VDD - 1 V at slow_cold with 5.5 V read a flat return ratio of -1 dB (155.3 degrees, 6.5 dB) |
+| small first stage on arm and two buffers to rel_b | the new middle node read 5.503 V against rel_b (stress at fast_hot) |
+| switch on en_b in series with the hold on arm | arm read 2.2 mV past vdd at late (stress at fast_hot) |
+
+Each attempt was run with `signoff sim signoff/tsuba.toml stress` at the three corners on the extracted core, and the last three as part of signoff runs of tsuba.toml on their commits. The figures are device_gate in low power and in fast mode. The first row was run before the testbench integrated with gear.
 
 | Attempt | fast_hot | tt | slow_cold |
 |---|---|---|---|
@@ -325,8 +341,10 @@ Each attempt was run with `signoff sim signoff/tsuba.toml stress` at the three c
 | clamp on rep, slew_dn held and lifted, amp and OTA nodes held at their rails (241a0b0) | 5.635 V, 5.759 V | met | met |
 | OTA references held before release, NMOS bound switch and 40 pF xcfast (2b0bacd) | 5.634 V, 5.758 V | 5.112 V, 5.306 V | 4.653 V, 4.858 V |
 | trip's switch on the supply side, keeper on bgate, bdet held until release (9b3faaf) | 5.556 V, 5.591 V | 5.047 V, 5.075 V | 4.543 V, 4.552 V |
+| plate switches on followers below vdd, holds on arm, highn and trip, lifts on bdet and bgate (6d07137) | 5.509 V, 5.509 V | 5.007 V, 5.009 V | 4.509 V, 4.507 V |
+| release chain held firmly, later a diode drop below vdd, shielded and reordered tracks (48ebfea) | 5.5 V, 5.501 V | 5.003 V, 5.001 V | 4.511 V, 4.504 V |
 
-The row stays open at fast_hot, where the supply of 5.5 V equals the limit, so a gate on one rail and a node a few millivolts past the other add up to more than 5.5 V. The highest pair is the lower plate of xcpd, which the loop drags 0.09 V to 0.12 V below vss at the fast-mode wake-up at the bottom of the range, between release and late. pd_gate falls there at several hundred microamperes of displacement current through 14.4 pF, and the plate's current sink has about 1 kohm left near vss, while the gates of xmplatefastsw, xmplate and xmplategnd sit at vdd. A hard ground at release would drop the controlled preset of pd_gate. Next come bgate and bdet (5.53 V to 5.55 V), arm (5.52 V), and about thirty pairs between 5.503 V and 5.51 V, on logic and bias nodes that rest on a rail behind a current source or a long device (later, trip, rel_b, rel, late, wide), which the edges of their neighbours kick a few millivolts past the rail. The instantaneous peaks include spikes of 9 V to 17 V for about 3 ns on pull15, an inner node of the bias start-up chain, at power-down, which its neighbours on either side do not follow.
+The row stays open at fast_hot by 1 mV. The supply there equals the limit, so a pair of nodes on opposite rails reads 5.5 V and any excursion past a rail counts. What remains are kicks of 1 mV to 2 mV for 10 ns to 40 ns on the release chain (rel_b against rel, later, late and the OTA's rel) at the enable edge and at power-down, and on wide against wide_b at the mode changes, which add up to more than 50 ns at about 0.5 mV. The rel_b inverter on arm now carries about 0.2 nC of crossover current while arm passes its threshold at each wake-up. The instantaneous peaks include spikes of 9 V to 17 V for about 3 ns on pull15, an inner node of the bias start-up chain, at power-down, which its neighbours on either side do not follow.
 
 ### CI time and the planted fault
 
@@ -346,6 +364,8 @@ The row stays open at fast_hot, where the supply of 5.5 V equals the limit, so a
 **The planted fault could not be judged.** With the fall detector given the rise detector's reference, the fast-mode loop rings to the end of each step, and the testbench settle exited with an error instead of a value. A step that has not settled by the end of its segment now reads as settling in at least the time it was watched, with its furthest point from the input over the segment's tail as its error, so the figure fails its row instead of giving none. The fault is aimed at step_settle_fast_top_supply, one settle run at slow_cold with 5.5 V, which reads at least 23 us against 3 us.
 
 **The planted fault of the split clamp was no longer caught.** With the fourteen low-power units of the drive bound switched by fast instead of fast_b, so that all twenty clamp in fast mode and six in low power, recover_ripple read 0.49 mV at tt against 0.06 mV without the fault and 1.5 mV allowed, and no row that is met without the fault failed (`signoff run signoff/tsuba.toml --only spec` on a patched copy of 223b05c). Twenty units no longer make the bound ring in fast mode on the current circuit. The fault now gives the bound's switch rel instead of late, and row wake_dip catches it (57.7 mV in low power at tt against 50 mV, `signoff sim` of wake on the patched copy). The mode split itself is guarded by no met row. Without it, recover_mirror, which stands open, reads 470 mV at tt and 548 mV at fast_hot in low power against 335 mV and 362 mV.
+
+**The planted fault of the bound's release was no longer caught.** xmhighoff now parks the clamp gate at vss while powered down, and with it a clamp switched by rel instead of late finds nothing to act on at release, so wake_dip read at most 31.0 mV under the fault (signoff run of tsuba.toml on d9b204e). Even with the clamp never switched in, every met row holds at slow_cold (`signoff sim` of settle and recover on a patched copy), so no met row guards the bound's clamp. The fault is now the hold on arm given late instead of late_b, which pulls arm to vdd from enable and releases the buffer before the bias has started, and wake_dip catches it with 178.8 mV to 207.8 mV at tt (`signoff sim` of wake on a patched copy of 48ebfea).
 
 ## Model
 
