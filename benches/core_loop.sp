@@ -42,6 +42,9 @@ cota drive 0 {cota}
 bservo 0 held i=1u*(v(out) - ({level}))
 cservo held 0 1
 rservo held 0 1e15
+* Newton starts with the output at its level, because from zero it can end with the servo run out
+* and the output at a rail, as at fast_hot in low power
+.nodeset v(out)={level}
 
 .control
 set wr_singlescale
