@@ -22,7 +22,7 @@ Large steps are held in check inside the loops. While the stage sinks, the amp k
 
 ## Results
 
-Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.toml` on 48ebfea, the two runs that `make test` makes. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of `signoff run signoff/tsuba.toml` on 48ebfea and `signoff run signoff/tsuba_core.toml` on 42d0148, the two runs that `make test` makes. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
@@ -79,7 +79,7 @@ Figures of `signoff run signoff/tsuba.toml` and `signoff run signoff/tsuba_core.
 | device_gate | <= 5.5 | V | 5.003 | 5.501 | -0.001 | fast_hot fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | device_drain | <= 11 | V | 5.305 | 5.932 | 5.07 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
 | stable_floor | >= 10 | dB | 18.01 | 16.92 | 6.92 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| core_stable | >= 45 | deg | 89.03 | 50.19 | 5.19 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
+| core_stable | >= 45 | deg | 89.02 | 66.34 | 21.3 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
 wake_fast_top_supply and stable_inner_top_supply run at slow_cold with the supply at 5.5 V. They keep two faults that the crossed corners of `make crossed` found, and the misses that remain at those crossings stand in signoff/pending (doc/sweeps.md).

@@ -2,7 +2,7 @@
 
 tsuba buffers the 5 V DAC of a microcontroller onto a pin loaded with 1 kohm to mid-supply in parallel with 200 pF. It is a unity-gain class-AB follower with an all-PMOS floating-current-mirror output stage, built on the SKY130 5 V devices. The fast mode wakes within 3 us for conversions at a high rate, and the low-power mode runs at a tenth of the current for slow ones. Powered down, it draws leakage only and leaves the pin to the load.
 
-Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. The extracted rows of Characteristics and the sections Mode changes, Large-signal behaviour, Device voltages and Wake-up come from `signoff run signoff/tsuba.toml` on 48ebfea, and the core alone from `signoff run signoff/tsuba_core.toml` on the same commit. A row or sentence that names a make target or another run comes from that. The rows from the model, noise, supply rejection and distortion, and the sections Outer loop, Distortion, Noise, Supply rejection and Crossed corners give the figures of the runs they name, made before the second revision or during it, and have not been run again on 48ebfea. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
+Every figure below comes from ngspice, either from the transistors or from the Python model of errors and noise (doc/model.md), whose parameters come from block simulations at the same corner. The Source column says which. Extracted means the whole buffer with tsuba_core extracted from its layout and tsuba_bias and tsuba_ota as schematics. Schematic means every block as its schematic. Model means model/tsuba_model.py on the parameters that testbench model extracts from the extracted core and the schematic blocks. The extracted rows of Characteristics and the sections Mode changes, Large-signal behaviour, Device voltages and Wake-up come from `signoff run signoff/tsuba.toml` on 48ebfea, and the core alone from `signoff run signoff/tsuba_core.toml` on 42d0148, where the core's loop testbench starts its operating point from the output at its level. A row or sentence that names a make target or another run comes from that. The rows from the model, noise, supply rejection and distortion, and the sections Outer loop, Distortion, Noise, Supply rejection and Crossed corners give the figures of the runs they name, made before the second revision or during it, and have not been run again on 48ebfea. Typical is tt (5.0 V, 27 C). The worst case is taken over tt, slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high) and fast_hot (ff, 5.5 V, 85 C, resistors and capacitors low).
 
 ## Operating conditions
 
@@ -40,7 +40,7 @@ Worst is the worst over the three corners and, where a row has several levels, o
 | Gain margin, outer loop | same levels | 12.0 | 10.8 | 17.6 | 16.5 | dB | extracted |
 | Phase margin, inner loop | VDD/2, half the quiescent current sunk, VDD - 1 V | 60.4 | 60.0 | 92.5 | 72.0 | deg | extracted |
 | Gain margin, inner loop | same levels | 11.5 | 11.1 | 14.8 | 14.8 | dB | extracted |
-| Phase margin, inner loop of the core alone | same levels (`signoff run signoff/tsuba_core.toml`, row core_stable) | 94.3 | 89.9 | 89.0 | 50.2 | deg | extracted |
+| Phase margin, inner loop of the core alone | same levels (`signoff run signoff/tsuba_core.toml`, row core_stable) | 94.3 | 89.9 | 89.0 | 66.3 | deg | extracted |
 | Slew rate | output rising | 4.6 | 3.1 | 0.135 | 0.085 | V/us | model, `make model` |
 | Gain error | DC, output at VDD - 1 V | -0.0001 | -0.0006 | -0.0014 | -0.0034 | % | model, `make model` |
 | Supply current | 5.0 V, 27 C, no load current | 789 | | 89.7 | | uA | extracted |
@@ -194,4 +194,4 @@ The characteristics above hold over the three locked corners. At crossings of pr
 
 ![tsuba_core layout](tsuba_core_layout.png)
 
-tsuba_core (the amp and the output stage) is drawn by layout/tsuba_core.tcl in 340,000 um2 (`signoff run signoff/tsuba_core.toml` on 48ebfea), most of it the 68 MIM units. It has zero DRC errors in KLayout's deck and in Magic's full rules and matches its schematic in LVS (`signoff run signoff/tsuba_core.toml`). tsuba_bias and tsuba_ota are not drawn.
+tsuba_core (the amp and the output stage) is drawn by layout/tsuba_core.tcl in 340,000 um2 (`signoff run signoff/tsuba_core.toml` on 42d0148), most of it the 68 MIM units. It has zero DRC errors in KLayout's deck and in Magic's full rules and matches its schematic in LVS (`signoff run signoff/tsuba_core.toml`). tsuba_bias and tsuba_ota are not drawn.

@@ -333,6 +333,8 @@ Tried and not kept:
 | small first stage on arm and two buffers to rel_b | the new middle node read 5.503 V against rel_b (stress at fast_hot) |
 | switch on en_b in series with the hold on arm | arm read 2.2 mV past vdd at late (stress at fast_hot) |
 
+**The core's own loop testbench lost its operating point at fast_hot in low power.** With the keepers in place, the plain Newton solve of core_loop ended with the servo run out and the output 2.65 V above its level, and the reading varied from run to run: 50.2 degrees in the signoff run of tsuba_core.toml on 48ebfea, no value in the CI run on 5c97ede. Removing any one of several of the new devices let Newton converge, so no single device caused it. A nodeset on out now starts Newton from the servo's own solution, and the levels read 91.0, 94.4 and 66.3 degrees (signoff run of tsuba_core.toml on 42d0148).
+
 Each attempt was run with `signoff sim signoff/tsuba.toml stress` at the three corners on the extracted core, and the last three as part of signoff runs of tsuba.toml on their commits. The figures are device_gate in low power and in fast mode. The first row was run before the testbench integrated with gear.
 
 | Attempt | fast_hot | tt | slow_cold |
