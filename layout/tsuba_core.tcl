@@ -424,17 +424,21 @@ set nets [concat [lmap net $ports {if {$net in $shields} continue; set net}] \
 # nodes that rest on a rail behind a weak hold get a vss shield on each side of their spine and tracks, since
 # a neighbour at 0.8 um pitch coupled 10 to 90 fF into them and its edges left them past the rail
 set isolated {en en_b bgate late late_b late_lo rel_b rel rel_lo fast_lo arm armfast trip wide wide_b floorgate prelevel}
-proc slot {net} {
+# offsets of the nets' centres from the first slot, and the width of them all, both in pitches
+proc slots {nets} {
     global isolated
-    return [expr {$net in $isolated ? 3 : 1}]
+    set centres {}
+    set position 0
+    foreach net $nets {
+        set width [expr {$net in $isolated ? 3 : 1}]
+        dict set centres $net [expr {$position + $width / 2}]
+        incr position $width
+    }
+    return [list $centres $position]
 }
-set spine_x {}
-set position 0
-foreach net $nets {
-    dict set spine_x $net [expr {($position + [slot $net] / 2) * $track_pitch}]
-    incr position [slot $net]
-}
-set row_x [expr {$position * $track_pitch + $margin}]
+lassign [slots $nets] centres slot_count
+set spine_x [dict map {net centre} $centres {expr {$centre * $track_pitch}}]
+set row_x [expr {$slot_count * $track_pitch + $margin}]
 
 load tsuba_core
 units internal
@@ -489,13 +493,9 @@ foreach row $placed_rows {
     set ranked [lmap net $row_nets {if {$net in $shields} continue; list $net [dict get $stub_count $net]}]
     set row_nets [concat [lmap net $shields {if {$net ni $row_nets} continue; set net}] \
         [lmap entry [lsort -integer -decreasing -index 1 $ranked] {lindex $entry 0}]]
-    set track_y {}
     set track_base [expr {$top + $margin}]
-    set position 0
-    foreach net $row_nets {
-        dict set track_y $net [expr {$track_base + ($position + [slot $net] / 2) * $track_pitch}]
-        incr position [slot $net]
-    }
+    lassign [slots $row_nets] centres slot_count
+    set track_y [dict map {net centre} $centres {expr {$track_base + $centre * $track_pitch}}]
     foreach stub $stubs {
         lassign $stub net sx sy kind
         set ty [dict get $track_y $net]
@@ -542,7 +542,7 @@ foreach row $placed_rows {
         }
     }
     set reach {}
-    set y [expr {$track_base + $position * $track_pitch + $margin}]
+    set y [expr {$track_base + $slot_count * $track_pitch + $margin}]
 }
 
 # the wells tied to out become one
