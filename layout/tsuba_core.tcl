@@ -24,7 +24,7 @@ set devices {
     mpu        pfet 50   0.5 40 2 2 {out pu_gate vdd vdd}
     mfsense    pfet 50   0.5 1  2 2 {fsensed amp_out vdd vdd}
     mfcasc     pfet 10   0.5 1  1 2 {fsense tail fsensed vdd}
-    offfsense  pfet 2    0.5 1  1 2 {fsense en vdd vdd}
+    offfsense  pfet 4    0.5 1  1 2 {fsense en vdd vdd}
     mlim       pfet 4    1   14 1 2 {lim limg vdd vdd}
     mlimrep    pfet 4    1   1  1 2 {limrep limg vdd vdd}
     mlimd      pfet 4    1   1  1 2 {limg limg vdd vdd}
@@ -130,8 +130,8 @@ set devices {
     tripup     pfet 0.42 20  1  1 4 {trip vss tripfeed vdd}
     tripkeep   pfet 0.42 0.5 1  1 4 {trip wide tripfeed vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
-    widekeep   pfet 0.42 0.5 1  1 4 {wide wide_b vdd vdd}
-    widebp     pfet 2    0.5 1  1 4 {wide_b wide vdd vdd}
+    widekeep   pfet 0.42    0.5 1  1 4 {wide wide_b vdd vdd}
+    widebp     pfet 3    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
     mprelevel  pfet 8    2   1  1 4 {prelevel prelevel vdd vdd}
     mfref      pfet 8    2   1  1 4 {fref fref vdd vdd}
@@ -140,6 +140,7 @@ set devices {
     mlaterdiode pfet 2   1   1  1 4 {later later latersrc vdd}
     mfbiassrc  pfet 4    2   1  1 4 {fbias fref vdd vdd}
     mfdiode    pfet 4    1   1  1 4 {fdiode fdiode vdd vdd}
+    mfgatehold pfet 1    0.5 1  1 4 {fgate rel vdd vdd}
     swnull     pfet 4    0.5 1  1 4 {split fast_b amp_out vdd}
     pklow      pfet 1    0.5 1  1 4 {plate_low fast_b park vdd}
     offout     pfet 2    0.5 1  1 4 {amp_out en vdd vdd}
@@ -175,12 +176,12 @@ set devices {
     mprefollowsw nfet 4  0.5 1  1 5 {prefollows rel_b prefollowen vss}
     mprefollowen nfet 4  0.5 1  1 5 {prefollowen en vss vss}
     widen      nfet 4    0.5 1  1 5 {wide trip vss vss}
-    widebn     nfet 2    0.5 1  1 5 {wide_b wide vss vss}
+    widebn     nfet 3    0.5 1  1 5 {wide_b wide vss vss}
     offbias    nfet 1    0.5 1  1 5 {ibias_amp en_b vss vss}
     mfrefsink  nfet 2    2   1  1 5 {fref ibias_amp vss vss}
     mlaterrst  nfet 4    0.5 1  1 5 {later rel_b vss vss}
     mfsink     nfet 2    2   2  1 5 {fsense ibias_amp fsinks vss}
-    mfsw       nfet 2    0.5 1  1 5 {fsinks later vss vss}
+    mfsw       nfet 2    0.5 1  1 5 {fsinks en vss vss}
     mfgate     nfet 20   1   1  1 5 {fdiode fbias fsense vss}
     mfbiasup   nfet 2    2   1  1 5 {fbias fbias fbiasmid vss}
     mfbiasdn   nfet 2    2   1  1 5 {fbiasmid fbiasmid vss vss}

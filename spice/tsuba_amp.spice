@@ -1,4 +1,4 @@
-.subckt tsuba_amp inp inn out ibias en en_b fast fast_b rel_b vdd vss
+.subckt tsuba_amp inp inn out ibias en en_b fast fast_b rel rel_b vdd vss
 
 * bias mirror
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA per unit in fast mode
@@ -36,8 +36,8 @@ xtripkeep trip wide tripfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.
 xwidep wide trip vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak against xwiden, threshold near 1.2 V for an early turn
 xwidekeep wide wide_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds wide at vdd once wide_b has fallen, since weak xwidep alone left it above vdd after each kick
 xwiden wide trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against xwidep
-xwidebp wide_b wide vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates in a few ns
-xwidebn wide_b wide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gates in a few ns
+xwidebp wide_b wide vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the switch gates in a few ns and holds wide_b against the kicks of the mode edges
+xwidebn wide_b wide vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the switch gates in a few ns and holds wide_b against the kicks of the mode edges
 
 * parking replica
 xmpark park park vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one xmdrive unit
@@ -52,24 +52,27 @@ xmfrefsink fref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.
 
 * late enable
 * until release first is precharged about one V_SG of mpu above its working level and pu_gate sits at vdd.
-* Floor and boost therefore wait for later, since enabled at release they drove pu_gate 1 V past its working level.
+* The boosts therefore wait for later, since enabled at release they drove pu_gate 1 V past its working level.
 xmlatersrc latersrc fref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 2.5 uA fast and 0.25 uA low power
 * later stops a diode drop below vdd, because held at vdd by the source alone it took the step of fref at every
 * mode change past the rail
 xmlaterdiode later later latersrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, for little charge on later
 xmlaterbleed later ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of a sink unit, keeps the diode conducting so that later has a defined level
 xmlaterrst later rel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds later low until release and while powered down
-xclater later vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 1 V about 0.7 us after release in fast mode and 7 us in low power
+xclater later vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 1 V about 0.7 us after release in fast mode and 7 us in low power at tt
 
 * floor on mpu
 * The floor also sources the full first-stage imbalance (six sink units), so at the floor the sense carries
 * I_sink - I_imbalance / 8, and mpu carries about 40 times that.
 * The sense drain is cascoded from tail, which follows out, so the sense sees the V_SD of mpu. Without it, DIBL at
 * L = 0.5 um put the floor at 0.85 of Iq.
+* The sink runs from the enable edge, so that fsense is at its working level before the output settles, and the
+* mirror gate is held at vdd until release, so that the floor feeds nothing into first during the precharge.
 xmfsense fsensed out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ one mpu unit (w=50 l=0.5)
 xmfcasc fsense tail fsensed vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the sense drain near out
 xmfsink fsense ibias fsinks vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sink units, 5 uA fast and 0.5 uA low power
-xmfsw fsinks later vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until later rises
+xmfsw fsinks en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few mV at 5 uA, on while enabled
+xmfgatehold fgate rel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, on xcfilter's plate, which xrfilter lets go in about 80 ns
 xmfgate fdiode fbias fsense vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, near weak inversion
 xmfdiode fdiode fdiode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the deficit of the sense
 * above about 1 MHz the floor loop sees the nulling resistor, a gain shelf near 1.3 in fast mode, so the mirror gate is filtered
@@ -148,7 +151,7 @@ xoffmir mir en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xofftrip trip en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks trip at vdd while powered down
 xofftripdummy trip en_b trip vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, takes back the charge that xofftrip leaves on trip as en rises and a little more, since the rise of ibias lifts trip through xmtrip before xmtrip pulls it down
 xoffboost boost en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ xswdrive left boost 0.4 V above vdd when the amp turned narrow at power-down
-xofffsense fsense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pu_gate lifts the idle sense above vdd at power-down
+xofffsense fsense en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pu_gate and the rising fdiode lift the idle sense above vdd at power-down, when the sink leaves with en
 xoffprelevel prelevel en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first lifts prelevel above vdd through the gate of xmprefollow at power-down
 xoffpreleveldummy prelevel en_b prelevel vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, takes back the charge that xoffprelevel leaves on prelevel as en rises
 * sdetp and bdet rest where the wake-up takes them anyway, away from the rail that the wake-up kicks would cross,

@@ -1,4 +1,4 @@
-.subckt tsuba_stage drive pu_gate mirror pd_gate out ibias en en_b fast fast_b rel_b slew_dn vdd vss vss_out
+.subckt tsuba_stage drive pu_gate mirror pd_gate out ibias en en_b fast fast_b rel rel_b slew_dn vdd vss vss_out
 
 * output devices
 xmpu out pu_gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 m=40 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ W/L 4000, gm near 8 mS at the quiescent current

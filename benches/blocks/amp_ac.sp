@@ -16,19 +16,19 @@ vinmid inp_mid 0 {vdd/2}
 vinhigh inp_high 0 {vdd - 1}
 
 ibiaslow vdd ibias_low {ibias_value}
-xamplow inp_low inn_low out_low ibias_low en en_b fast fast_b 0 vdd 0 tsuba_amp
+xamplow inp_low inn_low out_low ibias_low en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 lservolow out_low inn_low 1g
 cservolow inn_low probe 1
 cloadlow out_low 0 5p
 
 ibiasmid vdd ibias_mid {ibias_value}
-xampmid inp_mid inn_mid out_mid ibias_mid en en_b fast fast_b 0 vdd 0 tsuba_amp
+xampmid inp_mid inn_mid out_mid ibias_mid en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 lservomid out_mid inn_mid 1g
 cservomid inn_mid probe 1
 cloadmid out_mid 0 5p
 
 ibiashigh vdd ibias_high {ibias_value}
-xamphigh inp_high inn_high out_high ibias_high en en_b fast fast_b 0 vdd 0 tsuba_amp
+xamphigh inp_high inn_high out_high ibias_high en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 lservohigh out_high inn_high 1g
 cservohigh inn_high probe 1
 cloadhigh out_high 0 5p

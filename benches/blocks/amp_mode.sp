@@ -24,14 +24,14 @@ rsource source inp 1k
 
 * swap alone, bias held at the starting mode
 * each amplifier drives the pull-up of the output stage, made of 20 copies because the kit bins stop at w=100
-xampswap inp out_swap out_swap ibias_swap en en_b fast fast_b 0 vdd 0 tsuba_amp
+xampswap inp out_swap out_swap ibias_swap en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 xmpuswap drain_swap out_swap vdd_stage vdd_stage sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=20 ad=29 as=29 pd=200.58 ps=200.58
 cinnerswap out_swap drain_swap 4p
 rloadswap drain_swap middle 1k
 cloadswap drain_swap middle 200p
 
 * swap with the bias stepping alongside it
-xampmode inp out_mode out_mode ibias_mode en en_b fast fast_b 0 vdd 0 tsuba_amp
+xampmode inp out_mode out_mode ibias_mode en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 xmpumode drain_mode out_mode vdd_stage vdd_stage sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=20 ad=29 as=29 pd=200.58 ps=200.58
 cinnermode out_mode drain_mode 4p
 rloadmode drain_mode middle 1k

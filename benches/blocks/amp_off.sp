@@ -14,7 +14,7 @@ ibias vdd ibias 0
 
 vsource source 0 {vdd/2}
 rsource source inp 1k
-xamp inp out out ibias en en_b fast fast_b 0 vdd 0 tsuba_amp
+xamp inp out out ibias en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 
 * pull-up of the output stage as load
 * the kit bins stop at w=100, so the 2000 um pull-up is made of 20 copies

@@ -11,7 +11,7 @@ ibias vdd ibias {1u + 9u*fast_mode}
 
 vsource source 0 {vdd/2}
 rsource source inp 1k
-xamp inp out out ibias en en_b fast fast_b 0 vdd 0 tsuba_amp
+xamp inp out out ibias en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 cload out 0 5p
 
 .control

@@ -13,7 +13,7 @@ ibias vdd ibias pwl(0 0 1u 0 1.01u {bias_on})
 
 vsource source 0 {vdd - 1}
 rsource source inp 1k
-xamp inp out out ibias en en_b fast fast_b 0 vdd 0 tsuba_amp
+xamp inp out out ibias en en_b fast fast_b vdd 0 vdd 0 tsuba_amp
 
 * pull-up of the output stage as load, 20 copies because the kit bins stop at w=100
 xmpu drain out vdd_stage vdd_stage sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 m=20 ad=29 as=29 pd=200.58 ps=200.58
