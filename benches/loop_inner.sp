@@ -49,6 +49,12 @@ set k = 1
 foreach level $levels
   alterparam level = $level
   reset
+  * reset drops the ramp, and plain Newton found a level with no loop gain
+  if fast_level > 0
+    optran 0 0 0 100n 40u 20u
+  else
+    optran 0 0 0 200n 100u 50u
+  end
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 20 1 1g
