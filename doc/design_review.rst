@@ -521,7 +521,8 @@ Reading of the proposed circuits
    * - 3
      - On at release the floor fights the precharge of first.
      - serious
-     - The floor and both amp boosts wait for `later`, charged from one amp unit after release.
+     - Both amp boosts wait for `later`, charged from one amp unit after release. The floor's sink runs
+       from the enable edge, and its mirror gate is held at vdd until release.
      - wake_way and wake at every corner in both modes.
    * - 4
      - A pull-down boost on pu_gate with a threshold at half a unit switches on in a 60 mV step.
@@ -657,9 +658,8 @@ Reading of the built circuit
      - The floor diode keeps charge from the previous conversion, and the boosts wait for `later` after
        every release.
      - serious
-     - Left to the next part, which resets every node that can carry history. Clamping the floor diode and
-       its gate to vdd in power-down raised wake_excursion in low power at fast_hot from 82.3 mV to
-       99.4 mV (wake_way, schematic), so it was not kept.
+     - Left to the next part, which resets every node that can carry history. The hold on the floor
+       mirror's gate now sets that gate and the floor diode to vdd while powered down.
      - wake_way (wake_excursion, pending); the next part's wake-up after a conversion.
    * - 8
      - The first-stage boost's loop gain is near one, so mismatch decides whether it latches.
@@ -790,3 +790,22 @@ Device voltages
      - serious
      - Switch dropped, later bled. The holds read sound.
      - settle, loop_inner; signoff run on 48ebfea.
+
+Floor at the enable edge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Switched in by `later`, the floor came in after a settled 1.75 V output at slow_cold and moved it
+       past the band.
+     - serious
+     - Sink on en, mirror gate held until release.
+     - wake_low_fast_mismatch, signoff run on a26f10a.

@@ -22,64 +22,65 @@ Large steps are held in check inside the loops. While the stage sinks, the amp k
 
 ## Results
 
-Figures of `signoff run signoff/tsuba.toml` on 48ebfea and `signoff run signoff/tsuba_core.toml` on 42d0148, the two runs that `make test` makes. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
+Figures of `signoff run signoff/tsuba.toml` on 53fdb60 and `signoff run signoff/tsuba_core.toml` on a26f10a, the two runs that `make test` makes. Every row of the whole buffer simulates tsuba_core as extracted from its layout (section Layout), with tsuba_bias and tsuba_ota as schematics, and core_stable simulates the extracted core alone. The last column gives each figure's source (extracted or model) and the run that made it. The script takes the source from the configuration, because the label that signoff itself writes reads schematic for the rows of the whole buffer although each run's cells file holds the extracted tsuba_core (a tool row in signoff/pending). Typical is the worst value at tt (5.0 V, 27 C) over both modes and the mismatch samples, and worst is the worst over tt, slow_cold (ss, 4.5 V, -40 C) and fast_hot (ff, 5.5 V, 85 C). Margin is the distance of the worst value inside its limit, in the row's unit, and is negative where the limit is missed. model_wake and thd_model come from the Python model (doc/model.md), whose testbench model takes its parameters from block simulations on the same extracted core and compares its wake-up with its own transistor run. Rows marked open stand in signoff/pending with their reasons. The startup rows count from the end of a 100 us supply ramp, so 0 us means that the output was already within 1.5 mV of its final value when the ramp ended. The table is written by `python3 scripts/results_table.py --readme README.md` after both runs.
 
 <!-- results: written by scripts/results_table.py from the values.csv of the last signoff runs -->
 | Row | Limit | Unit | Typical (tt) | Worst | Margin | Where | Status | Source and run |
 |---|---|---|---|---|---|---|---|---|
-| wake_fast | <= 3 | us | 0.9237 | 1.456 | 1.54 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_lp | <= 25 | us | 14.58 | 23.01 | 1.99 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| ugb_fast | >= 2 | MHz | 2.493 | 2.033 | 0.033 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| pm_fast | >= 45 | deg | 55.22 | 53.92 | 8.92 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_fast | <= 3 | us | 0.9181 | 1.456 | 1.54 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_lp | <= 25 | us | 14.6 | 23.07 | 1.93 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| ugb_fast | >= 2 | MHz | 2.494 | 2.033 | 0.033 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| pm_fast | >= 45 | deg | 55.2 | 53.9 | 8.9 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | idd_fast | <= 800 | uA | 789.5 | 789.5 | 10.5 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_lp | <= 100 | uA | 89.65 | 89.65 | 10.3 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| idd_off | <= 200 | nA |  | 11.71 | 188 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| offset | >= -8 and <= 8 | mV | -2.74 | -2.74 | 5.26 | tt sample 5 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_lp | <= 100 | uA | 89.63 | 89.63 | 10.4 | tt fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| idd_off | <= 200 | nA |  | 11.83 | 188 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| offset | >= -8 and <= 8 | mV | -2.741 | -2.741 | 5.26 | tt sample 5 | met | extracted, signoff run signoff/tsuba.toml |
 | follow_tt | <= 2 | mV | 0.3111 | 0.3111 | 1.69 | tt | met | extracted, signoff run signoff/tsuba.toml |
 | follow | <= 2 | mV | 0.3111 | 0.8961 | 1.1 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer | >= 45 | deg | 51.16 | 49.96 | 4.96 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_outer_gain | >= 10 | dB | 12.01 | 10.83 | 0.83 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner | >= 45 | deg | 60.43 | 59.99 | 15 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_gain | >= 10 | dB | 11.45 | 11.11 | 1.11 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer | >= 45 | deg | 51.15 | 49.95 | 4.95 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_outer_gain | >= 10 | dB | 12.04 | 10.84 | 0.84 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner | >= 45 | deg | 60.4 | 60.06 | 15.1 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_gain | >= 10 | dB | 11.48 | 11.12 | 1.12 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
 | startup_fast | <= 3 | us | 0 | 0 | 3 | tt fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| startup_lp | <= 25 | us | 3.309 | 4.73 | 20.3 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| model_wake | >= -15 and <= 15 | % | 1.818 | -10.94 | 4.06 | fast_hot | met | model, signoff run signoff/tsuba.toml |
-| iq_accuracy | >= -25 and <= 25 | % | -12.74 | -15.94 | 9.06 | slow_cold sample 10 | stretch, met | extracted, signoff run signoff/tsuba.toml |
+| startup_lp | <= 25 | us | 3.279 | 4.78 | 20.2 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| model_wake | >= -15 and <= 15 | % | 3.211 | -9.883 | 5.12 | fast_hot | met | model, signoff run signoff/tsuba.toml |
+| iq_accuracy | >= -25 and <= 25 | % | -12.74 | -16.54 | 8.46 | slow_cold sample 8 | stretch, met | extracted, signoff run signoff/tsuba.toml |
 | thd_tt | <= -60 | dBc | -87.8 | -87.8 | 27.8 | tt | stretch, met | extracted, signoff run signoff/tsuba.toml |
-| thd_model | <= -60 | dBc | -99.18 | -96.52 | 36.5 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
-| wake_fast_top_supply | <= 3 | us |  | 1.65 | 1.35 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_inner_top_supply | >= 45 | deg |  | 55.09 | 10.1 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_dip | <= 50 | mV | 20.39 | 24.72 | 25.3 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_excursion | <= 50 | mV | 203.3 | 327.5 | -278 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| wake_well | <= 300 | mV | 162 | 205 | 95 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_fast | <= 3 | us | 0.8959 | 1.547 | 1.45 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_lp | <= 25 | us | 5.615 | 10.24 | 14.8 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| wake_low_well | <= 300 | mV | 51.23 | 74.8 | 225 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| follow_well | <= 300 | mV | 147.8 | 177.2 | 123 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_fast | <= 3 | us | 2.267 | 2.362 | 0.638 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_lp | <= 25 | us | 21.04 | 28.83 | -3.83 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| step_overshoot | <= 100 | mV | 216.1 | 494.6 | -395 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| thd_model | <= -60 | dBc | -98.76 | -96.53 | 36.5 | fast_hot | stretch, met | model, signoff run signoff/tsuba.toml |
+| wake_fast_top_supply | <= 3 | us |  | 1.656 | 1.34 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_inner_top_supply | >= 45 | deg |  | 55.11 | 10.1 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_dip | <= 50 | mV | 20.49 | 24.94 | 25.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_excursion | <= 50 | mV | 204.3 | 342.7 | -293 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| wake_well | <= 300 | mV | 163 | 205.4 | 94.6 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast | <= 3 | us | 0.8985 | 1.549 | 1.45 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_fast_mismatch | <= 3 | us |  | 1.851 | 1.15 | slow_cold fast_mode=1 sample 60 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_lp | <= 25 | us | 5.34 | 10.25 | 14.8 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| wake_low_well | <= 300 | mV | 51.25 | 74.72 | 225 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| follow_well | <= 300 | mV | 149.5 | 177.4 | 123 | fast_hot | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_fast | <= 3 | us | 2.268 | 2.364 | 0.636 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_lp | <= 25 | us | 21.03 | 28.81 | -3.81 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| step_overshoot | <= 100 | mV | 215.7 | 493.9 | -394 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | step_error | <= 8 | mV | 0.3096 | 0.8962 | 7.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| step_well | <= 300 | mV | 128.1 | 152.8 | 147 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| slew_fast | >= 5 | V/us | 2.691 | 1.336 | -3.66 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_lp | >= 1 | V/us | 0.1405 | 0.07759 | -0.922 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| small_overshoot | <= 25 | % | 91.6 | 105.5 | -80.5 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_fast | <= 3 | us | 1.308 | 2.257 | 0.743 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_lp | <= 25 | us | 24.86 | 34.98 | -9.98 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| step_well | <= 300 | mV | 127.8 | 152.5 | 148 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| slew_fast | >= 5 | V/us | 2.699 | 1.334 | -3.67 | slow_cold fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_lp | >= 1 | V/us | 0.1406 | 0.07763 | -0.922 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| small_overshoot | <= 25 | % | 91.66 | 105.5 | -80.5 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_fast | <= 3 | us | 1.306 | 2.266 | 0.734 | slow_cold fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| recover_lp | <= 25 | us | 24.85 | 34.96 | -9.96 | slow_cold fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | recover_error | <= 8 | mV | 0.3107 | 0.8963 | 7.1 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_well | <= 300 | mV | 128.5 | 152.1 | 148 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_fast_top_supply | <= 3 | us |  | 2.528 | 0.472 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| step_settle_lp_top_supply | <= 25 | us |  | 32.6 | -7.6 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| slew_fast_top_supply | >= 5 | V/us |  | 1.752 | -3.25 | slow_cold fast_mode=1 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_well | <= 300 | mV | 128 | 151.8 | 148 | fast_hot fast_mode=1 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_fast_top_supply | <= 3 | us |  | 2.559 | 0.441 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
+| step_settle_lp_top_supply | <= 25 | us |  | 32.59 | -7.59 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| slew_fast_top_supply | >= 5 | V/us |  | 1.913 | -3.09 | slow_cold fast_mode=1 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | slew_lp_top_supply | >= 1 | V/us |  | 0.09165 | -0.908 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
 | recover_fast_top_supply | <= 3 | us |  | 2.396 | 0.604 | slow_cold fast_mode=1 vdd=5.5 | met | extracted, signoff run signoff/tsuba.toml |
-| recover_lp_top_supply | <= 25 | us |  | 37.9 | -12.9 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_mirror | <= 300 | mV | 316.4 | 364.1 | -64.1 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| recover_ripple | <= 1.5 | mV | 0.05889 | 0.5241 | 0.976 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| device_gate | <= 5.5 | V | 5.003 | 5.501 | -0.001 | fast_hot fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
-| device_drain | <= 11 | V | 5.305 | 5.932 | 5.07 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| stable_floor | >= 10 | dB | 18.01 | 16.92 | 6.92 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
-| core_stable | >= 45 | deg | 89.02 | 66.34 | 21.3 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
+| recover_lp_top_supply | <= 25 | us |  | 37.89 | -12.9 | slow_cold fast_mode=0 vdd=5.5 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_mirror | <= 300 | mV | 316.4 | 359.2 | -59.2 | fast_hot fast_mode=0 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| recover_ripple | <= 1.5 | mV | 0.06188 | 0.5196 | 0.98 | slow_cold fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| device_gate | <= 5.5 | V | 5.002 | 5.501 | -0.001 | fast_hot fast_mode=1 | missed, open | extracted, signoff run signoff/tsuba.toml |
+| device_drain | <= 11 | V | 5.445 | 5.932 | 5.07 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| stable_floor | >= 10 | dB | 18.15 | 16.91 | 6.91 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba.toml |
+| core_stable | >= 45 | deg | 88.98 | 66.34 | 21.3 | fast_hot fast_mode=0 | met | extracted, signoff run signoff/tsuba_core.toml |
 <!-- end of results -->
 
 wake_fast_top_supply and stable_inner_top_supply run at slow_cold with the supply at 5.5 V. They keep two faults that the crossed corners of `make crossed` found, and the misses that remain at those crossings stand in signoff/pending (doc/sweeps.md).

@@ -345,8 +345,30 @@ Each attempt was run with `signoff sim signoff/tsuba.toml stress` at the three c
 | trip's switch on the supply side, keeper on bgate, bdet held until release (9b3faaf) | 5.556 V, 5.591 V | 5.047 V, 5.075 V | 4.543 V, 4.552 V |
 | plate switches on followers below vdd, holds on arm, highn and trip, lifts on bdet and bgate (6d07137) | 5.509 V, 5.509 V | 5.007 V, 5.009 V | 4.509 V, 4.507 V |
 | release chain held firmly, later a diode drop below vdd, shielded and reordered tracks (48ebfea) | 5.5 V, 5.501 V | 5.003 V, 5.001 V | 4.511 V, 4.504 V |
+| floor sink on en with its mirror held until release, xofffsense 4 um, xwidebp and xwidebn 3 um (a26f10a) | 5.5 V, 5.501 V | 5.002 V, 5.001 V | 4.511 V, 4.505 V |
 
 The row stays open at fast_hot by 1 mV. The supply there equals the limit, so a pair of nodes on opposite rails reads 5.5 V and any excursion past a rail counts. What remains are kicks of 1 mV to 2 mV for 10 ns to 40 ns on the release chain (rel_b against rel, later, late and the OTA's rel) at the enable edge and at power-down, and on wide against wide_b at the mode changes, which add up to more than 50 ns at about 0.5 mV. The rel_b inverter on arm now carries about 0.2 nC of crossover current while arm passes its threshold at each wake-up. The instantaneous peaks include spikes of 9 V to 17 V for about 3 ns on pull15, an inner node of the bias start-up chain, at power-down, which its neighbours on either side do not follow.
+
+### Floor at the enable edge
+
+**The floor on mpu came in after the fast-mode wake-up to 1.75 V had settled.** Its sink switch took its gate from `later`, which at slow_cold rises at about 0.6 V/us against 1.15 V/us at tt and reaches the switch threshold 2 to 3.6 us after enable. At 1.75 V the stage sinks the load current and the floor sets the final level of pu_gate, so when it came in it stepped pu_gate by 50 to 110 mV and moved the settled output by 1.5 to 4 mV. Over 64 mismatch samples at slow_cold 5 missed the 3 us limit, the worst at 4.07 us, while the nominal run and 16 samples met it (`signoff sim signoff/tsuba.toml wake_low --corner slow_cold --samples 64 --at fast_mode=1` on 19cec3e). The sink switch now takes en, so fsense is at its working level from the precharge on, and a minimum PMOS on rel holds the floor mirror's gate at vdd until release. The 64 samples read 1.14 to 1.85 us (signoff run of tsuba.toml on a26f10a). At fast_hot the floor still comes in about 1.2 us after enable, because mpu runs above the floor after release and pu_gate reaches the floor level at the amp's pace, and it moves the output by about 1.5 mV there.
+
+Tried and not kept, each on the extracted core:
+
+| Trial | Result |
+|---|---|
+| xclater at 0.6 pF, floor still on `later` | worst of 64 samples 2.73 us at slow_cold, the floor still after the output had settled |
+| sink switch on an inverter of rel_b | device_gate 5.506 V in fast mode and 5.501 V in low power at fast_hot, the inverter's output against rel_b |
+| sink switch on en, mirror free | wake_fast 5.34 us and wake_excursion 1818 mV at slow_cold in fast mode, since the floor fed first during the precharge |
+| sink switch on en, mirror gate held by an inverter of rel_b | 1.90 us over 64 samples, but rel_b against rel and wide against wide_b 5.5005 V in low power at fast_hot |
+| mirror gate held on `late` instead of rel | 2.06 us over 64 samples, wake_excursion unchanged |
+| a second sink switch on `later` beside the one on en | fsense against en 5.50088 V in low power at fast_hot, against 5.50078 V without it |
+| xofffsense at 3 um | fsense against en 5.50046 V and 5.50050 V on two extractions of the same layout, because Magic writes the wiring capacitors in a new order on each build |
+| fsense among the shielded nets | fgate against rel 5.5018 V in fast mode at fast_hot |
+
+With xofffsense at 4 um, wake_excursion in low power at fast_hot reads 342.7 mV against 326.2 mV at 3 um. It is an open row, and the wider park was kept for device_gate.
+
+**loop_inner read a level without loop gain and passed it.** In the signoff run on a26f10a the level at VDD - 1 V at slow_cold with 5.5 V in fast mode had a return ratio that fell below one at 7 Hz, and stable_inner_top_supply read 156.9 degrees as met (55.09 degrees on 48ebfea). reset drops the optran ramp, so every level after the first took its operating point from plain Newton, which can land where no power-up goes. The same had happened at tt in low power on 48ebfea. The testbench now sets the ramp again after each reset, and the level reads 55.1 degrees (53fdb60).
 
 ### CI time and the planted fault
 

@@ -39,11 +39,11 @@ The pair constants A_VT are 11.6 mV um for the 5 V NMOS and 17 mV um for the 5 V
 
 ## Results
 
-From `signoff sim signoff/tsuba.toml model --corner tt,slow_cold,fast_hot`, the first step of `make model` (extracted core), except the error of the fast-mode wake-up, which is the row model_wake of `signoff run signoff/tsuba.toml` on 48ebfea (extracted core), at each corner. The transistor bandwidth and phase margin are those of testbench loop_outer at VDD - 1 V, the level at which the model's A2 is taken, from `signoff sim signoff/tsuba.toml loop_outer --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The transistor wake-up is the model bench's own run of testbench wake.
+From `signoff sim signoff/tsuba.toml model --corner tt,slow_cold,fast_hot`, the first step of `make model` (extracted core), except the error of the fast-mode wake-up, which is the row model_wake of `signoff run signoff/tsuba.toml` on 53fdb60 (extracted core), at each corner. The transistor bandwidth and phase margin are those of testbench loop_outer at VDD - 1 V, the level at which the model's A2 is taken, from `signoff sim signoff/tsuba.toml loop_outer --corner tt,slow_cold,fast_hot --at fast_mode=0,1`. The transistor wake-up is the model bench's own run of testbench wake.
 
 | Figure | Mode | tt model | tt transistors | slow_cold model | slow_cold transistors | fast_hot model | fast_hot transistors | Unit |
 |---|---|---|---|---|---|---|---|---|
-| Error of the model (row model_wake) | fast | 1.82 | | 2.59 | | -10.94 | | % |
+| Error of the model (row model_wake) | fast | 3.21 | | 2.18 | | -9.88 | | % |
 | Wake-up to 1.5 mV | low power | 21.83 | 20.91 | 26.76 | 24.82 | 16.75 | 15.46 | us |
 | Bandwidth at VDD - 1 V | fast | 3.008 | 3.005 | 2.534 | 2.532 | 3.679 | 3.660 | MHz |
 | Phase margin at VDD - 1 V | fast | 57.7 | 57.4 | 56.1 | 55.9 | 57.0 | 56.4 | deg |
@@ -61,9 +61,9 @@ From `signoff sim signoff/tsuba.toml model --corner tt,slow_cold,fast_hot`, the 
 | Offset sigma | low power | 1.19 | | 1.18 | | 1.20 | | mV |
 | THD, 10 kHz, 1.5 Vpp at 2.6 V | fast | -103.7 | -84.6 | -103.5 | | -97.8 | | dBc |
 
-The model's fast-mode wake-up and its phases are not given here. The model bench of the signoff run on 48ebfea prints them in its command log.
+The model's fast-mode wake-up and its phases are not given here. The model bench of the signoff run on 53fdb60 prints them in its command log.
 
-The model reads the fast-mode wake-up 10.9 % short of the transistors at fast_hot and 1.8 % and 2.6 % long at tt and slow_cold, within the 15 % of model_wake. The model's phases carry no overshoot, while the transistor wake-up overshoots before it settles. The CI run on b99a603, before the device-voltage fix, read -12.09 % at tt and -13.09 % at fast_hot. It reads the low-power wake-up 4 to 8 % long. Its bandwidth and phase margin at VDD - 1 V are within 0.6 % and 0.6 degrees of the transistors in both modes at every corner. The fast-mode output slews at the stage's own rate (SR_stage), which is below I_slew / C_outer at every corner. The offset sigma agrees with the 20 mismatch samples of testbench offset at tt (-1.8 to 3.2 mV in both modes).
+The model reads the fast-mode wake-up 9.9 % short of the transistors at fast_hot and 3.2 % and 2.2 % long at tt and slow_cold, within the 15 % of model_wake. The model's phases carry no overshoot, while the transistor wake-up overshoots before it settles. The CI run on b99a603, before the device-voltage fix, read -12.09 % at tt and -13.09 % at fast_hot. It reads the low-power wake-up 4 to 8 % long. Its bandwidth and phase margin at VDD - 1 V are within 0.6 % and 0.6 degrees of the transistors in both modes at every corner. The fast-mode output slews at the stage's own rate (SR_stage), which is below I_slew / C_outer at every corner. The offset sigma agrees with the 20 mismatch samples of testbench offset at tt (-1.8 to 3.2 mV in both modes).
 
 The model's THD is 19 dB below the transistor figure at tt, and it is not a limit of the transient's accuracy: testbench thd with reltol = 1e-5 reads the same -84.59 dBc. The transistor spectrum is nearly flat from the third to the seventh harmonic (about -95 dBc each, -88 dBc at the second), and the error waveform shows why: once a period, as the output rises through about 2.4 V, it steps by about 0.8 mV for less than 2.5 us. Nothing of this shows at the same level on the way down. A slow ramp of the input from 1.85 V to 2.8 V at the sine's pace (whole buffer, extracted core, tt) shows its cause. While the stage sinks more than about 0.2 mA, mpu turns off and pu_gate sits within 0.05 V of vdd. When the output turns up, the amp must first pull pu_gate down by about 0.9 V to the threshold of mpu, and the output error steps by 3 mV meanwhile. The static curve of the model cannot hold such a direction-dependent event, so the model's THD is optimistic. A floor on the current of mpu would remove the step, and it stands open in signoff/pending (thd_step).
 

@@ -1,6 +1,6 @@
 # Recorded sweeps
 
-Runs too long for CI are make targets, and their last results are kept here. Every figure in the sections before the crossed corners is from the schematic in ngspice. The records were made on the first circuit, before the mirror pair was lengthened, the release was changed and the core was drawn, and they have not been run again since. `make sweeps` now runs them on the extracted core.
+Runs too long for CI are make targets, and their last results are kept here. Every figure in the sections before the crossed corners is from the schematic in ngspice, except the wake-up and the drive bound with mismatch, which name the extracted core that they ran on. The other records were made on the first circuit, before the mirror pair was lengthened, the release was changed and the core was drawn, and they have not been run again since. `make sweeps` now runs them on the extracted core.
 
 ## Offset, 300 samples (`make offset300`)
 
@@ -17,12 +17,20 @@ Both sigmas are below the 2 mV that the plan allows, and every one of the 1,200 
 
 ## Wake-up with mismatch (`make wake-mismatch`)
 
-20 samples at tt, input at VDD - 1 V (wake) and at 1.75 V (wake_low). It covers the amp's offset while its inputs are joined during the interlock. The target runs the testbenches' own mode, fast, because `signoff sim` judges every row of a testbench at the mode that `--at` forces, so a low-power run reads as a miss of the fast-mode row.
+20 samples at tt, input at VDD - 1 V (wake) and at 1.75 V (wake_low), on the extracted core of 53fdb60. It covers the amp's offset while its inputs are joined during the interlock. The target runs the testbenches' own mode, fast, because `signoff sim` judges every row of a testbench at the mode that `--at` forces, so a low-power run reads as a miss of the fast-mode row.
 
 | Testbench | Settling (us) | Dip below the start (mV) | Rise of mirror and pd_gate above out (mV) |
 |---|---|---|---|
-| wake | 0.91 to 1.04 | 27.4 to 27.8 | 163 to 180 |
-| wake_low | 0.99 to 1.26 | | 27 to 35 |
+| wake | 0.83 to 1.14 | 19.9 to 21.3 | 160 to 170 |
+| wake_low | 0.86 to 1.06 | | 49 to 55 |
+
+64 samples in fast mode at the other corners (`signoff sim signoff/tsuba.toml wake_low --samples 64 --at fast_mode=1`, and the same for wake), on the extracted core, before and after the floor's sink moved from `later` to en. The row wake_low_fast_mismatch holds the first line to 3 us in every sample.
+
+| Testbench | Corner | Settling on 19cec3e (us) | Settling on 53fdb60 (us) |
+|---|---|---|---|
+| wake_low | slow_cold | 1.17 to 4.07, 5 samples over 3 us | 1.14 to 1.85 |
+| wake_low | fast_hot | 0.65 to 1.65 | 0.65 to 1.62 |
+| wake | slow_cold | 1.11 to 2.39 | 1.13 to 2.14 |
 
 ## Drive bound with mismatch (`make recover-mismatch`)
 
