@@ -26,10 +26,11 @@ cload out 0 200p
 * slews at a tenth of the fast rate, so its ramp and hold are longer
 let fast_level = @vfast[dc]
 if fast_level > 0
-  optran 0 0 0 100n 40u 20u
+  set ramp = ( 100n 40u 20u )
 else
-  optran 0 0 0 200n 100u 50u
+  set ramp = ( 200n 100u 50u )
 end
+optran 0 0 0 $ramp
 set wr_singlescale
 set wr_vecnames
 save v(amp_out) v(pu_gate) v(vdd) i(vprobe) i(vsink)
@@ -50,11 +51,7 @@ foreach level $levels
   alterparam level = $level
   reset
   * reset drops the ramp, and plain Newton found a level with no loop gain
-  if fast_level > 0
-    optran 0 0 0 100n 40u 20u
-  else
-    optran 0 0 0 200n 100u 50u
-  end
+  optran 0 0 0 $ramp
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 20 1 1g

@@ -130,7 +130,7 @@ set devices {
     tripup     pfet 0.42 20  1  1 4 {trip vss tripfeed vdd}
     tripkeep   pfet 0.42 0.5 1  1 4 {trip wide tripfeed vdd}
     widep      pfet 1    2   1  1 4 {wide trip vdd vdd}
-    widekeep   pfet 0.42    0.5 1  1 4 {wide wide_b vdd vdd}
+    widekeep   pfet 0.42 0.5 1  1 4 {wide wide_b vdd vdd}
     widebp     pfet 3    0.5 1  1 4 {wide_b wide vdd vdd}
     mpark      pfet 8    2   1  1 4 {park park vdd vdd}
     mprelevel  pfet 8    2   1  1 4 {prelevel prelevel vdd vdd}
